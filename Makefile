@@ -1,0 +1,48 @@
+# albsizer diffamp
+
+SPEC ?= specs/fc_ota.toml
+PYTHON ?= .venv/bin/python
+HDL21_PYTHON ?= .venv-hdl21/bin/python
+PYTHON_EXE ?= python3
+LOCK ?= ../shared/lock
+
+export ALBSIZER_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
+
+.PHONY: all venv netlist layout rules test signoff lock clean
+
+all: netlist layout rules
+
+venv: .venv/.done .venv-hdl21/.done
+
+.venv/.done: pyproject.toml
+	python3.11 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+.venv-hdl21/.done:
+	python3.11 -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install --quiet --upgrade pip
+	.venv-hdl21/bin/pip install --quiet hdl21 sky130-hdl21
+	touch $@
+
+netlist: venv
+	$(PYTHON) -m albsizer.cli netlist $(SPEC)
+
+include layout/layout.mk
+include layout/rules/rules.mk
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/fc_ota.toml
+
+# Locked files, taken by a developer from the shared lock; CI only compares them through signoff
+lock:
+	cp $(LOCK)/signoff/fc_ota.limits.toml signoff/fc_ota.limits.toml
+	chmod u+w signoff/fc_ota.limits.toml
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+# albsizer diffamp
+
+albsizer sizes fully differential OTAs with continuous-time common-mode feedback on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) at 3.3 V. It characterises the devices with batch ngspice sweeps, sizes a circuit from gm/ID tables in Python, writes the netlists through Hdl21 and lays the block out in Magic. The first block is a folded-cascode OTA with an offset-trim current DAC for the front end of a capacitive MEMS sensor.
+
+Only a signoff run whose last line is `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is not a sign-off.
+
+## Set-up
+
+Run the main job on the default specification (specs/fc_ota.toml):
+
+    make
+
+Pass the tests:
+
+    make test
+
+Both create the two Python environments on first use (`make venv`). CI runs `.ci/run`, which checks the tools, runs `make test`, runs `make`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | device sweeps and benches |
+| Magic | layout, extraction and DRC |
+| Netgen | LVS |
+| KLayout (Python module, found through `PYTHON_EXE`) | DRC deck and our layout rule |
+| signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification |
+| Python 3.11 | the albsizer package in .venv (numpy, scipy, jinja2, matplotlib, pygmid, pytest) |
+| Hdl21 | schematic generators in .venv-hdl21 (hdl21 and sky130-hdl21) |
+
+`PDK_ROOT` must name the folder that holds sky130A. Every package named in the plan is served from PyPI for Python 3.11, so none is replaced. Hdl21 has its own environment because it pins older pydantic and vlsir versions.
+
+## Flow
+
+| Step | Command | Output |
+|---|---|---|
+| Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
+| Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
+| Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
+| Sign-off | `make signoff` | build/signoff/fc_ota/report.json |
+
+`make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every device, net, w, l, nf and m. If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
+
+The sizes of the input pair come from specs/fc_ota_pair.toml until the sizer writes them. Paths inside a target are relative to the project's root.
+
+## Specification and open items
+
+The specification is signoff/fc_ota.limits.toml, a copy of the shared lock that `make lock` refreshes. signoff/pending narrows the locked list of open items to one row for each failing item, and CI prints it. Items that signoff does not judge while they are absent (cells, benches, stretch rows and faults not built yet) are listed in the same file as comments, because signoff refuses a row under which nothing fails.
+
+## Layout
+
+| Cell | Contents |
+|---|---|
+| fc_ota_pair | PMOS input pair as a cross-coupled quad (A B over B A) with a dummy unit at each end of both rows, in its own n-well tied to TAIL through an n+ tap ring, inside a p+ substrate ring on VSS |
+
+See doc/ for the design and doc/design_review.rst for the findings of the design review.
