@@ -7,8 +7,10 @@ PYTHON_EXE ?= python3
 LOCK ?= ../shared/lock
 
 export ALBSIZER_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
+# The package is taken from this tree, also in the copies that signoff plants faults in
+export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv netlist layout rules test signoff lock clean
+.PHONY: all venv netlist layout rules test signoff benchmark lock clean
 
 all: netlist layout rules
 
@@ -26,7 +28,12 @@ venv: .venv/.done .venv-hdl21/.done
 	.venv-hdl21/bin/pip install --quiet hdl21 sky130-hdl21
 	touch $@
 
-netlist: venv
+NETLISTS := build/fc_ota/fc_ota_pair.spice build/fc_ota/design.tcl
+NETLIST_SOURCES := $(SPEC) specs/fc_ota_pair.toml $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)
+
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(NETLIST_SOURCES) | venv
 	$(PYTHON) -m albsizer.cli netlist $(SPEC)
 
 include layout/layout.mk
@@ -37,6 +44,9 @@ test: venv
 
 signoff: all
 	signoff run signoff/fc_ota.toml
+
+benchmark: venv
+	$(PYTHON) -m albsizer.cli benchmark
 
 # Locked files, taken by a developer from the shared lock; CI only compares them through signoff
 lock:

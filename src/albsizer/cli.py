@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from . import FlowError
+from . import benchmark
 from .netlist import write_netlists
 from .spec import read_spec
 
@@ -15,6 +16,10 @@ def _netlist(args):
     print(f"netlists of {', '.join(written)} in {args.out}, {how}")
 
 
+def _benchmark(args):
+    print(benchmark.run(), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="albsizer", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -24,6 +29,9 @@ def main(argv=None):
     netlist.add_argument("--out", default="build/fc_ota")
     netlist.add_argument("--backend", choices=("hdl21", "jinja"), default="hdl21")
     netlist.set_defaults(run=_netlist)
+
+    timing = commands.add_parser("benchmark", help="time a clean build and the signoff run")
+    timing.set_defaults(run=_benchmark)
 
     args = parser.parse_args(argv)
     try:

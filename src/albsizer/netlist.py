@@ -1,4 +1,7 @@
-"""Netlists from the Hdl21 generators, checked against the Jinja2 templates."""
+"""Netlists from the Hdl21 generators, checked against the Jinja2 templates.
+
+Like signoff, the commands run from the project's root, where hdl/ and templates/ are found.
+"""
 
 import dataclasses
 import os
@@ -12,7 +15,6 @@ import jinja2
 
 from . import FlowError
 
-ROOT = Path(__file__).resolve().parents[2]
 CELLS = ("fc_ota_pair",)
 DIFFUSION_UM = 0.29
 COMPARED = ("w", "l", "nf", "m")
@@ -34,7 +36,7 @@ class Subckt:
 
 
 def hdl21_python():
-    return Path(os.environ.get("ALBSIZER_HDL21_PYTHON", ROOT / ".venv-hdl21" / "bin" / "python"))
+    return Path(os.environ.get("ALBSIZER_HDL21_PYTHON", ".venv-hdl21/bin/python"))
 
 
 def write_atomic(path, text):
@@ -152,7 +154,7 @@ def _diffusion(w, nf):
 
 
 def render_jinja(cell, pair):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader("templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.filters["num"] = _num
     return environment.get_template(f"{cell}.spice.j2").render(pair=pair, diffusion=_diffusion)
@@ -164,7 +166,7 @@ def run_hdl21(cell, sizes_path):
         raise FlowError(f"no Hdl21 environment at {python}: run 'make venv' or set ALBSIZER_HDL21_PYTHON")
     with tempfile.TemporaryDirectory() as folder:
         out = Path(folder) / f"{cell}.spice"
-        done = subprocess.run([str(python), str(ROOT / "hdl" / f"{cell}.py"), str(sizes_path), str(out)],
+        done = subprocess.run([str(python), str(Path("hdl") / f"{cell}.py"), str(sizes_path), str(out)],
                               capture_output=True, text=True)
         if done.returncode or not out.is_file():
             tail = (done.stderr or done.stdout).strip().splitlines()[-5:]

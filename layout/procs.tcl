@@ -1,0 +1,324 @@
+# Magic drawing procedures shared by the sky130A layouts, in um
+
+namespace eval lay {
+    # metal below and above each cut, their enclosures and the cut's smallest drawn size
+    variable cuts {
+        mcon {li 0.0 m1 0.06 0.17}
+        via1 {m1 0.03 m2 0.03 0.26}
+        via2 {m2 0.045 m3 0.025 0.28}
+        via3 {m3 0.03 m4 0.005 0.32}
+    }
+    variable levels {li m1 m2 m3 m4}
+
+    # metal1 over a gate contact in x and y, as the generator draws it
+    variable gate_cover {0.06 0.03}
+
+    # tap rings: tap beyond the contact at a run's end, and contact gap at the corners
+    variable tap_end 0.12
+    variable corner_gap 0.2
+}
+
+# Geometry
+
+proc lay::on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc lay::um {value} {
+    return [format "%.3fum" [on_grid $value]]
+}
+
+proc lay::ordered {x1 y1 x2 y2} {
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc lay::grown {rect by} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc lay::select_box {x1 y1 x2 y2} {
+    lassign [ordered $x1 $y1 $x2 $y2] x1 y1 x2 y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    select_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Straps by centre line: horizontal at y from x1 to x2, or vertical at x
+proc lay::hwire {layer y width x1 x2} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc lay::vwire {layer x width y1 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Vias
+
+# Cuts from metal level bottom up to top over the rectangle, each cut grown to
+# its smallest size and each metal to its enclosure
+proc lay::via {bottom top x1 y1 x2 y2} {
+    variable cuts
+    variable levels
+    set from [lsearch $levels $bottom]
+    set to [lsearch $levels $top]
+    if {$from < 0 || $to <= $from} {
+        error "no via from $bottom to $top"
+    }
+    set area [ordered $x1 $y1 $x2 $y2]
+    foreach cut [lrange [dict keys $cuts] $from [expr {$to - 1}]] {
+        lassign [dict get $cuts $cut] lower lower_enclosure upper upper_enclosure smallest
+        lassign $area x1 y1 x2 y2
+        set grow_x [expr {max(0.0, ($smallest - ($x2 - $x1)) / 2.0)}]
+        set grow_y [expr {max(0.0, ($smallest - ($y2 - $y1)) / 2.0)}]
+        set cut_rect [list [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]]
+        rect $lower {*}[grown $cut_rect $lower_enclosure]
+        rect $upper {*}[grown $cut_rect $upper_enclosure]
+        rect $cut {*}$cut_rect
+    }
+}
+
+proc lay::via_at {bottom top x y} {
+    via $bottom $top $x $y $x $y
+}
+
+# A via stack at x that fills a horizontal track from y1 to y2 without widening it
+proc lay::track_via {bottom top x y1 y2} {
+    variable cuts
+    variable levels
+    set margin 0.0
+    foreach cut [lrange [dict keys $cuts] [lsearch $levels $bottom] [expr {[lsearch $levels $top] - 1}]] {
+        lassign [dict get $cuts $cut] - lower_enclosure - upper_enclosure
+        set margin [expr {max($margin, $lower_enclosure, $upper_enclosure)}]
+    }
+    via $bottom $top $x [expr {$y1 + $margin}] $x [expr {$y2 - $margin}]
+}
+
+# Devices
+
+# Draws one device with the kit's generator and returns the name of its cell.
+# The generator also places an instance in the edit cell, which is deleted.
+proc lay::device {model args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model lay_new_device {*}$args
+    set cell [instance list celldef lay_new_device]
+    select cell lay_new_device
+    delete
+    select clear
+    return $cell
+}
+
+# Rectangles of a cell by layer, about the cell's origin. Magic has no command
+# that lists them, so the cell is saved into the run folder and its file read.
+proc lay::shapes {cell} {
+    set top [cellname list window]
+    load $cell
+    save $cell
+    load $top
+    set unit [cif scale out]
+    set found [dict create]
+    set channel [open $cell.mag r]
+    set layer ""
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [on_grid [expr {$value * $unit}]]
+            }
+            dict lappend found $layer $rect
+        }
+    }
+    close $channel
+    return $found
+}
+
+proc lay::bounds {rects} {
+    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# What the wiring needs to know of a MOS cell from the generator:
+#   columns    x of each source and drain contact column, left to right
+#   contacts   y span of those columns
+#   gates      gate contact rectangles, left to right
+#   diffusion, poly, well   bounding boxes
+proc lay::mos_outline {cell} {
+    set shapes [shapes $cell]
+    set diffusion {}
+    set poly {}
+    set columns {}
+    set spans {}
+    set well {}
+    dict for {layer rects} $shapes {
+        if {[regexp {^(mv)?[np]diffc$} $layer]} {
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                lappend columns [on_grid [expr {($x1 + $x2) / 2.0}]]
+                lappend spans $rect
+            }
+        }
+        if {[regexp {^(mv)?[np](diff|diffc|mos)$} $layer]} {
+            lappend diffusion {*}$rects
+        }
+        if {[regexp {^(poly|polycont|(mv)?[np]mos)$} $layer]} {
+            lappend poly {*}$rects
+        }
+        if {$layer in {nwell pwell}} {
+            lappend well {*}$rects
+        }
+    }
+    if {![dict exists $shapes polycont]} {
+        error "$cell has no gate contacts"
+    }
+    set contacts [bounds $spans]
+    return [dict create \
+        columns [lsort -real -unique $columns] \
+        contacts [list [lindex $contacts 1] [lindex $contacts 3]] \
+        gates [lsort -real -index 0 [dict get $shapes polycont]] \
+        diffusion [bounds $diffusion] \
+        poly [bounds $poly] \
+        well [bounds $well]]
+}
+
+# Places cell with its origin at (x, y), upright (0) or flipped upside down (v)
+proc lay::place {cell name x y {orientation 0}} {
+    if {$orientation ni {0 v}} {
+        error "orientation $orientation is not 0 or v"
+    }
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# A rectangle of a cell placed at (x, y), in the parent's coordinates
+proc lay::placed {rect x y {orientation 0}} {
+    lassign $rect x1 y1 x2 y2
+    if {$orientation eq "v"} {
+        return [ordered [expr {$x + $x1}] [expr {$y - $y1}] [expr {$x + $x2}] [expr {$y - $y2}]]
+    }
+    return [ordered [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# Places a row of units centred on x, named from their kinds, and returns
+# {kind name x} for each. Neighbours share their outer contact column, so the
+# row is one diffusion with an even finger pitch; that needs an even finger count.
+proc lay::mos_row {cell outline kinds x y orientation suffix} {
+    set columns [dict get $outline columns]
+    if {[llength $columns] % 2 == 0} {
+        error "$cell has an odd finger count, so its outer columns can't be shared"
+    }
+    set pitch [expr {[lindex $columns end] - [lindex $columns 0]}]
+    set count [llength $kinds]
+    set units {}
+    set index 0
+    foreach kind $kinds {
+        set unit_x [expr {$x + ($index - ($count - 1) / 2.0) * $pitch}]
+        set name [string tolower $kind]${suffix}_$index
+        place $cell $name $unit_x $y $orientation
+        lappend units [list $kind $name $unit_x]
+        incr index
+    }
+    return $units
+}
+
+# The metal1 bar over a unit's gate contacts, height tall and growing away from
+# the diffusion, in the parent's coordinates
+proc lay::gate_bar {outline x y orientation height} {
+    variable gate_cover
+    lassign $gate_cover cover_x cover_y
+    set gates [dict get $outline gates]
+    set x1 [expr {[lindex $gates 0 0] - $cover_x}]
+    set x2 [expr {[lindex $gates end 2] + $cover_x}]
+    if {[lindex $gates 0 3] < [lindex [dict get $outline diffusion] 1]} {
+        set y2 [expr {[lindex $gates 0 3] + $cover_y}]
+        set y1 [expr {$y2 - $height}]
+    } else {
+        set y1 [expr {[lindex $gates 0 1] - $cover_y}]
+        set y2 [expr {$y1 + $height}]
+    }
+    return [placed [list $x1 $y1 $x2 $y2] $x $y $orientation]
+}
+
+# Wells and taps
+
+# A closed tap ring of the given width inside the outer rectangle: diffusion,
+# li and metal1 all round, with contacts and mcon on each run. The contacts stay
+# off the corners, where Magic would cut the two runs' squares too close together.
+proc lay::tap_ring {x1 y1 x2 y2 width tap contact} {
+    variable tap_end
+    variable corner_gap
+    lassign [ordered $x1 $y1 $x2 $y2] x1 y1 x2 y2
+    set inner_x1 [expr {$x1 + $width}]
+    set inner_y1 [expr {$y1 + $width}]
+    set inner_x2 [expr {$x2 - $width}]
+    set inner_y2 [expr {$y2 - $width}]
+    foreach side [list \
+            [list $x1 $y1 $x2 $inner_y1] \
+            [list $x1 $inner_y2 $x2 $y2] \
+            [list $x1 $y1 $inner_x1 $y2] \
+            [list $inner_x2 $y1 $x2 $y2]] {
+        rect $tap {*}$side
+        rect li {*}$side
+        rect m1 {*}$side
+    }
+
+    set in [expr {($width - 0.17) / 2.0}]
+    if {$in < 0.06 - 1e-6} {
+        error "a tap ring $width wide has no room for contacts"
+    }
+    set run_y1 [expr {$inner_y1 + $corner_gap}]
+    set run_y2 [expr {$inner_y2 - $corner_gap}]
+    foreach run [list \
+            [list [expr {$x1 + $tap_end}] [expr {$y1 + $in}] [expr {$x2 - $tap_end}] [expr {$inner_y1 - $in}]] \
+            [list [expr {$x1 + $tap_end}] [expr {$inner_y2 + $in}] [expr {$x2 - $tap_end}] [expr {$y2 - $in}]] \
+            [list [expr {$x1 + $in}] $run_y1 [expr {$inner_x1 - $in}] $run_y2] \
+            [list [expr {$inner_x2 + $in}] $run_y1 [expr {$x2 - $in}] $run_y2]] {
+        rect $contact {*}$run
+        rect mcon {*}$run
+    }
+}
+
+# Pins
+
+# A port labelled on metal; index sets its place in the port order
+proc lay::pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Output
+
+# Writes top.gds into the run folder, then extracts a flattened copy into
+# flat/top.ext, so every device there has top-level coordinates
+proc lay::write_out {top} {
+    load $top
+    writeall force $top
+    gds write $top.gds
+
+    select top cell
+    set flat ${top}_flat
+    flatten $flat
+    load $flat
+    select top cell
+    file mkdir flat
+    extract cell flat/$top
+    if {![file exists flat/$top.ext]} {
+        error "Magic wrote no flat/$top.ext"
+    }
+    load $top
+}

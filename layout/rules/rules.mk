@@ -1,0 +1,18 @@
+# Project layout rule: build/rules/CELL.txt from the layout of CELL and layout/rules/CELL.toml
+
+PYTHON_EXE ?= python3
+RULES_CELLS := fc_ota_pair
+
+# The checks are phony so that they run every time: a report left by a failed
+# run must never count as up to date.
+.PHONY: rules $(foreach cell,$(RULES_CELLS),rules-$(cell))
+rules: $(foreach cell,$(RULES_CELLS),rules-$(cell))
+
+define RULES_RULE
+rules-$(1): build/gds/$(1).gds build/layout/$(1)/flat/$(1).ext layout/rules/$(1).toml
+	$$(PYTHON_EXE) layout/rules/check_layout.py --gds build/gds/$(1).gds \
+		--ext build/layout/$(1)/flat/$(1).ext --config layout/rules/$(1).toml \
+		--report build/rules/$(1).txt
+endef
+
+$(foreach cell,$(RULES_CELLS),$(eval $(call RULES_RULE,$(cell))))
