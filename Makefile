@@ -7,8 +7,9 @@ PYTHON_EXE ?= python3
 LOCK ?= ../shared/lock
 
 export ALBSIZER_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
+
 # The package is taken from this tree, also in the copies that signoff plants faults in
-export PYTHONPATH := $(CURDIR)/src
+ALBSIZER = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m albsizer.cli
 
 .PHONY: all venv netlist layout rules test signoff benchmark lock clean
 
@@ -34,7 +35,7 @@ NETLIST_SOURCES := $(SPEC) specs/fc_ota_pair.toml $(wildcard src/albsizer/*.py h
 netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(NETLIST_SOURCES) | venv
-	$(PYTHON) -m albsizer.cli netlist $(SPEC)
+	$(ALBSIZER) netlist $(SPEC)
 
 include layout/layout.mk
 include layout/rules/rules.mk
@@ -46,7 +47,7 @@ signoff: all
 	signoff run signoff/fc_ota.toml
 
 benchmark: venv
-	$(PYTHON) -m albsizer.cli benchmark
+	$(ALBSIZER) benchmark
 
 # Locked files, taken by a developer from the shared lock; CI only compares them through signoff
 lock:

@@ -12,20 +12,32 @@ STEPS = (("make netlist", ["make", "netlist"]), ("make layout", ["make", "layout
          ("signoff run", ["signoff", "run", "signoff/fc_ota.toml"]))
 
 
-def run(report="build/signoff/fc_ota/report.json", out="build/benchmark.txt"):
+def check_times(report):
+    report = Path(report)
+    if not report.is_file():
+        raise FlowError(f"{report}: no signoff report")
+    try:
+        checks = json.loads(report.read_text())["checks"]
+        return {name: (float(result["seconds"]), result["status"]) for name, result in checks.items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise FlowError(f"{report}: not a signoff report ({error!r})") from None
+
+
+def run(steps=STEPS, report="build/signoff/fc_ota/report.json", out="build/benchmark.txt"):
+    """Time each step from an empty build folder, then read signoff's own times."""
     if Path("build").exists():
         shutil.rmtree("build")
     lines = []
-    for name, command in STEPS:
+    for name, command in steps:
         start = time.monotonic()
         done = subprocess.run(command, capture_output=True, text=True)
         seconds = time.monotonic() - start
         if done.returncode:
             raise FlowError(f"{name} failed (exit {done.returncode}): {(done.stderr or done.stdout)[-500:]}")
         lines.append(f"{name:24s} {seconds:8.1f} s")
-    checks = json.loads(Path(report).read_text())["checks"]
-    for check, result in sorted(checks.items()):
-        lines.append(f"  signoff {check:15s} {result['seconds']:8.1f} s  {result['status']}")
+    for check, (seconds, status) in sorted(check_times(report).items()):
+        lines.append(f"  signoff {check:15s} {seconds:8.1f} s  {status}")
     text = "\n".join(lines) + "\n"
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return text
