@@ -264,6 +264,7 @@ def move_device(ext):
     ("garbled_coordinate", "ext", "line 7: coordinate"),
     ("unknown_keyword", "ext", "unknown keyword 'devise'"),
     ("moved_device", "ext", "do not describe the same layout"),
+    ("wrong_kit", "ext", "technology 'nokit' is not sky130A"),
     ("garbled_config", "config", "cannot read config"),
     ("bad_tolerance", "config", "tolerance must be a positive number"),
 ])
@@ -282,6 +283,8 @@ def test_bad_input_is_refused(tmp_path, python_exe, case, named, message):
         ext.write_text(ext.read_text().replace("device msubckt", "devise msubckt", 1))
     elif case == "moved_device":
         move_device(ext)
+    elif case == "wrong_kit":
+        ext.write_text(ext.read_text().replace("tech sky130A", "tech nokit", 1))
     else:
         config = CASES / f"{case}.toml"
 

@@ -338,8 +338,8 @@ def load_ext(path):
 
     if scale is None:
         raise InputError(path, "no scale line")
-    if tech not in ("sky130A", "sky130B"):
-        raise InputError(path, f"technology {tech!r} is not sky130A or sky130B")
+    if tech != "sky130A":
+        raise InputError(path, f"technology {tech!r} is not sky130A")
 
     # The sky130 extract styles set "lambda 1E6" so that SPICE sizes come out
     # in microns, which leaves the scale figure 1e6 times the centimicrons per
