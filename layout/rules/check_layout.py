@@ -488,7 +488,9 @@ class Layout:
             for kind, region in taps.items():
                 shapes = l2n.shapes_of_net(net, region, True)
                 for polygon in shapes.merged().each():
-                    rings.append({"tap": kind, "labels": labels.get(net.cluster_id, set()), "polygon": polygon})
+                    holes = [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
+                    rings.append({"tap": kind, "labels": labels.get(net.cluster_id, set()), "polygon": polygon,
+                                  "region": db.Region(polygon), "holes": holes})
         return rings
 
     def point(self, ext, x, y):
@@ -520,19 +522,14 @@ class Layout:
 
     def enclosing(self, shape, tap):
         """Rings of one tap type whose hole contains the whole shape, and open rings around it."""
-        db = self.db
-        target = db.Region(shape)
+        target = self.db.Region(shape)
         closed, open_rings = [], []
         for ring in self.rings:
-            if ring["tap"] != tap:
+            if ring["tap"] != tap or not shape.bbox().inside(ring["polygon"].bbox()):
                 continue
-            polygon = ring["polygon"]
-            if not shape.bbox().inside(polygon.bbox()):
-                continue
-            holes = [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
-            if any((target - hole).is_empty() for hole in holes):
+            if any((target - hole).is_empty() for hole in ring["holes"]):
                 closed.append(ring)
-            elif (target & db.Region(polygon)).is_empty():
+            elif (target & ring["region"]).is_empty():
                 open_rings.append(ring)
         return closed, open_rings
 
