@@ -11,9 +11,9 @@ export ALBSIZER_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
 # The package is taken from this tree, also in the copies that signoff plants faults in
 ALBSIZER = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m albsizer.cli
 
-.PHONY: all venv netlist layout rules test signoff benchmark lock clean
+.PHONY: all venv tables netlist layout rules test signoff benchmark lock clean
 
-all: netlist layout rules
+all: spec-tables netlist layout rules
 
 venv: .venv/.done .venv-hdl21/.done
 
@@ -28,6 +28,21 @@ venv: .venv/.done .venv-hdl21/.done
 	.venv-hdl21/bin/pip install --quiet --upgrade pip
 	.venv-hdl21/bin/pip install --quiet hdl21 sky130-hdl21
 	touch $@
+
+# Device tables: the specification's corners for the main job, every corner with plots on request
+TABLE_SOURCES := src/albsizer/tables.py templates/device_sweep.sp.j2
+SPEC_TABLES := build/tables/.spec-corners
+
+.PHONY: spec-tables
+spec-tables: $(SPEC_TABLES)
+
+$(SPEC_TABLES): $(TABLE_SOURCES) $(SPEC) signoff/fc_ota.limits.toml | venv
+	$(ALBSIZER) tables --spec $(SPEC)
+	touch $@
+
+tables: venv
+	$(ALBSIZER) tables --plot
+	touch $(SPEC_TABLES)
 
 NETLISTS := build/fc_ota/fc_ota_pair.spice build/fc_ota/design.tcl
 NETLIST_SOURCES := $(SPEC) specs/fc_ota_pair.toml $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)

@@ -73,9 +73,73 @@ either rail, the absence of a zero-current state in the bias, m and mult written
 (about 120 signoff runs of 10 to 12 s of model loading each, about 13 minutes on 2 cores), and reported
 them sound. The start-up bench of the loop and swing issue repeats the start-up check by simulation.
 
+Second review
+-------------
+
+The plan was read again after the first landing. Rows 1 to 3 came in as cases of a later review issue,
+found by reading alone, and rows 4 to 6 came from one more reviewer of the changed plan. All six held
+for the plan as it then stood, and the plan was changed to answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 32 8 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+   * - PMOS difference pairs in the CMFB can't follow the upper half of the swing
+     - At 3.0 V with VOCM at 1.5 V, OUTP at 2.5 V would need the sensing PMOS source near 3.5 V. That pair
+       stops about 0.3 V above VOCM, the common mode walks up and OUTP clips near 2.6 Vppd.
+     - high
+     - Two xhigh_po sense resistors near 20 MOhm, bridged by MIM capacitors, feed an error amplifier whose
+       inputs sit at VDD/2 for any swing.
+   * - Trim current moves the output common mode, and op named no trim code
+     - 4 uA into one folding node leaves 2 uA a side for the CMFB, 50 to 200 mV of common-mode shift, and an
+       op bench at code zero sees none of it.
+     - high
+     - Each DAC unit is split in halves that go one to each side when off and both to the signed side when
+       on, so the sum into the folding nodes is constant. op runs at both full-scale codes.
+   * - The noise bench could run at zero trim magnitude
+     - Code 1000000 has no magnitude, so the DAC bias line adds nothing; at full scale it adds about
+       11.5 nV/rtHz through 200 uS, and a design at 22.5 nV/rtHz would really have 25.3.
+     - high
+     - The noise bench runs 0111111 and 1111111 and prints the larger figure; the sizer budgets the DAC and
+       its bias line at full magnitude.
+   * - A gain node at CMC gives the common-mode loop two integrating poles
+     - About 0.7 kHz at the outputs and 0.35 MHz at CMC leave about 2 deg at a 10 MHz crossover, and a
+       series RC needs 4 to 8 pF.
+     - high
+     - A wideband error amplifier with diode loads mirrored into the controlled sinks, crossover near a
+       third of the mirror pole.
+   * - op and noise benches had no linear operating point at full-scale codes
+     - 4 uA of differential DAC current is 13 to 20 mV at the input, so an open-loop bench sits clipped.
+     - medium
+     - op and noise hold DC with a bench servo, noiseless and low-passed in noise, and check that the
+       differential output is near zero before printing.
+   * - The GBW budget left out the sense network
+     - About 0.4 pF of line capacitance and 0.5 pF of bridging capacitor a side give about 2.85 pF at the
+       high-C corner, where 160 uS reaches only 8.9 MHz.
+     - low
+     - The sense network is counted in the GBW budget and in the halved-pair prediction.
+
 What this project has run so far
 --------------------------------
 
-Only the input pair cell fc_ota_pair exists. Its netlist is cross-checked between Hdl21 and Jinja2
+The input pair cell fc_ota_pair is built. Its netlist is cross-checked between Hdl21 and Jinja2
 (``make netlist``), and its layout is judged by signoff (drc, lvs, pex) and by our layout rule
-(``make rules``). None of the rows above has been run on the OTA yet.
+(``make rules``).
+
+The device tables (``make tables``, doc/device_tables.md) repeat three of the review's figures:
+
+- The sink noise of the first finding. At tt the tables give 7.3 pA/rtHz at 100 kHz for a 20/2 um
+  nfet_g5v0d10v5 at 48 uA and 2.7 pA/rtHz for a 40/8 um one at 50 uA, against the review's 6.6 and
+  2.5 pA/rtHz. At ss and 125 C, 20/2 um sinks at 40 uA give 5.8 pA/rtHz, inside the review's 4.2 to 6.6.
+  The tables' noise agrees within 0.1 % with a separate .noise run of one device (tests/test_tables.py).
+- The mismatch coefficients of the fourth finding, read from the kit's global model parameters:
+  8.2 mV um for nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5.
+- The headroom figure behind row 1 of the second review. A diode-connected 10/1 um pfet_g5v0d10v5 at
+  5 uA needs |VGS| = 1.03 V at ss and 125 C in the tables, against 1.05 V in the review's own run.
+
+None of the rows above has been run on the OTA yet, because the OTA schematic and its benches are not
+built.

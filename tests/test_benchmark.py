@@ -12,7 +12,8 @@ def test_times_every_step_and_check(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     steps = (("write report", ["sh", "-c", f"mkdir -p build && echo '{json.dumps(REPORT)}' > build/report.json"]),)
     text = benchmark.run(steps, report="build/report.json", out="build/times.txt")
-    assert text.splitlines()[0].startswith("write report")
+    assert text.splitlines()[0].startswith("cores usable")
+    assert text.splitlines()[1].startswith("write report")
     assert "signoff drc                  5.3 s  pass" in text
     assert (tmp_path / "build" / "times.txt").read_text() == text
 

@@ -5,6 +5,7 @@ import sys
 
 from . import FlowError
 from . import benchmark
+from . import tables
 from .netlist import write_netlists
 from .spec import read_spec
 
@@ -14,6 +15,28 @@ def _netlist(args):
     written = write_netlists(spec, args.out, backend=args.backend)
     how = "checked against the Jinja2 templates" if args.backend == "hdl21" else "from the Jinja2 templates alone, not cross-checked"
     print(f"netlists of {', '.join(written)} in {args.out}, {how}")
+
+
+def _tables(args):
+    if args.spec and (args.device or args.process or args.temp):
+        raise FlowError("--spec takes the corners from the specification; give no --device, --process or --temp with it")
+    if args.workers is not None and args.workers < 1:
+        raise FlowError("--workers must be at least 1")
+    if args.spec:
+        selected = tables.spec_jobs(read_spec(args.spec).limits)
+    else:
+        selected = tables.jobs(args.device, args.process, args.temp)
+    workers = args.workers or tables.default_workers()
+    print(f"building {len(selected)} tables in {args.out} with {min(workers, len(selected))} workers")
+    written = tables.build(selected, out=args.out, workers=workers, kit=args.kit)
+    for device in sorted({job.device for job in selected}):
+        print(f"{device}: sw_mm_vth0 = {tables.mismatch_coefficient(device, args.kit) * 1e3:g} mV um")
+    if args.plot:
+        from . import plots
+
+        for path in plots.table_plots(written, args.out):
+            print(f"plot {path}")
+    print(f"{len(written)} tables written")
 
 
 def _benchmark(args):
@@ -29,6 +52,17 @@ def main(argv=None):
     netlist.add_argument("--out", default="build/fc_ota")
     netlist.add_argument("--backend", choices=("hdl21", "jinja"), default="hdl21")
     netlist.set_defaults(run=_netlist)
+
+    sweep = commands.add_parser("tables", help="build the gm/ID tables from ngspice sweeps")
+    sweep.add_argument("--spec", help="only the corners of this sizing target's specification")
+    sweep.add_argument("--device", action="append", help="a device to sweep (repeatable; default both)")
+    sweep.add_argument("--process", action="append", help="a process corner (repeatable; default all five)")
+    sweep.add_argument("--temp", action="append", type=int, help="a temperature in C (repeatable; default -40, 27, 125)")
+    sweep.add_argument("--workers", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    sweep.add_argument("--kit", default=tables.KIT)
+    sweep.add_argument("--out", default="build/tables")
+    sweep.add_argument("--plot", action="store_true", help="also plot the tables at tt and the extreme corners")
+    sweep.set_defaults(run=_tables)
 
     timing = commands.add_parser("benchmark", help="time a clean build and the signoff run")
     timing.set_defaults(run=_benchmark)

@@ -14,7 +14,7 @@ Pass the tests:
 
     make test
 
-Both create the two Python environments on first use (`make venv`). CI runs `.ci/run`, which checks the tools, runs `make test`, runs `make`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending.
+Both create the two Python environments on first use (`make venv`). CI runs `.ci/run`, which checks the tools, runs `make test`, runs `make`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending. `make benchmark` times the steps from an empty build folder.
 
 ## Tools
 
@@ -26,6 +26,7 @@ Both create the two Python environments on first use (`make venv`). CI runs `.ci
 | KLayout (Python module, found through `PYTHON_EXE`) | DRC deck and our layout rule |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification |
 | Python 3.11 | the albsizer package in .venv (numpy, scipy, jinja2, matplotlib, pygmid, pytest) |
+| pygmid | reads the device tables and interpolates on their grid; version 1.2.12 serves on Python 3.11 with NumPy 2 |
 | Hdl21 | schematic generators in .venv-hdl21 (hdl21 and sky130-hdl21) |
 
 `PDK_ROOT` must name the folder that holds sky130A. Every package named in the plan is served from PyPI for Python 3.11, so none is replaced. Hdl21 has its own environment because it pins older pydantic and vlsir versions.
@@ -34,6 +35,7 @@ Both create the two Python environments on first use (`make venv`). CI runs `.ci
 
 | Step | Command | Output |
 |---|---|---|
+| Device tables | `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at 5 process corners and 3 temperatures, charts in build/tables/plots/; `make` builds only the specification's corners (`albsizer tables --spec`) |
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
@@ -53,4 +55,4 @@ The specification is signoff/fc_ota.limits.toml, a copy of the shared lock that 
 |---|---|
 | fc_ota_pair | PMOS input pair as a cross-coupled quad (A B over B A) with a dummy unit at each end of both rows, in its own n-well tied to TAIL through an n+ tap ring, inside a p+ substrate ring on VSS |
 
-See doc/ for the design and doc/design_review.rst for the findings of the design review.
+See doc/ for the design (doc/device_tables.md for the tables) and doc/design_review.rst for the findings of the design review.
