@@ -11,6 +11,7 @@ import pytest
 
 from albsizer import FlowError
 from albsizer import tables
+from albsizer.netlist import diffusion
 from albsizer.spec import read_spec
 
 from conftest import need
@@ -101,7 +102,7 @@ def direct_run(device, length, vgs, vds, vsb, folder):
     sign = tables.DEVICES[device]
     deck = Path(folder) / f"direct_{device}.sp"
     deck.write_text(DIRECT.format(device=device, library=tables.model_library(), length=length, vg=sign * vgs,
-                                  vd=sign * vds, vb=-sign * vsb, diffusion=tables._diffusion(10.0)))
+                                  vd=sign * vds, vb=-sign * vsb, diffusion=diffusion(10.0, 1)))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:]
     values = dict(re.findall(r"^(drain|gm|cgg|gds|sid|high\[\d\]) = (\S+)$", done.stdout, re.MULTILINE))

@@ -39,11 +39,14 @@ def hdl21_python():
     return Path(os.environ.get("ALBSIZER_HDL21_PYTHON", ".venv-hdl21/bin/python"))
 
 
-def write_atomic(path, text):
+def write_atomic(path, content):
+    """Write text or bytes under a temporary name and rename, so no reader sees a partial file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False) as out:
-        out.write(text)
+    mode = "wb" if isinstance(content, bytes) else "w"
+    with tempfile.NamedTemporaryFile(mode, dir=path.parent, prefix=f".{path.name}.", delete=False) as out:
+        out.write(content)
+    os.chmod(out.name, 0o644)
     os.replace(out.name, path)
 
 
@@ -145,7 +148,7 @@ def _num(value):
     return f"{value:g}"
 
 
-def _diffusion(w, nf):
+def diffusion(w, nf):
     finger = w / nf
     drains, sources = (nf + 1) // 2, (nf + 2) // 2
     return (f"ad={_num(drains * finger * DIFFUSION_UM)} as={_num(sources * finger * DIFFUSION_UM)} "
@@ -157,7 +160,7 @@ def render_jinja(cell, pair):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader("templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.filters["num"] = _num
-    return environment.get_template(f"{cell}.spice.j2").render(pair=pair, diffusion=_diffusion)
+    return environment.get_template(f"{cell}.spice.j2").render(pair=pair, diffusion=diffusion)
 
 
 def run_hdl21(cell, sizes_path):

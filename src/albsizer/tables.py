@@ -13,7 +13,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 from pathlib import Path
@@ -22,12 +21,12 @@ import jinja2
 import numpy as np
 
 from . import FlowError
+from .netlist import diffusion, write_atomic
 
 DEVICES = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 KIT = "sky130A"
-DIFFUSION_UM = 0.29
 
 # Operating-point values that ngspice gives for each device
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd")
@@ -166,11 +165,6 @@ def _num(value):
     return f"{value:.6g}"
 
 
-def _diffusion(width):
-    return (f"ad={_num(width * DIFFUSION_UM)} as={_num(width * DIFFUSION_UM)} "
-            f"pd={_num(2 * (width + DIFFUSION_UM))} ps={_num(2 * (width + DIFFUSION_UM))}")
-
-
 def device_names(grid):
     return [f"x{row}_{column}" for row in range(len(grid.lengths)) for column in range(len(grid.vds))]
 
@@ -182,7 +176,7 @@ def render_deck(job, grid, library, templates="templates"):
     environment.filters["num"] = _num
     return environment.get_template("device_sweep.sp.j2").render(
         device=job.device, process=job.process, temp=job.temp, library=library, grid=grid,
-        sign=DEVICES[job.device], vgs_step=grid.vgs[1] - grid.vgs[0], diffusion=_diffusion(grid.width),
+        sign=DEVICES[job.device], vgs_step=grid.vgs[1] - grid.vgs[0], diffusion=diffusion(grid.width, 1),
         devices=device_names(grid), parameters=PARAMETERS)
 
 
@@ -338,15 +332,6 @@ def _metadata(job, grid, kit):
     }
 
 
-def write_atomic_bytes(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("wb", dir=path.parent, prefix=f".{path.name}.", delete=False) as out:
-        out.write(data)
-    os.chmod(out.name, 0o644)
-    os.replace(out.name, path)
-
-
 class Runner:
     """Runs ngspice jobs and stops every one of them when one fails."""
 
@@ -390,12 +375,7 @@ def build_one(job, grid, out, run_root, kit=KIT, runner=None, templates="templat
     folder.mkdir(parents=True)
     (folder / "sweep.sp").write_text(render_deck(job, grid, library, templates))
     log = folder / "ngspice.log"
-    command = ["ngspice", "-b", "sweep.sp"]
-    if runner:
-        status = runner.run(command, folder, log)
-    else:
-        with open(log, "w") as output:
-            status = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
+    status = (runner or Runner()).run(["ngspice", "-b", "sweep.sp"], folder, log)
     errors, lines = _log_errors(log)
     if status or errors or not any("sweep done" in line for line in lines):
         detail = "; ".join(errors[:3]) or (lines[-1].strip() if lines else "no output")
@@ -403,7 +383,7 @@ def build_one(job, grid, out, run_root, kit=KIT, runner=None, templates="templat
     table = _assemble(job, grid, read_raw(folder / "dc.raw"), read_raw(folder / "noise.raw"))
     table.update(_metadata(job, grid, kit))
     path = Path(out) / f"{job.name}.pkl"
-    write_atomic_bytes(path, pickle.dumps(table, protocol=pickle.HIGHEST_PROTOCOL))
+    write_atomic(path, pickle.dumps(table, protocol=pickle.HIGHEST_PROTOCOL))
     for raw in folder.glob("*.raw"):
         raw.unlink()
     return path

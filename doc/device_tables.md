@@ -19,7 +19,7 @@ A file is named after its device, corner and temperature, with m for a minus sig
 | VDS | 0 to 3.3 V in steps of 100 mV |
 | VSB | 0, 0.25, 0.5, 0.75 and 1 V |
 
-Every device is drawn at the reference width of 10 um with one finger, and its drain and source areas follow the netlists' rule (0.29 um of diffusion beyond the gate). The kit's models are binned in width as well as length, so the sizer keeps its finger width at 10 um and scales with fingers and multipliers. For a PMOS the voltages are magnitudes, so VSB is the well above the source.
+Every device is drawn at the reference width of 10 um with one finger, and its drain and source areas, perimeters and squares follow the netlists' rule (0.29 um of diffusion beyond the gate). The kit's models are binned in width as well as length, so the sizer keeps its finger width at 10 um and scales with fingers and multipliers. For a PMOS the voltages are magnitudes, so VSB is the well above the source.
 
 ## Contents
 
@@ -68,7 +68,7 @@ tests/test_tables.py rebuilds a coarse slice (tt, 27 C, L = 1 and 8 um, VGS in 0
 | SID (A^2/Hz) | 6.078e-22 | 6.078e-22 | 2.335e-23 | 2.335e-23 |
 | STH (A^2/Hz) | 9.778e-24 | 9.778e-24 | 1.713e-24 | 1.714e-24 |
 
-gm from the AC analysis is 0.4 % to 0.6 % below the operating-point gm, so gm/ID differs by that much. The test also shows that a halved CGG or a doubled SID falls outside the tolerance.
+GM in the tables is the operating-point gm of the device inside its drain and source diffusion resistance, as ngspice reports it. The AC analysis sees the gm at the terminals, which that resistance lowers by about 1 %, so gm/ID differs by that much. gds falls by the same factor, so gm/gds agrees. The test also shows that a halved CGG or a doubled SID falls outside the tolerance.
 
 ## Noise of the plan's device groups
 
