@@ -37,7 +37,7 @@ Every device is drawn at the reference width of 10 um with one finger, and its d
 
 The grid is stored as L, VGS, VDS and VSB, and the file also holds W, NFING, TEMP (in kelvin, as pygmid's `gamma` expects), TEMPC, CORNER, DEVICE, KIT, FNOISE and INFO. ID/W, gm/ID and fT come from ratios, for example `look_up("GM_ID", ...)` or GM / (2 pi CGG). ngspice reports the intrinsic capacitances without the overlaps, so the overlaps are added when the table is written. In a 10/1 um device in saturation the overlaps are about a quarter of CGG, so leaving them out would raise fT by about a third.
 
-Noise figures are power densities, so they scale with width at a fixed current density. The flicker exponent of these models is below one (0.89 in several nfet bins), so a figure at 100 kHz should not be scaled to another frequency as 1/f. pygmid's `fco` expects a flicker density at 1 Hz, which the tables don't hold. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise. The tables keep the models' values, so STH and SID are negative at VDS = 0 with a high VGS (for example -8.6e-24 A^2/Hz at L = 1 um and VGS = 3.3 V at tt). No device in saturation is affected.
+Noise figures are power densities, so they scale with width at a fixed current density. The flicker exponent of these models is below one (0.89 in several nfet bins), so a figure at 100 kHz should not be scaled to another frequency as 1/f. pygmid's `fco` expects a flicker density at 1 Hz, which the tables don't hold. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise. The tables keep the models' values, so STH, and where flicker noise is small SID too, are negative for an NMOS in the triode region with a high VGS. In the tables that `make benchmark` built on 2026-12-19 this holds for 495 of the 102,510 points of nfet_g5v0d10v5 at tt and 27 C (for example -7.3e-24 A^2/Hz at L = 1 um, VGS = 3.3 V and VDS = 0) and for 1,480 at ff and -40 C, all with VGS of 1.85 V or more and VDS of 0.7 V or less, and none in saturation. The pfet_g5v0d10v5 tables have no negative noise.
 
 ### Mismatch
 
@@ -62,22 +62,22 @@ tests/test_tables.py rebuilds a coarse slice (tt, 27 C, L = 1 and 8 um, VGS in 0
 
 | Entry | nfet, VGS = 1.2 V: table | direct | pfet, VGS = 1.5 V: table | direct |
 |---|---|---|---|---|
-| gm/ID (1/V) | 4.543 | 4.526 | 3.561 | 3.541 |
-| gm/gds | 171.1 | 171.1 | 59.25 | 59.25 |
-| fT (GHz) | 2.681 | 2.675 | 1.375 | 1.372 |
-| SID (A^2/Hz) | 6.078e-22 | 6.078e-22 | 2.335e-23 | 2.335e-23 |
-| STH (A^2/Hz) | 9.778e-24 | 9.778e-24 | 1.713e-24 | 1.714e-24 |
+| gm/ID (1/V) | 4.554 | 4.519 | 3.574 | 3.532 |
+| gm/gds | 171.3 | 171.3 | 59.38 | 59.38 |
+| fT (GHz) | 2.676 | 2.665 | 1.373 | 1.366 |
+| SID (A^2/Hz) | 6.008e-22 | 6.008e-22 | 2.291e-23 | 2.291e-23 |
+| STH (A^2/Hz) | 9.684e-24 | 9.685e-24 | 1.691e-24 | 1.693e-24 |
 
 GM in the tables is the operating-point gm of the device inside its drain and source diffusion resistance, as ngspice reports it. The AC analysis sees the gm at the terminals, which that resistance lowers by about 1 %, so gm/ID differs by that much. gds falls by the same factor, so gm/gds agrees. The test also shows that a halved CGG or a doubled SID falls outside the tolerance.
 
 ## Noise of the plan's device groups
 
-These figures were looked up in the tables that `make tables` built on 2026-12-19, at VDS = 1 V and VSB = 0, with widths scaled from the 10 um reference. They are close to the single-device runs that the plan's noise budget was built on.
+These figures were looked up in the tables that `make benchmark` built on 2026-12-19, at VDS = 1 V and VSB = 0, with widths scaled from the 10 um reference. They are close to the single-device runs that the plan's noise budget was built on.
 
 | Device group | tt, 27 C | ss, 125 C |
 |---|---|---|
 | nfet 20/2 um at 48 uA, drain noise at 100 kHz | 7.3 pA/rtHz (2.5 of it thermal) | 6.4 pA/rtHz |
-| nfet 20/2 um at 40 uA | 6.6 pA/rtHz | 5.8 pA/rtHz |
+| nfet 20/2 um at 40 uA | 6.5 pA/rtHz | 5.8 pA/rtHz |
 | nfet 40/8 um at 50 uA | 2.7 pA/rtHz | 2.6 pA/rtHz |
 | pfet 80/1 um at 20 uA, gm and gm/ID | 298 uS, 14.9 | 241 uS, 12.0 |
 | pfet 80/1 um at 20 uA, input noise at 100 kHz (flicker, thermal) | 7.3 nV/rtHz (4.6, 5.6) | 8.8 nV/rtHz (5.1, 7.2) |
@@ -86,4 +86,12 @@ A diode-connected pfet of 10/1 um at 5 uA needs |VGS| = 1.03 V at ss and 125 C i
 
 ## Build time and size
 
-Each table takes about a minute on one core, most of it in the 335 noise analyses and in setting up the 306 instances of the kit's subcircuit. A table file is 9.8 MB, so the full set takes 295 MB. `make benchmark` times the specification's tables and the full set from an empty build folder.
+A table takes about 50 s when two run at once, most of it in the 335 noise analyses and in setting up the 306 instances of the kit's subcircuit. A table file is 9.8 MB, so the full set takes 295 MB.
+
+| Run (2026-12-19) | Cores | Tables | Time |
+|---|---|---|---|
+| `make benchmark`, from an empty build folder | 8 | the specification's 10 | 174 s |
+| `make benchmark`, from an empty build folder | 8 | all 30 | 364 s |
+| `.ci/run` on a clean clone under `taskset -c 0,1` | 2 | the specification's 10 | 264 s |
+
+With eight runs at once each table takes about 85 s, so eight cores are only about three times as fast as two.
