@@ -148,6 +148,21 @@ def test_direct_comparison_catches_a_factor_of_two(slice_tables, tmp_path):
     assert 2 * table["SID"][at] != pytest.approx(direct["sid"], rel=0.02, abs=0)
 
 
+def test_input_referred_noise_at_a_grid_point(slice_tables):
+    table = tables.Table(slice_tables["pfet_g5v0d10v5-tt-27"])
+    at = (0, 4, 3, 0)
+    flicker, white = table.input_noise(L=1.0, VGS=1.2, VDS=1.65, VSB=0.0)
+    gm = table["GM"][at]
+    assert float(white) == pytest.approx(table["STH"][at] / gm ** 2, rel=1e-9, abs=0)
+    assert float(flicker + white) == pytest.approx(table["SID"][at] / gm ** 2, rel=1e-9, abs=0)
+
+
+def test_input_referred_noise_needs_a_positive_gm(tmp_path):
+    table = synthetic_table(tmp_path / "synthetic.pkl", 0.0, 1.0)
+    with pytest.raises(FlowError, match="gm is not positive"):
+        table.input_noise(L=1.0, VGS=0.5, VDS=0.0, VSB=0.0)
+
+
 # Look-ups between grid values
 
 def synthetic_table(path, low, high):

@@ -486,3 +486,11 @@ class Table:
 
     def look_up(self, out, **where):
         return self.lookup.look_up(out, **where)
+
+    def input_noise(self, **where):
+        """Input-referred flicker and thermal noise at FNOISE, in V^2/Hz, from SID, STH and GM."""
+        gm = np.asarray(self.look_up("GM", **where))
+        if np.any(gm <= 0):
+            raise FlowError(f"{self.path}: gm is not positive at {where}, so no noise can be referred to the gate")
+        white = np.asarray(self.look_up("STH", **where)) / gm ** 2
+        return np.asarray(self.look_up("SID", **where)) / gm ** 2 - white, white

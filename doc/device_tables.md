@@ -37,7 +37,7 @@ Every device is drawn at the reference width of 10 um with one finger, and its d
 
 The grid is stored as L, VGS, VDS and VSB, and the file also holds W, NFING, TEMP (in kelvin, as pygmid's `gamma` expects), TEMPC, CORNER, DEVICE, KIT, FNOISE and INFO. ID/W, gm/ID and fT come from ratios, for example `look_up("GM_ID", ...)` or GM / (2 pi CGG). ngspice reports the intrinsic capacitances without the overlaps, so the overlaps are added when the table is written. In a 10/1 um device in saturation the overlaps are about a quarter of CGG, so leaving them out would raise fT by about a third.
 
-Noise figures are power densities, so they scale with width at a fixed current density. The flicker exponent of these models is below one (0.89 in several nfet bins), so a figure at 100 kHz should not be scaled to another frequency as 1/f. pygmid's `fco` expects a flicker density at 1 Hz, which the tables don't hold. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise. The tables keep the models' values, so STH, and where flicker noise is small SID too, are negative for an NMOS in the triode region with a high VGS. In the tables that `make benchmark` built on 2026-12-19 this holds for 495 of the 102,510 points of nfet_g5v0d10v5 at tt and 27 C (for example -7.3e-24 A^2/Hz at L = 1 um, VGS = 3.3 V and VDS = 0) and for 1,480 at ff and -40 C, all with VGS of 1.85 V or more and VDS of 0.7 V or less, and none in saturation. The pfet_g5v0d10v5 tables have no negative noise.
+Noise figures are power densities, so they scale with width at a fixed current density. `Table.input_noise` refers them to the gate, as the flicker and the thermal part of the input noise at 100 kHz (SID and STH over GM squared), which is what the noise budget adds up. The flicker exponent of these models is below one (0.89 in several nfet bins), so a figure at 100 kHz should not be scaled to another frequency as 1/f. pygmid's `fco` expects a flicker density at 1 Hz, which the tables don't hold. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise. The tables keep the models' values, so STH, and where flicker noise is small SID too, are negative for an NMOS in the triode region with a high VGS. In the tables that `make benchmark` built on 2026-12-19 this holds for 495 of the 102,510 points of nfet_g5v0d10v5 at tt and 27 C (for example -7.3e-24 A^2/Hz at L = 1 um, VGS = 3.3 V and VDS = 0) and for 1,480 at ff and -40 C, all with VGS of 1.85 V or more and VDS of 0.7 V or less, and none in saturation. The pfet_g5v0d10v5 tables have no negative noise.
 
 ### Mismatch
 
