@@ -13,7 +13,7 @@ ALBSIZER = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m albsizer.cli
 
 .PHONY: all venv tables netlist layout rules test signoff benchmark lock clean
 
-all: spec-tables netlist layout rules
+all: tables netlist layout rules
 
 venv: .venv/.done .venv-hdl21/.done
 
@@ -29,20 +29,22 @@ venv: .venv/.done .venv-hdl21/.done
 	.venv-hdl21/bin/pip install --quiet hdl21 sky130-hdl21
 	touch $@
 
-# Device tables: the specification's corners for the main job, every corner with plots on request
-TABLE_SOURCES := src/albsizer/tables.py templates/device_sweep.sp.j2
+# Device tables: every corner with charts; spec-tables builds only the specification's corners
+TABLE_SOURCES := src/albsizer/tables.py src/albsizer/plots.py templates/device_sweep.sp.j2
+ALL_TABLES := build/tables/.all-corners
 SPEC_TABLES := build/tables/.spec-corners
 
 .PHONY: spec-tables
+tables: $(ALL_TABLES)
 spec-tables: $(SPEC_TABLES)
+
+$(ALL_TABLES): $(TABLE_SOURCES) | venv
+	$(ALBSIZER) tables --plot
+	touch $@ $(SPEC_TABLES)
 
 $(SPEC_TABLES): $(TABLE_SOURCES) $(SPEC) signoff/fc_ota.limits.toml | venv
 	$(ALBSIZER) tables --spec $(SPEC)
 	touch $@
-
-tables: venv
-	$(ALBSIZER) tables --plot
-	touch $(SPEC_TABLES)
 
 NETLISTS := build/fc_ota/fc_ota_pair.spice build/fc_ota/design.tcl
 NETLIST_SOURCES := $(SPEC) specs/fc_ota_pair.toml $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)

@@ -35,7 +35,7 @@ Both create the two Python environments on first use (`make venv`). CI runs `.ci
 
 | Step | Command | Output |
 |---|---|---|
-| Device tables | `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at 5 process corners and 3 temperatures, charts in build/tables/plots/; `make` builds only the specification's corners (`albsizer tables --spec`) |
+| Device tables | `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at 5 process corners and 3 temperatures, charts in build/tables/plots/; `make spec-tables` builds only the specification's corners (`albsizer tables --spec`) |
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |

@@ -4,8 +4,8 @@ The sizer works from gm/ID tables of the two thick-oxide devices, nfet_g5v0d10v5
 
 | Command | Tables | Where |
 |---|---|---|
-| `make tables` (`albsizer tables --plot`) | all 30, with charts | build/tables/DEVICE-CORNER-TEMP.pkl, build/tables/plots/ |
-| `make` (`albsizer tables --spec specs/fc_ota.toml`) | the 10 at the specification's corners | build/tables/ |
+| `make tables` (`albsizer tables --plot`), also part of `make` | all 30, with charts | build/tables/DEVICE-CORNER-TEMP.pkl, build/tables/plots/ |
+| `make spec-tables` (`albsizer tables --spec specs/fc_ota.toml`) | the 10 at the specification's corners | build/tables/ |
 | `albsizer tables --device D --process P --temp T` | a selection | build/tables/ |
 
 A file is named after its device, corner and temperature, with m for a minus sign (nfet_g5v0d10v5-ff-m40.pkl).
@@ -92,6 +92,7 @@ A table takes about 50 s when two run at once, most of it in the 335 noise analy
 |---|---|---|---|
 | `make benchmark`, from an empty build folder | 8 | the specification's 10 | 174 s |
 | `make benchmark`, from an empty build folder | 8 | all 30 | 364 s |
-| `.ci/run` on a clean clone under `taskset -c 0,1` | 2 | the specification's 10 | 264 s |
+| `.ci/run` on a clean clone under `taskset -c 0,1`, at a commit whose `make` built only the specification's corners | 2 | the specification's 10 | 264 s |
+| `taskset -c 0,1 make tables` from an empty build/tables | 2 | all 30 | 788 s |
 
-With eight runs at once each table takes about 85 s, so eight cores are only about three times as fast as two.
+With eight runs at once each table takes about 85 s, so eight cores are only about twice as fast as two.
