@@ -1,12 +1,14 @@
 """Design charts of the device tables."""
 
+import io
 import os
 from pathlib import Path
 
 import numpy as np
 
 from . import FlowError
-from .tables import load, table_name
+from .netlist import write_atomic
+from .tables import DEVICES, load, table_name
 
 # tt and the two extremes of the specification's corners
 PLOTTED = (("tt", 27), ("ss", 125), ("ff", -40))
@@ -58,20 +60,18 @@ def chart(table, path):
     figure.suptitle(f"{table['DEVICE']}, {table['CORNER']} corner, {table['TEMPC']} C, "
                     f"W = {table['W']:g} um, VDS = {CHART_VDS:g} V, VSB = 0 (albsizer tables --plot)")
     figure.tight_layout()
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.tmp.png")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(temporary, dpi=80)
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=80)
     plt.close(figure)
-    os.replace(temporary, path)
-    return path
+    write_atomic(path, image.getvalue())
+    return Path(path)
 
 
 def table_plots(paths, out):
     """Charts of those tables that are at tt or at an extreme corner."""
     by_name = {Path(path).stem: Path(path) for path in paths}
     written = []
-    for device in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+    for device in DEVICES:
         for process, temp in PLOTTED:
             name = table_name(device, process, temp)
             if name in by_name:

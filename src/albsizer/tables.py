@@ -313,7 +313,7 @@ def _assemble(job, grid, dc_plots, noise_plots):
     return table
 
 
-def _metadata(job, grid, kit):
+def _metadata(job, grid, kit, avt):
     return {
         "INFO": f"{kit} {job.device}, {job.process} corner, {job.temp} C, W = {grid.width:g} um, written by albsizer tables",
         "KIT": kit,
@@ -324,7 +324,7 @@ def _metadata(job, grid, kit):
         "W": grid.width,
         "NFING": 1,
         "FNOISE": grid.noise_hz,
-        "AVT": mismatch_coefficient(job.device, kit),
+        "AVT": avt,
         "L": np.array(grid.lengths, dtype=float),
         "VGS": np.array(grid.vgs, dtype=float),
         "VDS": np.array(grid.vds, dtype=float),
@@ -366,9 +366,8 @@ def _log_errors(log):
     return errors, lines
 
 
-def build_one(job, grid, out, run_root, kit=KIT, runner=None, templates="templates"):
+def build_one(job, grid, out, run_root, library, avt, kit=KIT, runner=None, templates="templates"):
     """Sweep one device at one corner and write out/NAME.pkl; return its path."""
-    library = model_library(kit)
     folder = Path(run_root) / job.name
     if folder.exists():
         shutil.rmtree(folder)
@@ -381,7 +380,7 @@ def build_one(job, grid, out, run_root, kit=KIT, runner=None, templates="templat
         detail = "; ".join(errors[:3]) or (lines[-1].strip() if lines else "no output")
         raise FlowError(f"ngspice failed for {job} (exit {status}, log {log}): {detail}")
     table = _assemble(job, grid, read_raw(folder / "dc.raw"), read_raw(folder / "noise.raw"))
-    table.update(_metadata(job, grid, kit))
+    table.update(_metadata(job, grid, kit, avt))
     path = Path(out) / f"{job.name}.pkl"
     write_atomic(path, pickle.dumps(table, protocol=pickle.HIGHEST_PROTOCOL))
     for raw in folder.glob("*.raw"):
@@ -418,9 +417,8 @@ def build(selected, grid=GRID, out="build/tables", workers=None, kit=KIT, templa
     if not shutil.which("ngspice"):
         raise FlowError("ngspice is not on the PATH")
     _check_grid(grid)
-    model_library(kit)
-    for device in {job.device for job in selected}:
-        mismatch_coefficient(device, kit)
+    library = model_library(kit)
+    avt = {device: mismatch_coefficient(device, kit) for device in {job.device for job in selected}}
     workers = max(1, min(workers or default_workers(), len(selected)))
     out = Path(out)
     run_root = out / "run"
@@ -428,7 +426,8 @@ def build(selected, grid=GRID, out="build/tables", workers=None, kit=KIT, templa
     bar = Progress(len(selected)) if progress else None
     written = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(build_one, job, grid, out, run_root, kit, runner, templates): job for job in selected}
+        futures = {pool.submit(build_one, job, grid, out, run_root, library, avt[job.device], kit, runner, templates): job
+                   for job in selected}
         try:
             for future in concurrent.futures.as_completed(futures):
                 written.append(future.result())
