@@ -46,13 +46,33 @@ $(SPEC_TABLES): $(TABLE_SOURCES) $(SPEC) signoff/fc_ota.limits.toml | venv
 	$(ALBSIZER) tables --spec $(SPEC)
 	touch $@
 
-NETLISTS := build/fc_ota/fc_ota_pair.spice build/fc_ota/design.tcl
-NETLIST_SOURCES := $(SPEC) specs/fc_ota_pair.toml $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)
+NETLISTS := $(patsubst %,build/fc_ota/%.spice,fc_ota_pair fc_ota_dac fc_ota_core fc_ota) build/fc_ota/design.tcl
+NETLIST_SOURCES := $(SPEC) specs/fc_ota_sizes.toml $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)
 
 netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(NETLIST_SOURCES) | venv
 	$(ALBSIZER) netlist $(SPEC)
+
+# The figure in doc/ is committed, so it is drawn again only on request
+SCHEMATIC := doc/fc_ota_schematic.svg
+
+.PHONY: schematic
+schematic: $(SCHEMATIC)
+
+$(SCHEMATIC): build/fc_ota/fc_ota_core.spice src/albsizer/schematic.py | venv
+	$(ALBSIZER) schematic build/fc_ota/fc_ota_core.spice --out $@
+
+# Cross-checks and design-review runs on the schematic
+.PHONY: gbw-check op-point cm-sweep
+gbw-check: netlist
+	$(ALBSIZER) gbw-check $(SPEC)
+
+op-point: netlist
+	$(ALBSIZER) op
+
+cm-sweep: netlist
+	signoff sim signoff/fc_ota.toml cm_sweep --corner ss_hot --schematic
 
 include layout/layout.mk
 include layout/rules/rules.mk

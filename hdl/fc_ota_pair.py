@@ -1,7 +1,4 @@
-"""Hdl21 generator of fc_ota_pair, run in .venv-hdl21.
-
-usage: python hdl/fc_ota_pair.py SIZES.toml OUT.spice
-"""
+"""Hdl21 generator of fc_ota_pair, run in .venv-hdl21."""
 
 import sys
 import tomllib
@@ -40,30 +37,36 @@ def mos_params(w, l, nf, m):
     )
 
 
-def fc_ota_pair(pair):
+def mos(device, size, d, g, s, b, m=None):
+    """An instance of one sizes group, with m in place of the group's own if given."""
+    params = mos_params(size["w"], size["l"], size["nf"], size["m"] if m is None else m)
+    return primitive(device)(params)(d=d, g=g, s=s, b=b)
+
+
+def fc_ota_pair(sizes):
     @h.module
     class fc_ota_pair:
         INP, INN = h.Inputs(2)
         FOLDN, FOLDP = h.Outputs(2)
         TAIL, VSS = h.Ports(2)
 
-    mos = primitive(pair["device"])
-    unit = dict(w=pair["w"], l=pair["l"], nf=pair["nf"])
+    pair = sizes["pair"]
+    device = pair["device"]
     cell = fc_ota_pair
-    cell.m1 = mos(mos_params(**unit, m=pair["units"]))(d=cell.FOLDN, g=cell.INP, s=cell.TAIL, b=cell.TAIL)
-    cell.m2 = mos(mos_params(**unit, m=pair["units"]))(d=cell.FOLDP, g=cell.INN, s=cell.TAIL, b=cell.TAIL)
+    cell.m1 = mos(device, pair, cell.FOLDN, cell.INP, cell.TAIL, cell.TAIL, m=pair["units"])
+    cell.m2 = mos(device, pair, cell.FOLDP, cell.INN, cell.TAIL, cell.TAIL, m=pair["units"])
     if pair["dummies"]:
-        cell.md = mos(mos_params(**unit, m=pair["dummies"]))(d=cell.TAIL, g=cell.TAIL, s=cell.TAIL, b=cell.TAIL)
+        cell.md = mos(device, pair, cell.TAIL, cell.TAIL, cell.TAIL, cell.TAIL, m=pair["dummies"])
     return cell
 
 
-def main(argv):
+def main(argv, generator):
     if len(argv) != 3:
-        sys.exit(__doc__.strip().splitlines()[-1])
-    pair = tomllib.loads(Path(argv[1]).read_text())["pair"]
+        sys.exit(f"usage: python {argv[0]} SIZES.toml OUT.spice")
+    sizes = tomllib.loads(Path(argv[1]).read_text())
     with open(argv[2], "w") as out:
-        h.netlist(fc_ota_pair(pair), out, fmt="spice")
+        h.netlist(generator(sizes), out, fmt="spice")
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main(sys.argv, fc_ota_pair)

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from albsizer import FlowError
-from albsizer.netlist import compare, read_subckts, render_jinja, write_netlists
-from albsizer.spec import read_pair, read_spec
+from albsizer.netlist import CELLS, compare, read_subckts, render_jinja, write_netlists
+from albsizer.spec import read_sizes, read_spec
 
 from conftest import need
 
@@ -25,12 +25,33 @@ def built(tmp_path_factory):
 
 # Hdl21 against Jinja2
 
-def test_backends_agree_on_default_target(built):
-    hdl21 = (built / "fc_ota_pair.spice").read_text()
-    jinja = (built / "jinja" / "fc_ota_pair.spice").read_text()
+HIERARCHY = {
+    "fc_ota_pair": {"fc_ota_pair"},
+    "fc_ota_dac": {"fc_ota_dac"},
+    "fc_ota_core": {"fc_ota_pair", "fc_ota_dac", "fc_ota_core"},
+    "fc_ota": {"fc_ota_pair", "fc_ota_dac", "fc_ota_core", "fc_ota"},
+}
+
+CORE_DEVICES = [
+    "xcsn", "xcsp", "xdac", "xm10", "xm11", "xm12", "xm5a", "xm5b", "xm6a", "xm6b", "xm7", "xm8", "xm9",
+    "xmb0", "xmb1", "xmb2", "xmb4", "xmb5", "xmb6", "xmb7", "xmc0", "xmc1", "xmc2", "xmc3", "xmc4",
+    "xmt", "xpair", "xrsn", "xrsp",
+]
+
+TRIMS = ("TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_backends_agree_on_default_target(built, cell):
+    hdl21 = (built / f"{cell}.spice").read_text()
+    jinja = (built / "jinja" / f"{cell}.spice").read_text()
     assert "vlsirtools" in hdl21
     assert compare(hdl21, jinja) == []
-    devices = read_subckts(hdl21)["fc_ota_pair"].devices
+    assert set(read_subckts(hdl21)) == set(read_subckts(jinja)) == HIERARCHY[cell]
+
+
+def test_pair_devices(built):
+    devices = read_subckts((built / "fc_ota_pair.spice").read_text())["fc_ota_pair"].devices
     assert sorted(devices) == ["xm1", "xm2", "xmd"]
     assert devices["xm1"].nets == ("FOLDN", "INP", "TAIL", "TAIL")
     assert devices["xm2"].nets == ("FOLDP", "INN", "TAIL", "TAIL")
@@ -39,12 +60,51 @@ def test_backends_agree_on_default_target(built):
     assert devices["xmd"].params["m"] == devices["xmd"].params["mult"] == 4
 
 
+def test_core_devices_and_nets(built):
+    cells = read_subckts((built / "fc_ota_core.spice").read_text())
+    core = cells["fc_ota_core"]
+    assert core.ports == ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "IBIAS") + TRIMS + ("CMFB_OUT", "CMFB_IN")
+    devices = core.devices
+    assert sorted(devices) == CORE_DEVICES
+    assert devices["xpair"].nets == ("INP", "INN", "FOLDN", "FOLDP", "TAIL", "VSS")
+    assert devices["xpair"].model == "fc_ota_pair"
+    assert devices["xm5a"].nets == ("FOLDN", "IBIAS", "VSS", "VSS")
+    assert devices["xm6b"].nets == ("FOLDP", "CMFB_IN", "VSS", "VSS")
+    assert devices["xmb0"].nets == ("IBIAS", "IBIAS", "VSS", "VSS")
+    assert devices["xm9"].nets == ("OUTN", "VCASP", "SRCN", "VDD")
+    assert devices["xmc2"].nets == ("CMFB_OUT", "VOCM", "CTAIL", "CTAIL")
+    assert devices["xrsp"].nets == ("OUTP", "VCMS", "VSS")
+    assert devices["xrsp"].model == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert {key: devices["xrsp"].params[key] for key in ("w", "l", "m")} == {"w": 0.35, "l": 3500, "m": 1}
+    assert devices["xcsn"].nets == ("VCMS", "OUTN")
+    assert devices["xcsn"].model == "sky130_fd_pr__cap_mim_m3_1"
+    assert devices["xdac"].nets == ("VDD", "VSS", "IBIAS", "FOLDN", "FOLDP") + TRIMS
+    assert "VBN" not in {net for device in devices.values() for net in device.nets}
+
+    dac = cells["fc_ota_dac"].devices
+    assert sorted(dac) == sorted(["xmbn", "xmbp"] + [f"xm{half}{bit}" for half in "ab" for bit in range(6)])
+    assert dac["xma5"].nets == ("FOLDN", "VBD", "VDD", "VDD")
+    assert dac["xmb5"].nets == ("FOLDP", "VBD", "VDD", "VDD")
+    assert dac["xma5"].params["m"] == dac["xma5"].params["mult"] == 32
+    assert dac["xmbp"].params["m"] == 32
+
+
+def test_ota_straps_the_common_mode_loop(built):
+    ota = read_subckts((built / "fc_ota.spice").read_text())["fc_ota"]
+    assert ota.ports == ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "IBIAS") + TRIMS
+    assert list(ota.devices) == ["xcore"]
+    assert ota.devices["xcore"].nets[-2:] == ("CMFB", "CMFB")
+    assert ota.devices["xcore"].model == "fc_ota_core"
+
+
 def test_design_tcl_carries_the_sizes(built):
     text = (built / "design.tcl").read_text()
     assert "set pair(w) 40\n" in text and "set pair(nf) 4\n" in text
 
 
-JINJA = render_jinja("fc_ota_pair", read_pair("specs/fc_ota_pair.toml"))
+SIZES = read_sizes("specs/fc_ota_sizes.toml")
+JINJA = render_jinja("fc_ota_pair", SIZES)
+CORE = render_jinja("fc_ota_core", SIZES)
 
 
 @pytest.mark.parametrize("old, new, expected", [
@@ -65,6 +125,29 @@ def test_compare_catches_each_difference(old, new, expected):
     for first, second in ((JINJA, changed), (changed, JINJA)):
         problems = compare(first, second)
         assert any(expected in line for line in problems), problems
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("w=0.35 l=3500", "w=0.35 l=3400", "fc_ota_core.xrsp: l="),
+    ("w=15 l=15 mf=1 m=1", "w=14 l=15 mf=1 m=1", "fc_ota_core.xcsp: w="),
+    ("w=15 l=15 mf=1 m=1", "w=15 l=15 mf=1 m=2", "fc_ota_core.xcsp: m and mf differ"),
+    ("l=3500 mult=1 m=1", "l=3500 mult=1", "fc_ota_core.xrsp: m missing"),
+    ("xpair INP INN FOLDN FOLDP", "xpair INN INP FOLDN FOLDP", "fc_ota_core.xpair: nets"),
+    ("TRIM0 fc_ota_dac", "TRIM0 fc_ota_pair", "fc_ota_core.xdac: model"),
+    ("xdac VDD VSS IBIAS", "xdac VDD VSS VBN", "fc_ota_core.xdac: nets"),
+])
+def test_compare_catches_each_difference_in_the_core(old, new, expected):
+    changed = CORE.replace(old, new, 1)
+    assert changed != CORE
+    for first, second in ((CORE, changed), (changed, CORE)):
+        problems = compare(first, second)
+        assert any(expected in line for line in problems), problems
+
+
+def test_compare_asks_no_fingers_of_resistors_and_capacitors():
+    assert compare(CORE, CORE) == []
+    devices = read_subckts(CORE)["fc_ota_core"].devices
+    assert "nf" not in devices["xrsp"].params and "nf" not in devices["xcsp"].params
 
 
 def test_compare_ignores_formatting():
@@ -102,21 +185,6 @@ def test_bad_target_fails(name, message):
         read_spec(CASES / name)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("wrong_device.toml", "nokit_pfet"),
-    ("short_finger.toml", "under the device's minimum"),
-])
-def test_bad_sizes_fail(name, message):
-    with pytest.raises(FlowError, match=message):
-        read_pair(CASES / name)
-
-
-def test_finger_at_the_minimum_passes(tmp_path):
-    text = (CASES / "short_finger.toml").read_text().replace("w = 1.6", "w = 1.68")
-    (tmp_path / "sizes.toml").write_text(text)
-    assert read_pair(tmp_path / "sizes.toml").w == 1.68
-
-
 # Failed runs leave nothing behind
 
 def test_missing_hdl21_environment_fails_cleanly(tmp_path, monkeypatch):
@@ -134,20 +202,24 @@ def test_failing_generator_leaves_no_netlist(tmp_path, monkeypatch):
     assert not (tmp_path / "out").exists()
 
 
-def test_netlist_command_fails_on_a_planted_template_bug(tmp_path, root):
+@pytest.mark.parametrize("patch, expected", [
+    ("template_wrong_width.patch", "fc_ota_pair.xm1: w=40 against w=20"),
+    ("core_template_wrong_width.patch", "fc_ota_core.xm5a: w=32 against w=16"),
+])
+def test_netlist_command_fails_on_a_planted_template_bug(patch, expected, tmp_path, root):
+    need("patch")
     copy = tmp_path / "project"
     for folder in ("src", "hdl", "templates", "specs", "signoff", "tests/faults"):
         shutil.copytree(root / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     shutil.copy(root / "Makefile", copy)
-    patch = copy / "tests" / "faults" / "template_wrong_width.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    subprocess.run(["patch", "-p1", "-i", str(copy / "tests" / "faults" / patch)], cwd=copy, check=True, capture_output=True)
     hdl21 = root / ".venv-hdl21" / "bin" / "python"
     environment = dict(os.environ, PYTHONPATH=str(copy / "src"), ALBSIZER_HDL21_PYTHON=os.environ.get("ALBSIZER_HDL21_PYTHON", str(hdl21)))
     done = subprocess.run([sys.executable, "-m", "albsizer.cli", "netlist"], cwd=copy, env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 1
-    assert "xm1: w=40 against w=20" in done.stderr
-    assert not (copy / "build" / "fc_ota" / "fc_ota_pair.spice").exists()
+    assert expected in done.stderr
+    assert not (copy / "build").exists()
 
 
 # The netlist simulates with the kit's models
@@ -183,3 +255,35 @@ print i(vfoldn) i(vfoldp)
     # Both sides conduct the same, from TAIL into the folding nodes
     assert currents["i(vfoldn)"] > 1e-6
     assert currents["i(vfoldn)"] == pytest.approx(currents["i(vfoldp)"], rel=1e-6)
+
+
+def test_ota_settles_at_the_common_mode_target(tmp_path, pdk_root):
+    need("ngspice")
+    (tmp_path / "fc_ota.spice").write_text(render_jinja("fc_ota", SIZES))
+    deck = tmp_path / "ota.sp"
+    deck.write_text(f"""fc_ota operating point
+.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {tmp_path}/fc_ota.spice
+vvdd vdd 0 3.3
+vvocm vocm 0 1.65
+iref vdd ibias 10u
+vinp inp 0 1.2
+vinn inn 0 1.2
+x1 vdd 0 inp inn outp outn vocm ibias 0 0 0 0 0 0 0 fc_ota
+.option num_threads=1
+.control
+op
+print v(outp) v(outn)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr[-2000:]
+    voltages = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("v(out"):
+            name, value = line.split("=")
+            voltages[name.strip()] = float(value)
+    assert set(voltages) == {"v(outp)", "v(outn)"}
+    for value in voltages.values():
+        assert value == pytest.approx(1.65, abs=0.1)

@@ -5,6 +5,9 @@ import sys
 
 from . import FlowError
 from . import benchmark
+from . import crosscheck
+from . import datasheet
+from . import schematic
 from . import tables
 from .netlist import write_netlists
 from .spec import read_spec
@@ -39,6 +42,35 @@ def _tables(args):
     print(f"{len(written)} tables written")
 
 
+def _gbw_check(args):
+    spec = read_spec(args.spec)
+    check = crosscheck.check_gbw(args.netlist, spec.sizes.sense_cap, cload=spec.bench["cload_pf"] * 1e-12)
+    print(check.report())
+    if not check.passed():
+        raise FlowError("the ac bench's GBW differs from the hand calculation by more than "
+                        f"{crosscheck.GBW_TOLERANCE:.0%}")
+
+
+def _op(args):
+    print(crosscheck.operating_point(args.netlist), end="")
+
+
+def _figures(args):
+    corners = [corner["name"] for corner in read_spec(args.spec).limits["corner"]]
+    table = datasheet.corner_table(datasheet.read_values(args.values), corners, args.source)
+    if args.out:
+        from .netlist import write_atomic
+
+        write_atomic(args.out, table)
+    else:
+        print(table, end="")
+
+
+def _schematic(args):
+    written = schematic.draw(args.netlist, args.out, cell=args.cell)
+    print(f"schematic of {args.cell} in {written}")
+
+
 def _benchmark(args):
     print(benchmark.run(), end="")
 
@@ -63,6 +95,28 @@ def main(argv=None):
     sweep.add_argument("--out", default="build/tables")
     sweep.add_argument("--plot", action="store_true", help="also plot the tables at tt and the extreme corners")
     sweep.set_defaults(run=_tables)
+
+    gbw = commands.add_parser("gbw-check", help="hold the ac bench's GBW at tt against gm1 over the output capacitance")
+    gbw.add_argument("spec", nargs="?", default="specs/fc_ota.toml")
+    gbw.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
+    gbw.set_defaults(run=_gbw_check)
+
+    point = commands.add_parser("op", help="print the operating point of the op bench at tt as Markdown tables")
+    point.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
+    point.set_defaults(run=_op)
+
+    figures = commands.add_parser("figures", help="tabulate a signoff run's figures by corner")
+    figures.add_argument("spec", nargs="?", default="specs/fc_ota.toml")
+    figures.add_argument("--values", default="build/signoff/fc_ota/spec/values.csv")
+    figures.add_argument("--source", required=True, help="the run that made the figures, for the table's first line")
+    figures.add_argument("--out", help="write the table here instead of printing it")
+    figures.set_defaults(run=_figures)
+
+    drawing = commands.add_parser("schematic", help="draw the OTA core from its netlist as an SVG figure")
+    drawing.add_argument("netlist", nargs="?", default="build/fc_ota/fc_ota_core.spice")
+    drawing.add_argument("--cell", default="fc_ota_core")
+    drawing.add_argument("--out", default="doc/fc_ota_schematic.svg")
+    drawing.set_defaults(run=_schematic)
 
     timing = commands.add_parser("benchmark", help="time a clean build and the signoff run")
     timing.set_defaults(run=_benchmark)

@@ -15,9 +15,12 @@ import jinja2
 
 from . import FlowError
 
-CELLS = ("fc_ota_pair",)
+CELLS = ("fc_ota_pair", "fc_ota_dac", "fc_ota_core", "fc_ota")
 DIFFUSION_UM = 0.29
-COMPARED = ("w", "l", "nf", "m")
+
+# Compared values and the kit's own parallel count that must equal m, by device kind
+COMPARED = {"mos": ("w", "l", "nf", "m"), "resistor": ("w", "l", "m"), "capacitor": ("w", "l", "m")}
+MULTIPLIER = {"mos": "mult", "resistor": "mult", "capacitor": "mf"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -109,11 +112,46 @@ def read_subckts(text, where="netlist"):
     return found
 
 
-def compare(first, second, names=("hdl21", "jinja")):
-    """Differences of two netlists in devices, nets, w, l, nf and m, as lines."""
-    left, right = read_subckts(first, names[0]), read_subckts(second, names[1])
+def _kind(device, cells):
+    model = device.model.lower()
+    if device.model in cells:
+        return "subckt"
+    if model.startswith("sky130_fd_pr__") and "fet_" in model:
+        return "mos"
+    if model.startswith("sky130_fd_pr__res_"):
+        return "resistor"
+    if model.startswith("sky130_fd_pr__cap_"):
+        return "capacitor"
+    return None
+
+
+def _compare_devices(cell, a, b, kind, names):
     problems = []
-    for cell in sorted(set(left) | set(right)):
+    if kind == "subckt":
+        keys = sorted(set(a.params) | set(b.params))
+    elif kind is None:
+        keys = [key for key in ("w", "l", "nf", "m") if key in a.params or key in b.params]
+    else:
+        keys = COMPARED[kind]
+    for key in keys:
+        x, y = a.params.get(key), b.params.get(key)
+        if x is None or y is None:
+            problems.append(f"{cell}.{a.name}: {key} missing in {names[0] if x is None else names[1]}")
+        elif abs(x - y) > 1e-9 * max(abs(x), abs(y)):
+            problems.append(f"{cell}.{a.name}: {key}={x:g} against {key}={y:g}")
+    if kind in MULTIPLIER:
+        multiplier = MULTIPLIER[kind]
+        if a.params.get(multiplier) != a.params.get("m") or b.params.get(multiplier) != b.params.get("m"):
+            problems.append(f"{cell}.{a.name}: m and {multiplier} differ")
+    return problems
+
+
+def compare(first, second, names=("hdl21", "jinja")):
+    """Differences of two netlists in ports, devices, models, nets and sizes, as lines."""
+    left, right = read_subckts(first, names[0]), read_subckts(second, names[1])
+    cells = set(left) | set(right)
+    problems = []
+    for cell in sorted(cells):
         if cell not in left or cell not in right:
             problems.append(f"{cell}: only in {names[0] if cell in left else names[1]}")
             continue
@@ -129,14 +167,10 @@ def compare(first, second, names=("hdl21", "jinja")):
                 problems.append(f"{cell}.{device}: model {a.model} against {b.model}")
             if a.nets != b.nets:
                 problems.append(f"{cell}.{device}: nets {' '.join(a.nets)} against {' '.join(b.nets)}")
-            for key in COMPARED:
-                x, y = a.params.get(key), b.params.get(key)
-                if x is None or y is None:
-                    problems.append(f"{cell}.{device}: {key} missing in {names[0] if x is None else names[1]}")
-                elif abs(x - y) > 1e-9 * max(abs(x), abs(y)):
-                    problems.append(f"{cell}.{device}: {key}={x:g} against {key}={y:g}")
-            if a.params.get("mult") != a.params.get("m") or b.params.get("mult") != b.params.get("m"):
-                problems.append(f"{cell}.{device}: m and mult differ")
+            kind = _kind(a, cells)
+            if kind != _kind(b, cells):
+                continue
+            problems += _compare_devices(cell, a, b, kind, names)
     if not left:
         problems.append(f"{names[0]}: no .subckt")
     return problems
@@ -156,25 +190,35 @@ def diffusion(w, nf):
             f"nrd={_num(DIFFUSION_UM / w)} nrs={_num(DIFFUSION_UM / w)}")
 
 
-def render_jinja(cell, pair):
+def render_jinja(cell, sizes):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader("templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.filters["num"] = _num
-    return environment.get_template(f"{cell}.spice.j2").render(pair=pair, diffusion=diffusion)
+    return environment.get_template(f"{cell}.spice.j2").render(sizes=sizes, pair=sizes.pair, diffusion=diffusion)
 
 
-def run_hdl21(cell, sizes_path):
+def run_hdl21(cells, sizes_path):
+    """{cell: netlist} from the cells' generators, run side by side."""
     python = hdl21_python()
     if not python.exists():
         raise FlowError(f"no Hdl21 environment at {python}: run 'make venv' or set ALBSIZER_HDL21_PYTHON")
     with tempfile.TemporaryDirectory() as folder:
-        out = Path(folder) / f"{cell}.spice"
-        done = subprocess.run([str(python), str(Path("hdl") / f"{cell}.py"), str(sizes_path), str(out)],
-                              capture_output=True, text=True)
-        if done.returncode or not out.is_file():
-            tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
-            raise FlowError(f"Hdl21 generator of {cell} failed (exit {done.returncode}): " + " | ".join(tail))
-        return out.read_text()
+        runs = {}
+        for cell in cells:
+            out = Path(folder) / f"{cell}.spice"
+            command = [str(python), str(Path("hdl") / f"{cell}.py"), str(sizes_path), str(out)]
+            runs[cell] = (out, subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
+        failures, written = [], {}
+        for cell, (out, process) in runs.items():
+            stdout, stderr = process.communicate()
+            if process.returncode or not out.is_file():
+                tail = (stderr or stdout).strip().splitlines()[-5:]
+                failures.append(f"Hdl21 generator of {cell} failed (exit {process.returncode}): " + " | ".join(tail))
+            else:
+                written[cell] = out.read_text()
+        if failures:
+            raise FlowError("\n".join(failures))
+        return written
 
 
 def design_tcl(spec):
@@ -185,21 +229,22 @@ def design_tcl(spec):
 
 
 def write_netlists(spec, out, backend="hdl21"):
-    """Write every cell's netlist into out; with both backends the two must agree."""
+    """Write every cell's netlist into out, once the two backends agree on every cell."""
     out = Path(out)
-    written = {}
+    jinja_texts = {}
     for cell in CELLS:
-        jinja_text = render_jinja(cell, spec.pair)
-        read_subckts(jinja_text, f"jinja {cell}")
-        if backend == "jinja":
-            written[cell] = jinja_text
-            continue
-        hdl21_text = run_hdl21(cell, spec.pair_path)
-        problems = compare(hdl21_text, jinja_text)
-        if problems:
-            raise FlowError(f"the Hdl21 and Jinja2 netlists of {cell} differ:\n  " + "\n  ".join(problems))
-        written[cell] = hdl21_text
-        write_atomic(out / "jinja" / f"{cell}.spice", jinja_text)
+        jinja_texts[cell] = render_jinja(cell, spec.sizes)
+        read_subckts(jinja_texts[cell], f"jinja {cell}")
+    if backend == "jinja":
+        written = jinja_texts
+    else:
+        written = run_hdl21(CELLS, spec.sizes_path)
+        for cell in CELLS:
+            problems = compare(written[cell], jinja_texts[cell])
+            if problems:
+                raise FlowError(f"the Hdl21 and Jinja2 netlists of {cell} differ:\n  " + "\n  ".join(problems))
+        for cell, text in jinja_texts.items():
+            write_atomic(out / "jinja" / f"{cell}.spice", text)
     for cell, text in written.items():
         write_atomic(out / f"{cell}.spice", text)
     write_atomic(out / "design.tcl", design_tcl(spec))

@@ -9,14 +9,40 @@ from . import FlowError
 SPEC_KEYS = {
     "limits": str,
     "guard_band": float,
+    "sizes": str,
     "bench": {"cload_pf": float, "vcmi_v": float, "vocm": str, "iref_ua": float},
     "sensor": {"cs_ff": float, "cp_ff": float},
-    "sizes": {"pair": str},
 }
 
-PAIR_KEYS = {"pair": {"device": str, "w": float, "l": float, "nf": int, "units": int, "dummies": int}}
+MOS_KEYS = {"w": float, "l": float, "nf": int, "m": int}
+
+SIZE_GROUPS = {
+    "pair": {"device": str, "w": float, "l": float, "nf": int, "units": int, "dummies": int},
+    "tail": MOS_KEYS,
+    "sink": MOS_KEYS,
+    "sink_cmfb": MOS_KEYS,
+    "cascode_n": MOS_KEYS,
+    "cascode_p": MOS_KEYS,
+    "source": MOS_KEYS,
+    "bias_ref": MOS_KEYS,
+    "bias_mirror_n": MOS_KEYS,
+    "bias_diode_p": MOS_KEYS,
+    "bias_mirror_p": MOS_KEYS,
+    "bias_casn": MOS_KEYS,
+    "bias_casp": MOS_KEYS,
+    "sense_res": {"w": float, "l": float, "m": int},
+    "sense_cap": {"w": float, "l": float, "m": int},
+    "cmfb_tail": MOS_KEYS,
+    "cmfb_pair": MOS_KEYS,
+    "cmfb_load": MOS_KEYS,
+    "dac": {"bits": int, "unit_w": float, "unit_l": float, "bias_units": int, "bias_w": float, "bias_l": float},
+}
 
 DEVICES = ("pfet_g5v0d10v5", "nfet_g5v0d10v5")
+MIN_FINGER_W = 0.42
+MIN_L = 0.5
+SENSE_RES_W = 0.35
+DAC_BITS = 6
 
 
 def _read_toml(path):
@@ -63,29 +89,132 @@ class Pair:
 
 
 @dataclasses.dataclass(frozen=True)
+class Mos:
+    w: float
+    l: float
+    nf: int
+    m: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    w: float
+    l: float
+    m: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    w: float
+    l: float
+    m: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Dac:
+    bits: int
+    unit_w: float
+    unit_l: float
+    bias_units: int
+    bias_w: float
+    bias_l: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    pair: Pair
+    tail: Mos
+    sink: Mos
+    sink_cmfb: Mos
+    cascode_n: Mos
+    cascode_p: Mos
+    source: Mos
+    bias_ref: Mos
+    bias_mirror_n: Mos
+    bias_diode_p: Mos
+    bias_mirror_p: Mos
+    bias_casn: Mos
+    bias_casp: Mos
+    sense_res: Resistor
+    sense_cap: Capacitor
+    cmfb_tail: Mos
+    cmfb_pair: Mos
+    cmfb_load: Mos
+    dac: Dac
+
+
+@dataclasses.dataclass(frozen=True)
 class Spec:
     path: Path
     limits: dict
     guard_band: float
     bench: dict
     sensor: dict
-    pair: Pair
-    pair_path: Path
+    sizes: Sizes
+    sizes_path: Path
+
+    @property
+    def pair(self):
+        return self.sizes.pair
 
 
-def read_pair(path):
+def _check_finger(path, where, w, nf, l):
+    if w / nf < MIN_FINGER_W or l < MIN_L:
+        raise FlowError(f"{path}: {where} has a finger of {w / nf:g}/{l:g} um, "
+                        f"under the device's minimum of {MIN_FINGER_W:g}/{MIN_L:g} um")
+
+
+def read_sizes(path):
+    """Every group of the sizes file, each with exactly its keys, checked before any netlist is written."""
+    path = Path(path)
     data = _read_toml(path)
-    _check(path, data, PAIR_KEYS)
-    pair = Pair(**data["pair"])
-    if pair.device not in DEVICES:
-        raise FlowError(f"{path}: pair.device {pair.device!r} is none of {', '.join(DEVICES)}")
-    if pair.w <= 0 or pair.l <= 0 or pair.nf < 1 or pair.units < 1 or pair.dummies < 0:
-        raise FlowError(f"{path}: pair sizes must be positive")
-    if pair.units != 2:
+
+    # Groups and keys
+    for group in data:
+        if group not in SIZE_GROUPS:
+            raise FlowError(f"{path}: unknown group [{group}]")
+    for group, keys in SIZE_GROUPS.items():
+        if group not in data:
+            raise FlowError(f"{path}: missing group [{group}]")
+        if not isinstance(data[group], dict):
+            raise FlowError(f"{path}: [{group}] must be a table, not {data[group]!r}")
+        _check(path, data[group], keys, f"{group}.")
+
+    # Values
+    for group, values in data.items():
+        for key, value in values.items():
+            if key == "device":
+                continue
+            if (group, key) == ("pair", "dummies"):
+                if value < 0:
+                    raise FlowError(f"{path}: pair.dummies must be zero or more, not {value!r}")
+            elif value <= 0:
+                raise FlowError(f"{path}: {group}.{key} must be positive, not {value!r}")
+    pair = data["pair"]
+    if pair["device"] not in DEVICES:
+        raise FlowError(f"{path}: pair.device {pair['device']!r} is none of {', '.join(DEVICES)}")
+    if pair["units"] != 2:
         raise FlowError(f"{path}: pair.units must be 2, one unit of each side in each row of the quad")
-    if pair.w / pair.nf < 0.42 or pair.l < 0.5:
-        raise FlowError(f"{path}: a finger of {pair.w / pair.nf:g}/{pair.l:g} um is under the device's minimum of 0.42/0.5 um")
-    return pair
+    for group, keys in SIZE_GROUPS.items():
+        if "nf" in keys:
+            values = data[group]
+            _check_finger(path, group, values["w"], values["nf"], values["l"])
+    dac = data["dac"]
+    _check_finger(path, "dac unit", dac["unit_w"], 1, dac["unit_l"])
+    _check_finger(path, "dac bias", dac["bias_w"], 1, dac["bias_l"])
+    if abs(data["sense_res"]["w"] - SENSE_RES_W) > 1e-9:
+        raise FlowError(f"{path}: sense_res.w must be {SENSE_RES_W:g} um, the width of the kit's "
+                        f"res_xhigh_po_0p35 model, not {data['sense_res']['w']:g}")
+    # ngspice ignores m and mult on the kit's xhigh_po resistor, whose body is a behavioural
+    # resistor, so parallel copies would simulate as one.
+    if data["sense_res"]["m"] != 1:
+        raise FlowError(f"{path}: sense_res.m must be 1, because ngspice ignores m on the kit's "
+                        f"xhigh_po resistor (set the value with sense_res.l)")
+    if dac["bits"] != DAC_BITS:
+        raise FlowError(f"{path}: dac.bits must be {DAC_BITS}, one for each of the pins TRIM5 to TRIM0, not {dac['bits']}")
+
+    kinds = {"pair": Pair, "sense_res": Resistor, "sense_cap": Capacitor, "dac": Dac}
+    return Sizes(**{group: kinds.get(group, Mos)(**data[group]) for group in SIZE_GROUPS})
 
 
 def read_spec(path, root="."):
@@ -100,5 +229,5 @@ def read_spec(path, root="."):
         raise FlowError(f"{limits_path}: no [[spec]] rows or no [[corner]] entries")
     if not 0 <= data["guard_band"] < 1:
         raise FlowError(f"{path}: guard_band must lie between 0 and 1")
-    pair_path = root / data["sizes"]["pair"]
-    return Spec(path, limits, data["guard_band"], data["bench"], data["sensor"], read_pair(pair_path), pair_path)
+    sizes_path = root / data["sizes"]
+    return Spec(path, limits, data["guard_band"], data["bench"], data["sensor"], read_sizes(sizes_path), sizes_path)

@@ -1,5 +1,6 @@
 limits = "signoff/fc_ota.limits.toml"
 guard_band = 0.10
+sizes = "specs/fc_ota_sizes.toml"
 gain_margin = 3
 
 [bench]
@@ -11,6 +12,3 @@ iref_ua = 10.0
 [sensor]
 cs_ff = 100.0
 cp_ff = 50.0
-
-[sizes]
-pair = "specs/fc_ota_pair.toml"

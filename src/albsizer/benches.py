@@ -1,0 +1,106 @@
+"""Our own runs of the benches in benches/ on a schematic netlist, at tt.
+
+signoff runs the benches for the sign-off. These runs serve the cross-checks and the tests,
+which need device values (@m...[gm]) that only a schematic run can give.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import FlowError
+from .tables import model_library
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+ERROR = re.compile(r"^\s*(Error|error:|.*could not find|.*no such vector)", re.IGNORECASE)
+
+TT = {"process": "tt", "vdd": 3.3, "temp": 27}
+
+
+def header(netlist, corner=TT, library=None):
+    library = library or model_library()
+    return "\n".join([
+        f"* own run at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C",
+        ".option num_threads=1",
+        f".lib {library} {corner['process']}",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
+        f".include {Path(netlist).resolve()}",
+        "",
+    ])
+
+
+def deck(bench_text, netlist, corner=TT, library=None):
+    """The bench with its title line replaced by our header."""
+    lines = bench_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise FlowError("a bench must begin with its title line")
+    return header(netlist, corner, library) + "\n".join(lines[1:]) + "\n"
+
+
+def parse_figures(text, where="ngspice"):
+    """{name: value} of every 'name = number' line; a value that is not a number is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match[1], match[2]
+        if not NUMBER.fullmatch(value):
+            raise FlowError(f"{where}: {name} = {value!r} is not a number")
+        number = float(value)
+        if not math.isfinite(number):
+            raise FlowError(f"{where}: {name} = {value} is not finite")
+        figures[name] = number
+    return figures
+
+
+def run_text(text, folder=None, name="bench"):
+    """Run one deck with ngspice in a folder of its own and return its figures."""
+    if not shutil.which("ngspice"):
+        raise FlowError("ngspice is not on the PATH")
+    own = folder is None
+    folder = Path(folder or tempfile.mkdtemp(prefix=f"albsizer-{name}-"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        (folder / "run.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        output = done.stdout + done.stderr
+        (folder / "run.out").write_text(output)
+        errors = [line.strip() for line in output.splitlines() if ERROR.match(line)]
+        if done.returncode or errors:
+            detail = "; ".join(errors[:3]) or output.strip().splitlines()[-1:] or ["no output"]
+            raise FlowError(f"ngspice failed on {name} (exit {done.returncode}): {detail}")
+        return parse_figures(output, name)
+    finally:
+        if own:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def run(bench, netlist, corner=TT, folder=None, extra=None):
+    """Figures of benches/BENCH.sp on a netlist; extra lines go in after the first op."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise FlowError(f"{bench}: no such bench")
+    if not Path(netlist).is_file():
+        raise FlowError(f"{netlist}: no such netlist")
+    text = deck(bench.read_text(), netlist, corner)
+    if extra:
+        text = insert_after_first_op(text, extra)
+    return run_text(text, folder, name=bench.stem)
+
+
+def insert_after_first_op(text, lines):
+    out, done = [], False
+    for line in text.splitlines():
+        out.append(line)
+        if not done and line.strip() == "op":
+            out.extend(lines)
+            done = True
+    if not done:
+        raise FlowError("the bench has no op line to probe after")
+    return "\n".join(out) + "\n"

@@ -1,0 +1,167 @@
+"""Hand calculations that the simulated figures are held against."""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+from . import FlowError
+from . import benches
+from .tables import KIT, kit_root
+
+GBW_TOLERANCE = 0.15
+
+# Devices of the OUTP side, as the benches name the cell xdut
+PAIR_DEVICE = "@m.xdut.xcore.xpair.xm2.msky130_fd_pr__pfet_g5v0d10v5"
+OUTPUT_DEVICES = ("@m.xdut.xcore.xm8.msky130_fd_pr__nfet_g5v0d10v5", "@m.xdut.xcore.xm10.msky130_fd_pr__pfet_g5v0d10v5")
+DRAIN_CAPACITANCES = ("cdd", "cgdo", "capbd")
+
+
+@dataclasses.dataclass(frozen=True)
+class GbwCheck:
+    gm1: float
+    cload: float
+    csense: float
+    cdevices: float
+    simulated_hz: float
+
+    @property
+    def ctotal(self):
+        return self.cload + self.csense + self.cdevices
+
+    @property
+    def hand_hz(self):
+        return self.gm1 / (2 * math.pi * self.ctotal)
+
+    @property
+    def ratio(self):
+        return self.simulated_hz / self.hand_hz
+
+    def passed(self, tolerance=GBW_TOLERANCE):
+        return abs(self.ratio - 1) <= tolerance
+
+    def report(self, tolerance=GBW_TOLERANCE):
+        verdict = "PASS" if self.passed(tolerance) else "FAIL"
+        return "\n".join([
+            f"gm1 (op bench, M2)          {self.gm1 * 1e6:8.1f} uS",
+            f"load                        {self.cload * 1e15:8.1f} fF",
+            f"sense capacitor             {self.csense * 1e15:8.1f} fF",
+            f"M8 and M10 drains           {self.cdevices * 1e15:8.1f} fF",
+            f"GBW by hand                 {self.hand_hz / 1e6:8.2f} MHz",
+            f"GBW from the ac bench       {self.simulated_hz / 1e6:8.2f} MHz",
+            f"ratio {self.ratio:.3f}, allowed 1 +/- {tolerance:g}: {verdict}",
+        ])
+
+
+def mim_constants(kit=KIT, corner="typical"):
+    """camimc (F/um2) and cpmimc (F/um) of the kit at a capacitance corner."""
+    path = kit_root(kit) / "libs.tech" / "combined" / "rescap" / f"res_{corner}__cap_{corner}__lin.spice"
+    if not path.is_file():
+        raise FlowError(f"kit {kit} has no capacitor parameters at {path}")
+    text = path.read_text()
+    values = {}
+    for name in ("camimc", "cpmimc"):
+        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise FlowError(f"{path}: no value of {name}")
+        values[name] = float(match[1])
+    return values["camimc"], values["cpmimc"]
+
+
+def mim_capacitance(w, l, m=1, kit=KIT):
+    area, perimeter = mim_constants(kit)
+    return m * (area * w * l + perimeter * 2 * (w + l))
+
+
+def _probe_lines():
+    lines = [f"let probe_gm1 = {PAIR_DEVICE}[gm]", 'echo "probe_gm1 = $&probe_gm1"']
+    for index, device in enumerate(OUTPUT_DEVICES):
+        for parameter in DRAIN_CAPACITANCES:
+            name = f"probe_c{index}_{parameter}"
+            lines += [f"let {name} = {device}[{parameter}]", f'echo "{name} = $&{name}"']
+    return lines
+
+
+def device_capacitance(figures):
+    names = [f"probe_c{index}_{parameter}" for index in range(len(OUTPUT_DEVICES)) for parameter in DRAIN_CAPACITANCES]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FlowError(f"op probe gave no {', '.join(missing)}")
+    negative = [name for name in names if figures[name] < 0]
+    if negative:
+        raise FlowError(f"op probe gave negative {', '.join(negative)}")
+    return sum(figures[name] for name in names)
+
+
+def check_gbw(netlist, sense_cap, cload=2e-12, root="."):
+    """GBW of the ac bench at tt against gm1 over 2 pi times the output node's capacitance."""
+    root = Path(root)
+    probed = benches.run(root / "benches" / "op.sp", netlist, extra=_probe_lines())
+    if "probe_gm1" not in probed:
+        raise FlowError("op probe gave no gm1")
+    if probed["probe_gm1"] <= 0:
+        raise FlowError(f"op probe gave gm1 = {probed['probe_gm1']:g}, which is not positive")
+    simulated = benches.run(root / "benches" / "ac.sp", netlist)
+    if "gbw_mhz" not in simulated:
+        raise FlowError("the ac bench printed no gbw_mhz")
+    return GbwCheck(gm1=probed["probe_gm1"], cload=cload,
+                    csense=mim_capacitance(sense_cap.w, sense_cap.l, sense_cap.m),
+                    cdevices=device_capacitance(probed), simulated_hz=simulated["gbw_mhz"] * 1e6)
+
+
+# Operating point for the design document
+
+OP_NODES = ("xdut.xcore.foldn", "xdut.xcore.tail", "xdut.xcore.vcasn", "xdut.xcore.srcn", "xdut.xcore.vcasp",
+            "xdut.xcore.vbp", "ibias", "xdut.xcore.vcms", "xdut.xcore.ctail", "xdut.cmfb", "outp", "outn")
+OP_DEVICES = {
+    "xpair.xm1": ("pfet", "M1 input"),
+    "xmt": ("pfet", "MT tail"),
+    "xm5a": ("nfet", "M5A sink"),
+    "xm5b": ("nfet", "M5B controlled sink"),
+    "xm7": ("nfet", "M7 NMOS cascode"),
+    "xm9": ("pfet", "M9 PMOS cascode"),
+    "xm11": ("pfet", "M11 source"),
+    "xmc0": ("pfet", "MC0 CMFB tail"),
+    "xmc2": ("pfet", "MC2 error amplifier"),
+    "xmc4": ("nfet", "MC4 CMFB_OUT diode"),
+}
+OP_VALUES = ("id", "gm", "vds", "vdsat")
+
+
+def _device(path, kind):
+    return f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+
+
+def _op_probe_lines():
+    lines = []
+    for index, node in enumerate(OP_NODES):
+        lines += [f"let probe_v{index} = v({node})", f'echo "probe_v{index} = $&probe_v{index}"']
+    for index, (path, (kind, _)) in enumerate(OP_DEVICES.items()):
+        for value in OP_VALUES:
+            name = f"probe_d{index}_{value}"
+            lines += [f"let {name} = {_device(path, kind)}[{value}]", f'echo "{name} = $&{name}"']
+    return lines
+
+
+def operating_point(netlist, root="."):
+    """Node voltages and device values of the op bench's first code at tt, as Markdown tables."""
+    figures = benches.run(Path(root) / "benches" / "op.sp", netlist, extra=_op_probe_lines())
+    missing = [name for name in [f"probe_v{index}" for index in range(len(OP_NODES))] if name not in figures]
+    if missing:
+        raise FlowError(f"op probe gave no {', '.join(missing)}")
+    if "idd_ua" not in figures or "vcm_error_mv" not in figures:
+        raise FlowError("the op bench printed no idd_ua or vcm_error_mv")
+    lines = ["| Node | Voltage (V) |", "|---|---|"]
+    for index, node in enumerate(OP_NODES):
+        lines.append(f"| {node.split('.')[-1].upper()} | {figures[f'probe_v{index}']:.3f} |")
+    lines += ["", "| Device | ID (uA) | gm/ID (1/V) | abs VDS (V) | Vdsat (V) |", "|---|---|---|---|---|"]
+    for index, (path, (_, label)) in enumerate(OP_DEVICES.items()):
+        values = {value: figures.get(f"probe_d{index}_{value}") for value in OP_VALUES}
+        if None in values.values():
+            raise FlowError(f"op probe gave no values of {path}")
+        current = abs(values["id"])
+        lines.append(f"| {label} | {current * 1e6:.2f} | {values['gm'] / current:.1f} | "
+                     f"{abs(values['vds']):.3f} | {abs(values['vdsat']):.3f} |")
+    lines += ["", f"Supply current {figures['idd_ua']:.1f} uA, common-mode error {figures['vcm_error_mv']:.2f} mV "
+              "(the larger of the two full-scale codes)."]
+    return "\n".join(lines) + "\n"

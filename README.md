@@ -41,9 +41,9 @@ Both create the two Python environments on first use (`make venv`). CI runs `.ci
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
 | Sign-off | `make signoff` | build/signoff/fc_ota/report.json |
 
-`make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every device, net, w, l, nf and m. If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
+`make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every port, device, model and net, and on w, l, nf and m (w, l and m of resistors and capacitors). If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
 
-The sizes of the input pair come from specs/fc_ota_pair.toml until the sizer writes them. Paths inside a target are relative to the project's root.
+The sizes of every device group come from specs/fc_ota_sizes.toml until the sizer writes them in the same format. Paths inside a target are relative to the project's root.
 
 ## Specification and open items
 
