@@ -141,5 +141,34 @@ The device tables (``make tables``, doc/device_tables.md) repeat three of the re
 - The headroom figure behind row 1 of the second review. A diode-connected 10/1 um pfet_g5v0d10v5 at
   5 uA needs |VGS| = 1.03 V at ss and 125 C in the tables, against 1.05 V in the review's own run.
 
-None of the rows above has been run on the OTA yet, because the OTA schematic and its benches are not
-built.
+The whole OTA is now built as a schematic (doc/fc_ota.md), with hand sizes in specs/fc_ota_sizes.toml
+and a placeholder trim DAC whose split units are wired in their off state. These runs answer the rows
+of the second review that it covers. All are on the schematic of commit 2ae244f.
+
+- Row 1, common-mode sensing. ``make cm-sweep`` and the signoff run swing the differential output from
+  -2 V to +2 V with an open-loop input ramp. At ss_hot (3.0 V) both outputs reach the ends of the
+  range, and the output common mode moves by at most 7.35 mV from its value at zero output (6.44 mV at
+  sf_hot, under 0.13 mV at the 3.3 V and 3.6 V corners). The figure is our own row cm_tracking
+  (at most 10 mV) in signoff/fc_ota.toml, so the case is judged in every CI run.
+- Row 2, trim current and the common mode. ``albsizer review`` adds the plan's 4 uA full scale into
+  FOLDN alone, as a DAC with unsplit units would at full scale. cm_error then reads 36.0 mV at tt and
+  36.1 mV at ss, against 1.67 mV and 6.00 mV with the split units, so the case holds for unsplit units
+  and the split fixes it. The op bench prints the larger cm_error of codes 0111111 and 1111111, and
+  tests/test_benches.py checks that it picks the larger in either order. The placeholder has no
+  switches, so both codes read the same until the trim issue builds them.
+- Row 3, noise at full magnitude. ``albsizer review`` also moves every DAC half to FOLDN, as code
+  1111111 will. The input noise rises from 15.80 to 17.18 nV/rtHz at tt and from 19.84 to
+  21.55 nV/rtHz at ss, 125 C and 3.0 V (typical R and C), so the DAC and its bias line add 6.8 and
+  8.4 nV/rtHz at full magnitude. The noise bench runs both full-magnitude codes and prints the larger,
+  and the sizer issue must count this in its budget.
+- Row 5, linear operating point. op and noise hold DC with a bench servo, noiseless and low-passed in
+  noise, and print nothing unless the differential output is within 5 mV of zero. tests/test_benches.py
+  shows an output held at 4.9 mV giving figures and one at 5.1 mV (either sign) giving none.
+- Row 6, sense network in the GBW budget. ``make gbw-check`` holds the ac bench's GBW at tt against gm1
+  over the output capacitance with the 461 fF sense capacitor in it: 19.72 MHz by hand against
+  18.91 MHz simulated. On the schematic gbw is 14.65 MHz at ss_hot. The sense lines' own capacitance
+  appears only after extraction.
+
+The first review's halved-pair finding now has figures on the schematic. With the pair at half width,
+the worst input noise is 24.69 nV/rtHz (sf_hot) and the worst GBW 12.18 MHz (ss_hot), so neither
+fault entry is caught. Both stand as listed misses in signoff/pending.

@@ -4,6 +4,7 @@ import pytest
 
 from albsizer import FlowError
 from albsizer import benches
+from albsizer import review
 from albsizer.crosscheck import GbwCheck, check_gbw, mim_capacitance
 from albsizer.netlist import write_netlists
 from albsizer.spec import read_spec
@@ -171,3 +172,32 @@ def test_bench_without_title_fails(tmp_path, netlist):
     bench.write_text("vdd VDD 0 1\n.end\n")
     with pytest.raises(FlowError, match="title line"):
         benches.run(bench, netlist)
+
+
+# the review's cases 2 and 3
+
+def test_full_magnitude_of_the_jinja_netlist(netlist, spec):
+    moved, count = review.full_magnitude(netlist.read_text())
+    assert count == spec.sizes.dac.bits
+    assert "FOLDP VBD" not in moved
+
+
+def test_full_magnitude_of_the_hdl21_netlist(tmp_path, spec):
+    write_netlists(spec, tmp_path)
+    moved, count = review.full_magnitude((tmp_path / "fc_ota.spice").read_text())
+    assert count == spec.sizes.dac.bits
+
+
+def test_full_magnitude_without_a_dac_fails():
+    with pytest.raises(FlowError, match="no DAC half"):
+        review.full_magnitude("* no dac\n.subckt fc_ota A B\n.ends\n")
+
+
+def test_unknown_corner_fails(spec):
+    with pytest.raises(FlowError, match="no corner wet_hot"):
+        review.corner(spec.limits, "wet_hot")
+
+
+def test_unsplit_dac_moves_the_common_mode(netlist):
+    split, unsplit = review.unsplit_dac(netlist, ROOT)
+    assert unsplit > split + 10

@@ -7,6 +7,7 @@ from . import FlowError
 from . import benchmark
 from . import crosscheck
 from . import datasheet
+from . import review
 from . import schematic
 from . import tables
 from .netlist import write_netlists
@@ -66,6 +67,10 @@ def _figures(args):
         print(table, end="")
 
 
+def _review(args):
+    print(review.report(args.netlist, read_spec(args.spec).limits, args.corner), end="")
+
+
 def _schematic(args):
     written = schematic.draw(args.netlist, args.out, cell=args.cell)
     print(f"schematic of {args.cell} in {written}")
@@ -111,6 +116,12 @@ def main(argv=None):
     figures.add_argument("--source", required=True, help="the run that made the figures, for the table's first line")
     figures.add_argument("--out", help="write the table here instead of printing it")
     figures.set_defaults(run=_figures)
+
+    cases = commands.add_parser("review", help="run the second review's cases 2 and 3 on the schematic")
+    cases.add_argument("spec", nargs="?", default="specs/fc_ota.toml")
+    cases.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
+    cases.add_argument("--corner", default="tt")
+    cases.set_defaults(run=_review)
 
     drawing = commands.add_parser("schematic", help="draw the OTA core from its netlist as an SVG figure")
     drawing.add_argument("netlist", nargs="?", default="build/fc_ota/fc_ota_core.spice")

@@ -39,7 +39,11 @@ Both create the two Python environments on first use (`make venv`). CI runs `.ci
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
-| Sign-off | `make signoff` | build/signoff/fc_ota/report.json |
+| Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches op, ac, noise and cm_sweep of benches/ on the schematic of fc_ota |
+| Schematic figure | `make schematic` (`albsizer schematic`) | doc/fc_ota_schematic.svg, drawn from build/fc_ota/fc_ota_core.spice |
+| Cross-checks | `make gbw-check`, `make op-point` | the ac bench's GBW at tt against gm1 over the output capacitance; the operating point at tt as tables |
+| Review runs | `make cm-sweep`, `albsizer review [--corner NAME]` | the second review's cases on the schematic (doc/design_review.rst) |
+| Figures by corner | `albsizer figures --source TEXT` | a table of a signoff run's spec/values.csv, one column a corner |
 
 `make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every port, device, model and net, and on w, l, nf and m (w, l and m of resistors and capacitors). If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
 
