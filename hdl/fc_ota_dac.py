@@ -26,10 +26,10 @@ def fc_ota_dac(sizes):
     cell.mbn = mos(NMOS, feed, cell.VBD, cell.VBN, cell.VSS, cell.VSS)
     cell.mbp = mos(PMOS, unit, cell.VBD, cell.VBD, cell.VDD, cell.VDD, m=dac["bias_units"])
 
-    # Binary halves, without their switches for now
+    # Binary halves, one on each folding node, without their switches for now
     for bit in range(dac["bits"]):
-        setattr(cell, f"ma{bit}", mos(PMOS, unit, cell.FOLDN, cell.VBD, cell.VDD, cell.VDD, m=2**bit))
-        setattr(cell, f"mb{bit}", mos(PMOS, unit, cell.FOLDP, cell.VBD, cell.VDD, cell.VDD, m=2**bit))
+        setattr(cell, f"mn{bit}", mos(PMOS, unit, cell.FOLDN, cell.VBD, cell.VDD, cell.VDD, m=2**bit))
+        setattr(cell, f"mp{bit}", mos(PMOS, unit, cell.FOLDP, cell.VBD, cell.VDD, cell.VDD, m=2**bit))
     return cell
 
 

@@ -9,7 +9,7 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ s }} sky130_fd_pr__{{ device }}
 {{ mos("mbn", "VBD", "VBN", "VSS", "nfet_g5v0d10v5", sizes.dac.bias_w, sizes.dac.bias_l, 1) }}
 {{ mos("mbp", "VBD", "VBD", "VDD", "pfet_g5v0d10v5", unit_w, unit_l, sizes.dac.bias_units) }}
 {%- for bit in range(sizes.dac.bits) %}
-{{ mos("ma" ~ bit, "FOLDN", "VBD", "VDD", "pfet_g5v0d10v5", unit_w, unit_l, 2 ** bit) }}
-{{ mos("mb" ~ bit, "FOLDP", "VBD", "VDD", "pfet_g5v0d10v5", unit_w, unit_l, 2 ** bit) }}
+{{ mos("mn" ~ bit, "FOLDN", "VBD", "VDD", "pfet_g5v0d10v5", unit_w, unit_l, 2 ** bit) }}
+{{ mos("mp" ~ bit, "FOLDP", "VBD", "VDD", "pfet_g5v0d10v5", unit_w, unit_l, 2 ** bit) }}
 {%- endfor %}
 .ends fc_ota_dac

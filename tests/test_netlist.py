@@ -82,10 +82,10 @@ def test_core_devices_and_nets(built):
     assert "VBN" not in {net for device in devices.values() for net in device.nets}
 
     dac = cells["fc_ota_dac"].devices
-    assert sorted(dac) == sorted(["xmbn", "xmbp"] + [f"xm{half}{bit}" for half in "ab" for bit in range(6)])
-    assert dac["xma5"].nets == ("FOLDN", "VBD", "VDD", "VDD")
-    assert dac["xmb5"].nets == ("FOLDP", "VBD", "VDD", "VDD")
-    assert dac["xma5"].params["m"] == dac["xma5"].params["mult"] == 32
+    assert sorted(dac) == sorted(["xmbn", "xmbp"] + [f"xm{half}{bit}" for half in "np" for bit in range(6)])
+    assert dac["xmn5"].nets == ("FOLDN", "VBD", "VDD", "VDD")
+    assert dac["xmp5"].nets == ("FOLDP", "VBD", "VDD", "VDD")
+    assert dac["xmn5"].params["m"] == dac["xmn5"].params["mult"] == 32
     assert dac["xmbp"].params["m"] == 32
 
 

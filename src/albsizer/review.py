@@ -10,8 +10,8 @@ from . import benches
 # The plan's full scale, all of it into FOLDN as a DAC with unsplit units would put it
 UNSPLIT_SOURCE = "iunsplit VDD xdut.xcore.foldn 4u"
 
-# Half B of every DAC unit, which the placeholder wires to FOLDP
-HALF_B = re.compile(r"^(xmb\d+\s*\n?\+?\s*)FOLDP(\s+VBD\s)", re.MULTILINE | re.IGNORECASE)
+# The half of every DAC unit that the placeholder wires to FOLDP
+FOLDP_HALF = re.compile(r"^(xmp\d+\s*\n?\+?\s*)FOLDP(\s+VBD\s)", re.MULTILINE | re.IGNORECASE)
 
 
 def corner(limits, name):
@@ -23,7 +23,7 @@ def corner(limits, name):
 
 def full_magnitude(netlist_text):
     """The netlist with every DAC unit sending both halves to FOLDN, as at code 1111111."""
-    moved, count = HALF_B.subn(r"\1FOLDN\2", netlist_text)
+    moved, count = FOLDP_HALF.subn(r"\1FOLDN\2", netlist_text)
     if not count:
         raise FlowError("the netlist has no DAC half on FOLDP to move")
     return moved, count
