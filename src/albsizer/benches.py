@@ -73,7 +73,8 @@ def run_text(text, folder=None, name="bench"):
         (folder / "run.out").write_text(output)
         errors = [line.strip() for line in output.splitlines() if ERROR.match(line)]
         if done.returncode or errors:
-            detail = "; ".join(errors[:3]) or output.strip().splitlines()[-1:] or ["no output"]
+            last = output.strip().splitlines()[-1:] or ["no output"]
+            detail = "; ".join(errors[:3]) or last[0]
             raise FlowError(f"ngspice failed on {name} (exit {done.returncode}): {detail}")
         return parse_figures(output, name)
     finally:
@@ -92,6 +93,11 @@ def run(bench, netlist, corner=TT, folder=None, extra=None):
     if extra:
         text = insert_after_first_op(text, extra)
     return run_text(text, folder, name=bench.stem)
+
+
+def echo(name, expression):
+    """Control lines that print an expression as a figure."""
+    return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
 
 
 def insert_after_first_op(text, lines):

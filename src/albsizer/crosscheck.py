@@ -74,11 +74,10 @@ def mim_capacitance(w, l, m=1, kit=KIT):
 
 
 def _probe_lines():
-    lines = [f"let probe_gm1 = {PAIR_DEVICE}[gm]", 'echo "probe_gm1 = $&probe_gm1"']
+    lines = benches.echo("probe_gm1", f"{PAIR_DEVICE}[gm]")
     for index, device in enumerate(OUTPUT_DEVICES):
         for parameter in DRAIN_CAPACITANCES:
-            name = f"probe_c{index}_{parameter}"
-            lines += [f"let {name} = {device}[{parameter}]", f'echo "{name} = $&{name}"']
+            lines += benches.echo(f"probe_c{index}_{parameter}", f"{device}[{parameter}]")
     return lines
 
 
@@ -135,11 +134,10 @@ def _device(path, kind):
 def _op_probe_lines():
     lines = []
     for index, node in enumerate(OP_NODES):
-        lines += [f"let probe_v{index} = v({node})", f'echo "probe_v{index} = $&probe_v{index}"']
+        lines += benches.echo(f"probe_v{index}", f"v({node})")
     for index, (path, (kind, _)) in enumerate(OP_DEVICES.items()):
         for value in OP_VALUES:
-            name = f"probe_d{index}_{value}"
-            lines += [f"let {name} = {_device(path, kind)}[{value}]", f'echo "{name} = $&{name}"']
+            lines += benches.echo(f"probe_d{index}_{value}", f"{_device(path, kind)}[{value}]")
     return lines
 
 
