@@ -35,7 +35,7 @@ The figure is drawn by `make schematic` (`albsizer schematic`) from build/fc_ota
 
 **Common-mode loop.** Two xhigh_po resistors of 0.35/3500 um (about 20 MOhm) sum OUTP and OUTN into VCMS, and a MIM capacitor of 15 x 15 um bridges each of them so that the sense path stays fast. Because VCMS sits at the output common mode whatever the differential swing, the error amplifier never sees more than the common-mode error at its inputs. The error amplifier is a PMOS pair MC1, MC2 in its own well on CTAIL, fed by 20 uA from MC0 and loaded by the NMOS diodes MC3, MC4. MC4 is CMFB_OUT, and its current is mirrored 1:1 into M5B and M6B. When the output common mode rises, MC2 takes more current, M5B and M6B sink more and pull the outputs down. CMFB_OUT is a diode node, so the loop has only the output poles as dominant poles and no gain node at the controlled-sink gates.
 
-**Bias.** IBIAS flows into the diode MB0 (10/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (3/8 um, fed 10 uA by MB5) sets VCASN and MB6 (4/4 um, fed 10 uA by MB7) sets VCASP. They hold the folding nodes and the source drains about 0.15 V above the saturation voltages of the sinks and sources at every corner.
+**Bias.** IBIAS flows into the diode MB0 (10/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (3/8 um, fed 10 uA by MB5) sets VCASN and MB6 (4/4 um, fed 10 uA by MB7) sets VCASP. At tt they hold the folding nodes 0.17 V and the source drains 0.16 V above the saturation voltages of the sinks and sources (operating point below).
 
 **Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 1 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 31 nA, 3.9 uA.
 
