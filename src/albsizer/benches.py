@@ -1,4 +1,4 @@
-"""Our own runs of the benches in benches/ on a schematic netlist, at tt.
+"""Our own runs of the benches in benches/ on a schematic netlist, at tt unless a corner is given.
 
 signoff runs the benches for the sign-off. These runs serve the cross-checks and the tests,
 which need device values (@m...[gm]) that only a schematic run can give.

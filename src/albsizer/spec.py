@@ -97,14 +97,7 @@ class Mos:
 
 
 @dataclasses.dataclass(frozen=True)
-class Resistor:
-    w: float
-    l: float
-    m: int
-
-
-@dataclasses.dataclass(frozen=True)
-class Capacitor:
+class Passive:
     w: float
     l: float
     m: int
@@ -135,8 +128,8 @@ class Sizes:
     bias_mirror_p: Mos
     bias_casn: Mos
     bias_casp: Mos
-    sense_res: Resistor
-    sense_cap: Capacitor
+    sense_res: Passive
+    sense_cap: Passive
     cmfb_tail: Mos
     cmfb_pair: Mos
     cmfb_load: Mos
@@ -213,7 +206,7 @@ def read_sizes(path):
     if dac["bits"] != DAC_BITS:
         raise FlowError(f"{path}: dac.bits must be {DAC_BITS}, one for each of the pins TRIM5 to TRIM0, not {dac['bits']}")
 
-    kinds = {"pair": Pair, "sense_res": Resistor, "sense_cap": Capacitor, "dac": Dac}
+    kinds = {"pair": Pair, "sense_res": Passive, "sense_cap": Passive, "dac": Dac}
     return Sizes(**{group: kinds.get(group, Mos)(**data[group]) for group in SIZE_GROUPS})
 
 
