@@ -110,8 +110,11 @@ proc draw_pair {root} {
         if {$kind ne "D"} {
             set side [expr {$x < 0 ? -1 : 1}]
             set strap_x [expr {$side * ($y > 0 ? $fold_inner : $fold_outer)}]
-            set far [expr {$side < 0 ? [tcl::mathfunc::min {*}$drains] - $via_half : [tcl::mathfunc::max {*}$drains] + $via_half}]
-            lay::rect m2 $far $drain_y1 $strap_x $drain_y2
+            # The track spans every drain as well as the strap, because at short
+            # lengths the innermost drain column lies nearer the centre than fold_outer.
+            set track_x1 [expr {min($strap_x, [tcl::mathfunc::min {*}$drains] - $via_half)}]
+            set track_x2 [expr {max($strap_x, [tcl::mathfunc::max {*}$drains] + $via_half)}]
+            lay::rect m2 $track_x1 $drain_y1 $track_x2 $drain_y2
             lay::track_via m2 m3 $strap_x $drain_y1 $drain_y2
         }
 

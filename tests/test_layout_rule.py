@@ -296,3 +296,34 @@ def test_bad_input_is_refused(tmp_path, python_exe, case, named, message):
     assert str(path) in result.stderr and message in result.stderr
     assert "LAYOUT RULE PASS" not in result.stdout
     assert not report.exists()
+
+
+# The pair layout over the sizes that the sizer may choose
+
+PAIR_NETS = {"INP", "INN", "FOLDN", "FOLDP", "TAIL"}
+
+
+@pytest.mark.parametrize("w, l, nf", [(40.0, 1.0, 4), (29.4, 0.5, 4), (44.1, 0.75, 6)])
+def test_pair_layout_connects_every_terminal(w, l, nf, tmp_path, pdk_root):
+    magic = need("magic")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    design = tmp_path / "build" / "fc_ota" / "design.tcl"
+    design.parent.mkdir(parents=True)
+    design.write_text(f"set pair(w) {w}\nset pair(l) {l}\nset pair(nf) {nf}\nset pair(units) 2\nset pair(dummies) 4\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    rcfile = pdk_root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tmp_path / "layout" / "fc_ota_pair.tcl")],
+                   cwd=run, stdin=subprocess.DEVNULL, capture_output=True, timeout=300)
+    ext = run / "flat" / "fc_ota_pair.ext"
+    assert ext.is_file(), "Magic wrote no extraction"
+    devices = [line for line in ext.read_text().splitlines() if line.startswith("device ")]
+    assert len(devices) == 8 * nf
+    for line in devices:
+        nets = set(re.findall(r'"([^"]+)"', line))
+        # A drain or source left unconnected extracts under a made-up node name
+        assert nets <= PAIR_NETS, line
+        if "INP" in nets:
+            assert "FOLDN" in nets, line
+        if "INN" in nets:
+            assert "FOLDP" in nets, line
