@@ -11,9 +11,9 @@ export ALBSIZER_HDL21_PYTHON := $(abspath $(HDL21_PYTHON))
 # The package is taken from this tree, also in the copies that signoff plants faults in
 ALBSIZER = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m albsizer.cli
 
-.PHONY: all venv tables netlist layout rules test signoff benchmark lock clean
+.PHONY: all venv tables size netlist layout rules test signoff benchmark lock clean
 
-all: tables netlist layout rules
+all: tables size netlist layout rules size-check
 
 venv: .venv/.done .venv-hdl21/.done
 
@@ -46,13 +46,24 @@ $(SPEC_TABLES): $(TABLE_SOURCES) $(SPEC) signoff/fc_ota.limits.toml | venv
 	$(ALBSIZER) tables --spec $(SPEC)
 	touch $@
 
+# Sizing from the tables. The tables are not a prerequisite, so that a copy of the project
+# with its build folder never starts a table build here; without them the sizer stops and
+# names the missing table.
+SIZES := build/fc_ota/sizes.toml
+SIZER_SOURCES := $(SPEC) signoff/fc_ota.limits.toml $(patsubst %,src/albsizer/%.py,__init__ sizer kit spec tables netlist)
+
+size: $(SIZES)
+
+$(SIZES) build/fc_ota/design.json &: $(SIZER_SOURCES) | venv
+	$(ALBSIZER) size $(SPEC)
+
 NETLISTS := $(patsubst %,build/fc_ota/%.spice,fc_ota_pair fc_ota_dac fc_ota_core fc_ota) build/fc_ota/design.tcl
-NETLIST_SOURCES := $(SPEC) specs/fc_ota_sizes.toml $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)
+NETLIST_SOURCES := $(SIZES) $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)
 
 netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(NETLIST_SOURCES) | venv
-	$(ALBSIZER) netlist $(SPEC)
+	$(ALBSIZER) netlist --sizes $(SIZES)
 
 # The figure in doc/ is committed, so it is drawn again only on request
 SCHEMATIC := doc/fc_ota_schematic.svg
@@ -64,9 +75,12 @@ $(SCHEMATIC): build/fc_ota/fc_ota_core.spice src/albsizer/schematic.py | venv
 	$(ALBSIZER) schematic build/fc_ota/fc_ota_core.spice --out $@
 
 # Cross-checks and design-review runs on the schematic
-.PHONY: gbw-check op-point cm-sweep
+.PHONY: size-check gbw-check op-point cm-sweep
+size-check: netlist
+	$(ALBSIZER) size-check $(SPEC) --sizes $(SIZES)
+
 gbw-check: netlist
-	$(ALBSIZER) gbw-check $(SPEC)
+	$(ALBSIZER) gbw-check $(SPEC) --sizes $(SIZES)
 
 op-point: netlist
 	$(ALBSIZER) op

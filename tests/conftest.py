@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -26,3 +27,17 @@ def pdk_root():
     if not value or not (Path(value) / "sky130A").is_dir():
         pytest.fail("PDK_ROOT is not set to a folder holding sky130A")
     return Path(value)
+
+
+@pytest.fixture(scope="session")
+def spec_tables():
+    """The tables of the default target's corners, built with make when the build folder lacks any."""
+    from albsizer.spec import read_spec
+    from albsizer.tables import spec_jobs
+
+    folder = ROOT / "build" / "tables"
+    jobs = spec_jobs(read_spec(ROOT / "specs" / "fc_ota.toml", root=ROOT).limits)
+    if any(not (folder / f"{job.name}.pkl").is_file() for job in jobs):
+        need("ngspice")
+        subprocess.run(["make", "spec-tables"], cwd=ROOT, check=True)
+    return folder

@@ -5,13 +5,16 @@ import pytest
 from albsizer import FlowError
 from albsizer import benches
 from albsizer import review
-from albsizer.crosscheck import GbwCheck, check_gbw, mim_capacitance
+from albsizer.crosscheck import GbwCheck, check_gbw
+from albsizer.kit import mim_capacitance
 from albsizer.netlist import write_netlists
-from albsizer.spec import read_spec
+from albsizer.spec import read_sizes, read_spec
 
 from conftest import ROOT, need
 
 BENCHES = ROOT / "benches"
+HAND = ROOT / "tests" / "cases" / "sizes" / "fc_ota_hand.toml"
+SIZES = read_sizes(HAND)
 
 
 @pytest.fixture(scope="module")
@@ -23,7 +26,7 @@ def spec():
 def netlist(tmp_path_factory, spec):
     need("ngspice")
     out = tmp_path_factory.mktemp("netlist")
-    write_netlists(spec, out, backend="jinja")
+    write_netlists(HAND, out, backend="jinja")
     return out / "fc_ota.spice"
 
 
@@ -98,10 +101,10 @@ def test_ac_prints_nothing_with_the_output_off_zero(tmp_path, netlist):
 
 
 def test_gbw_against_hand_calculation(netlist, spec):
-    check = check_gbw(netlist, spec.sizes.sense_cap, root=ROOT)
+    check = check_gbw(netlist, SIZES, root=ROOT)
     assert check.passed(), check.report()
     assert 150e-6 < check.gm1 < 500e-6
-    doubled = check_gbw(netlist, spec.sizes.sense_cap, cload=4e-12, root=ROOT)
+    doubled = check_gbw(netlist, SIZES, cload=4e-12, root=ROOT)
     assert not doubled.passed(), doubled.report()
 
 
@@ -178,14 +181,14 @@ def test_bench_without_title_fails(tmp_path, netlist):
 
 def test_full_magnitude_of_the_jinja_netlist(netlist, spec):
     moved, count = review.full_magnitude(netlist.read_text())
-    assert count == spec.sizes.dac.bits
+    assert count == SIZES.dac.bits
     assert "FOLDP VBD" not in moved
 
 
 def test_full_magnitude_of_the_hdl21_netlist(tmp_path, spec):
-    write_netlists(spec, tmp_path)
+    write_netlists(HAND, tmp_path)
     moved, count = review.full_magnitude((tmp_path / "fc_ota.spice").read_text())
-    assert count == spec.sizes.dac.bits
+    assert count == SIZES.dac.bits
 
 
 def test_full_magnitude_without_a_dac_fails():

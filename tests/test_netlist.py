@@ -13,13 +13,13 @@ from albsizer.spec import read_sizes, read_spec
 from conftest import need
 
 CASES = Path(__file__).parent / "cases" / "netlist"
+HAND = Path("tests/cases/sizes/fc_ota_hand.toml")
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("netlist")
-    spec = read_spec("specs/fc_ota.toml")
-    write_netlists(spec, out)
+    write_netlists(HAND, out)
     return out
 
 
@@ -102,7 +102,7 @@ def test_design_tcl_carries_the_sizes(built):
     assert "set pair(w) 40\n" in text and "set pair(nf) 4\n" in text
 
 
-SIZES = read_sizes("specs/fc_ota_sizes.toml")
+SIZES = read_sizes(HAND)
 JINJA = render_jinja("fc_ota_pair", SIZES)
 CORE = render_jinja("fc_ota_core", SIZES)
 
@@ -190,7 +190,7 @@ def test_bad_target_fails(name, message):
 def test_missing_hdl21_environment_fails_cleanly(tmp_path, monkeypatch):
     monkeypatch.setenv("ALBSIZER_HDL21_PYTHON", str(tmp_path / "none" / "python"))
     with pytest.raises(FlowError, match="no Hdl21 environment"):
-        write_netlists(read_spec("specs/fc_ota.toml"), tmp_path / "out")
+        write_netlists(HAND, tmp_path / "out")
     assert not (tmp_path / "out").exists()
 
 
@@ -198,7 +198,7 @@ def test_failing_generator_leaves_no_netlist(tmp_path, monkeypatch):
     # The package's own Python has no hdl21, so the generator stops at its import.
     monkeypatch.setenv("ALBSIZER_HDL21_PYTHON", sys.executable)
     with pytest.raises(FlowError, match="Hdl21 generator of fc_ota_pair failed"):
-        write_netlists(read_spec("specs/fc_ota.toml"), tmp_path / "out")
+        write_netlists(HAND, tmp_path / "out")
     assert not (tmp_path / "out").exists()
 
 
@@ -209,13 +209,13 @@ def test_failing_generator_leaves_no_netlist(tmp_path, monkeypatch):
 def test_netlist_command_fails_on_a_planted_template_bug(patch, expected, tmp_path, root):
     need("patch")
     copy = tmp_path / "project"
-    for folder in ("src", "hdl", "templates", "specs", "signoff", "tests/faults"):
+    for folder in ("src", "hdl", "templates", "specs", "signoff", "tests/faults", "tests/cases/sizes"):
         shutil.copytree(root / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     shutil.copy(root / "Makefile", copy)
     subprocess.run(["patch", "-p1", "-i", str(copy / "tests" / "faults" / patch)], cwd=copy, check=True, capture_output=True)
     hdl21 = root / ".venv-hdl21" / "bin" / "python"
     environment = dict(os.environ, PYTHONPATH=str(copy / "src"), ALBSIZER_HDL21_PYTHON=os.environ.get("ALBSIZER_HDL21_PYTHON", str(hdl21)))
-    done = subprocess.run([sys.executable, "-m", "albsizer.cli", "netlist"], cwd=copy, env=environment,
+    done = subprocess.run([sys.executable, "-m", "albsizer.cli", "netlist", "--sizes", str(HAND)], cwd=copy, env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert expected in done.stderr

@@ -8,7 +8,7 @@ from albsizer.cli import main
 from albsizer.spec import SIZE_GROUPS, read_sizes, read_spec
 
 CASES = Path(__file__).parent / "cases" / "netlist"
-DEFAULT = Path("specs/fc_ota_sizes.toml")
+DEFAULT = Path("tests/cases/sizes/fc_ota_hand.toml")
 
 BAD_SIZES = [
     ("sizes_unknown_key.toml", "unknown key tail.fingers"),
@@ -28,18 +28,9 @@ BAD_SIZES = [
 ]
 
 
-def target_with(tmp_path, sizes):
-    """The default target with its sizes taken from another file."""
-    text = Path("specs/fc_ota.toml").read_text()
-    target = tmp_path / "target.toml"
-    target.write_text(text.replace('sizes = "specs/fc_ota_sizes.toml"', f'sizes = "{sizes}"', 1))
-    assert target.read_text() != text
-    return target
-
-
 def netlist_error(tmp_path, sizes, capsys):
     out = tmp_path / "out"
-    code = main(["netlist", str(target_with(tmp_path, sizes)), "--out", str(out)])
+    code = main(["netlist", "--sizes", str(sizes), "--out", str(out)])
     error = capsys.readouterr().err
     assert code == 1
     assert not out.exists()
@@ -48,14 +39,19 @@ def netlist_error(tmp_path, sizes, capsys):
 
 # Good sizes
 
-def test_default_sizes_are_read():
+def test_hand_sizes_are_read():
+    sizes = read_sizes(DEFAULT)
+    assert (sizes.pair.w, sizes.pair.units, sizes.pair.dummies) == (40.0, 2, 4)
+    assert (sizes.sink.w, sizes.sink.l) == (32.0, 8.0)
+    assert (sizes.sense_res.w, sizes.sense_res.l) == (0.35, 3500.0)
+    assert sizes.dac.bits == 6
+
+
+def test_default_target_names_its_limits():
     spec = read_spec("specs/fc_ota.toml")
-    assert spec.sizes_path == DEFAULT
-    assert spec.pair is spec.sizes.pair
-    assert (spec.pair.w, spec.pair.units, spec.pair.dummies) == (40.0, 2, 4)
-    assert (spec.sizes.sink.w, spec.sizes.sink.l) == (32.0, 8.0)
-    assert (spec.sizes.sense_res.w, spec.sizes.sense_res.l) == (0.35, 3500.0)
-    assert spec.sizes.dac.bits == 6
+    assert spec.limits_path == Path("signoff/fc_ota.limits.toml")
+    assert [row["name"] for row in spec.limits["spec"]][:2] == ["dc_gain", "gbw"]
+    assert spec.guard_band == 0.10
 
 
 def test_fingers_at_the_minimum_pass(tmp_path):

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import FlowError
 from .tables import default_workers
 
-STEPS = (("make spec-tables", ["make", "spec-tables"]), ("make tables", ["make", "tables"]), ("make netlist", ["make", "netlist"]), ("make layout", ["make", "layout"]),
+STEPS = (("make spec-tables", ["make", "spec-tables"]), ("make tables", ["make", "tables"]), ("make size", ["make", "size"]), ("make netlist", ["make", "netlist"]), ("make layout", ["make", "layout"]),
          ("make rules", ["make", "rules"]), ("signoff run", ["signoff", "run", "signoff/fc_ota.toml"]))
 
 

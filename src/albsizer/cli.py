@@ -11,12 +11,13 @@ from . import review
 from . import schematic
 from . import tables
 from .netlist import write_netlists
-from .spec import read_spec
+
+SIZES = "build/fc_ota/sizes.toml"
+from .spec import read_sizes, read_spec
 
 
 def _netlist(args):
-    spec = read_spec(args.spec)
-    written = write_netlists(spec, args.out, backend=args.backend)
+    written = write_netlists(args.sizes, args.out, backend=args.backend)
     how = "checked against the Jinja2 templates" if args.backend == "hdl21" else "from the Jinja2 templates alone, not cross-checked"
     print(f"netlists of {', '.join(written)} in {args.out}, {how}")
 
@@ -43,9 +44,32 @@ def _tables(args):
     print(f"{len(written)} tables written")
 
 
+def _size(args):
+    from . import sizer
+
+    print(sizer.size(args.target, out=args.out, tables=args.tables), end="")
+
+
+def _size_check(args):
+    from . import sizer
+
+    target = sizer.read_target(args.target)
+    corner = next(corner for corner in target.corners if corner.name == "tt")
+    prediction = sizer.predict(read_sizes(args.sizes), target.bench, sizer.Kit([corner], args.tables), corner,
+                               dac_line_noise=False)
+    simulated = crosscheck.simulated_figures(args.netlist)
+    agreements = crosscheck.sizer_agreement(prediction, simulated)
+    print(f"Predicted against simulated at tt ({args.sizes}, {args.netlist}); the DAC bias line is left out of the "
+          "predicted noise, as the placeholder DAC makes it common mode")
+    print(crosscheck.agreement_report(agreements), end="")
+    outside = [item.name for item in agreements if not item.passed()]
+    if outside:
+        raise FlowError(f"{', '.join(outside)} differ from the benches by more than {crosscheck.SIZER_TOLERANCE:.0%}")
+
+
 def _gbw_check(args):
     spec = read_spec(args.spec)
-    check = crosscheck.check_gbw(args.netlist, spec.sizes.sense_cap, cload=spec.bench["cload_pf"] * 1e-12)
+    check = crosscheck.check_gbw(args.netlist, read_sizes(args.sizes), cload=spec.bench["cload_pf"] * 1e-12)
     print(check.report())
     if not check.passed():
         raise FlowError("the ac bench's GBW differs from the hand calculation by more than "
@@ -84,8 +108,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="albsizer", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
+    sizing = commands.add_parser("size", help="size the OTA from the device tables for a target")
+    sizing.add_argument("target", nargs="?", default="specs/fc_ota.toml")
+    sizing.add_argument("--tables", default="build/tables")
+    sizing.add_argument("--out", default="build/fc_ota")
+    sizing.set_defaults(run=_size)
+
     netlist = commands.add_parser("netlist", help="write the netlists from the Hdl21 generators")
-    netlist.add_argument("spec", nargs="?", default="specs/fc_ota.toml")
+    netlist.add_argument("--sizes", default=SIZES)
     netlist.add_argument("--out", default="build/fc_ota")
     netlist.add_argument("--backend", choices=("hdl21", "jinja"), default="hdl21")
     netlist.set_defaults(run=_netlist)
@@ -101,8 +131,16 @@ def main(argv=None):
     sweep.add_argument("--plot", action="store_true", help="also plot the tables at tt and the extreme corners")
     sweep.set_defaults(run=_tables)
 
+    agree = commands.add_parser("size-check", help="hold the sizer's predictions at tt against the schematic benches")
+    agree.add_argument("target", nargs="?", default="specs/fc_ota.toml")
+    agree.add_argument("--sizes", default=SIZES)
+    agree.add_argument("--tables", default="build/tables")
+    agree.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
+    agree.set_defaults(run=_size_check)
+
     gbw = commands.add_parser("gbw-check", help="hold the ac bench's GBW at tt against gm1 over the output capacitance")
     gbw.add_argument("spec", nargs="?", default="specs/fc_ota.toml")
+    gbw.add_argument("--sizes", default=SIZES)
     gbw.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
     gbw.set_defaults(run=_gbw_check)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import FlowError
 from . import benches
-from .tables import KIT, kit_root
+from . import kit
 
 GBW_TOLERANCE = 0.15
 
@@ -24,10 +24,11 @@ class GbwCheck:
     csense: float
     cdevices: float
     simulated_hz: float
+    cline: float = 0.0
 
     @property
     def ctotal(self):
-        return self.cload + self.csense + self.cdevices
+        return self.cload + self.csense + self.cline + self.cdevices
 
     @property
     def hand_hz(self):
@@ -46,31 +47,12 @@ class GbwCheck:
             f"gm1 (op bench, M2)          {self.gm1 * 1e6:8.1f} uS",
             f"load                        {self.cload * 1e15:8.1f} fF",
             f"sense capacitor             {self.csense * 1e15:8.1f} fF",
+            f"sense line, output end      {self.cline * 1e15:8.1f} fF",
             f"M8 and M10 drains           {self.cdevices * 1e15:8.1f} fF",
             f"GBW by hand                 {self.hand_hz / 1e6:8.2f} MHz",
             f"GBW from the ac bench       {self.simulated_hz / 1e6:8.2f} MHz",
             f"ratio {self.ratio:.3f}, allowed 1 +/- {tolerance:g}: {verdict}",
         ])
-
-
-def mim_constants(kit=KIT, corner="typical"):
-    """camimc (F/um2) and cpmimc (F/um) of the kit at a capacitance corner."""
-    path = kit_root(kit) / "libs.tech" / "combined" / "rescap" / f"res_{corner}__cap_{corner}__lin.spice"
-    if not path.is_file():
-        raise FlowError(f"kit {kit} has no capacitor parameters at {path}")
-    text = path.read_text()
-    values = {}
-    for name in ("camimc", "cpmimc"):
-        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
-        if not match:
-            raise FlowError(f"{path}: no value of {name}")
-        values[name] = float(match[1])
-    return values["camimc"], values["cpmimc"]
-
-
-def mim_capacitance(w, l, m=1, kit=KIT):
-    area, perimeter = mim_constants(kit)
-    return m * (area * w * l + perimeter * 2 * (w + l))
 
 
 def _probe_lines():
@@ -92,7 +74,7 @@ def device_capacitance(figures):
     return sum(figures[name] for name in names)
 
 
-def check_gbw(netlist, sense_cap, cload=2e-12, root="."):
+def check_gbw(netlist, sizes, cload=2e-12, root="."):
     """GBW of the ac bench at tt against gm1 over 2 pi times the output node's capacitance."""
     root = Path(root)
     probed = benches.run(root / "benches" / "op.sp", netlist, extra=_probe_lines())
@@ -103,9 +85,10 @@ def check_gbw(netlist, sense_cap, cload=2e-12, root="."):
     simulated = benches.run(root / "benches" / "ac.sp", netlist)
     if "gbw_mhz" not in simulated:
         raise FlowError("the ac bench printed no gbw_mhz")
-    return GbwCheck(gm1=probed["probe_gm1"], cload=cload,
-                    csense=mim_capacitance(sense_cap.w, sense_cap.l, sense_cap.m),
-                    cdevices=device_capacitance(probed), simulated_hz=simulated["gbw_mhz"] * 1e6)
+    cap, line = sizes.sense_cap, sizes.sense_res
+    return GbwCheck(gm1=probed["probe_gm1"], cload=cload, csense=kit.mim_capacitance(cap.w, cap.l, cap.m),
+                    cdevices=device_capacitance(probed), simulated_hz=simulated["gbw_mhz"] * 1e6,
+                    cline=kit.xhigh_po_capacitance(line.l, line.w) / 2)
 
 
 # Operating point for the design document
@@ -162,4 +145,60 @@ def operating_point(netlist, root="."):
                      f"{abs(values['vds']):.3f} | {abs(values['vdsat']):.3f} |")
     lines += ["", f"Supply current {figures['idd_ua']:.1f} uA, common-mode error {figures['vcm_error_mv']:.2f} mV "
               "(the larger of the two full-scale codes)."]
+    return "\n".join(lines) + "\n"
+
+
+# The sizer's predictions against the schematic benches
+
+SIZER_TOLERANCE = 0.15
+SIZER_FIGURES = (("gm1", "uS", "gm1_us"), ("gbw", "MHz", "gbw"), ("input_noise", "nV/rtHz", "input_noise"),
+                 ("supply_current", "uA", "supply_current"))
+
+
+@dataclasses.dataclass(frozen=True)
+class Agreement:
+    name: str
+    unit: str
+    predicted: float
+    simulated: float
+
+    @property
+    def ratio(self):
+        return self.predicted / self.simulated
+
+    def passed(self, tolerance=SIZER_TOLERANCE):
+        return self.simulated > 0 and abs(self.ratio - 1) <= tolerance
+
+
+def simulated_figures(netlist, corner=benches.TT, root="."):
+    """gm1, gbw, input noise, supply current and dc gain of the schematic from our own bench runs."""
+    root = Path(root)
+    probed = benches.run(root / "benches" / "op.sp", netlist, corner, extra=benches.echo("probe_gm1", f"{PAIR_DEVICE}[gm]"))
+    ac = benches.run(root / "benches" / "ac.sp", netlist, corner)
+    noise = benches.run(root / "benches" / "noise.sp", netlist, corner)
+    found = {"gm1": probed.get("probe_gm1"), "supply_current": probed.get("idd_ua"), "gbw": ac.get("gbw_mhz"),
+             "dc_gain": ac.get("gain_db"), "input_noise": noise.get("vn_nv")}
+    missing = [name for name, value in found.items() if value is None]
+    if missing:
+        raise FlowError(f"the benches printed no {', '.join(missing)}")
+    found["gm1"] *= 1e6
+    return found
+
+
+def sizer_agreement(prediction, simulated):
+    """One Agreement for each figure of SIZER_FIGURES, from a sizer prediction and simulated_figures()."""
+    merged = {**prediction["figures"], **prediction["values"]}
+    return [Agreement(name, unit, merged[key], simulated[name]) for name, unit, key in SIZER_FIGURES]
+
+
+def same_sense(clean, changed, clean_simulated, changed_simulated):
+    """True when a predicted change of a figure moves the same way as the simulated one."""
+    return (changed - clean) * (changed_simulated - clean_simulated) > 0
+
+
+def agreement_report(agreements, tolerance=SIZER_TOLERANCE):
+    lines = ["| Figure | Predicted | Simulated | Ratio |", "|---|---|---|---|"]
+    for item in agreements:
+        verdict = "" if item.passed(tolerance) else " (outside)"
+        lines.append(f"| {item.name} ({item.unit}) | {item.predicted:.4g} | {item.simulated:.4g} | {item.ratio:.3f}{verdict} |")
     return "\n".join(lines) + "\n"

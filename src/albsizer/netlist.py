@@ -221,24 +221,27 @@ def run_hdl21(cells, sizes_path):
         return written
 
 
-def design_tcl(spec):
-    pair = spec.pair
-    lines = [f"# Written by albsizer netlist from {spec.path}"]
+def design_tcl(sizes, source):
+    pair = sizes.pair
+    lines = [f"# Written by albsizer netlist from {source}"]
     lines += [f"set pair({key}) {_num(getattr(pair, key))}" for key in ("w", "l", "nf", "units", "dummies")]
     return "\n".join(lines) + "\n"
 
 
-def write_netlists(spec, out, backend="hdl21"):
+def write_netlists(sizes_path, out, backend="hdl21"):
     """Write every cell's netlist into out, once the two backends agree on every cell."""
+    from .spec import read_sizes
+
+    sizes = read_sizes(sizes_path)
     out = Path(out)
     jinja_texts = {}
     for cell in CELLS:
-        jinja_texts[cell] = render_jinja(cell, spec.sizes)
+        jinja_texts[cell] = render_jinja(cell, sizes)
         read_subckts(jinja_texts[cell], f"jinja {cell}")
     if backend == "jinja":
         written = jinja_texts
     else:
-        written = run_hdl21(CELLS, spec.sizes_path)
+        written = run_hdl21(CELLS, sizes_path)
         for cell in CELLS:
             problems = compare(written[cell], jinja_texts[cell])
             if problems:
@@ -247,5 +250,5 @@ def write_netlists(spec, out, backend="hdl21"):
             write_atomic(out / "jinja" / f"{cell}.spice", text)
     for cell, text in written.items():
         write_atomic(out / f"{cell}.spice", text)
-    write_atomic(out / "design.tcl", design_tcl(spec))
+    write_atomic(out / "design.tcl", design_tcl(sizes, sizes_path))
     return written

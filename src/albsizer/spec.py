@@ -1,4 +1,4 @@
-"""Sizing targets and the hand sizes that stand in for the sizer's output."""
+"""Sizing targets and the sizes files that the sizer writes and the netlists read."""
 
 import dataclasses
 import tomllib
@@ -7,12 +7,12 @@ from pathlib import Path
 from . import FlowError
 
 SPEC_KEYS = {
-    "limits": str,
     "guard_band": float,
-    "sizes": str,
     "bench": {"cload_pf": float, "vcmi_v": float, "vocm": str, "iref_ua": float},
     "sensor": {"cs_ff": float, "cp_ff": float},
 }
+# A target names a limits file or gives its own rows and corners in the same format
+OWN_LIMITS = {"kind": str, "kit": str, "corner": list, "spec": list}
 
 MOS_KEYS = {"w": float, "l": float, "nf": int, "m": int}
 
@@ -55,10 +55,10 @@ def _read_toml(path):
         raise FlowError(f"{path}: not valid TOML ({error})") from None
 
 
-def _check(path, data, schema, where=""):
+def _check(path, data, schema, where="", optional=()):
     """Every key known, every value present and of its type."""
     for key in data:
-        if key not in schema:
+        if key not in schema and key not in optional:
             raise FlowError(f"{path}: unknown key {where}{key}")
     for key, kind in schema.items():
         if key not in data:
@@ -140,15 +140,10 @@ class Sizes:
 class Spec:
     path: Path
     limits: dict
+    limits_path: Path
     guard_band: float
     bench: dict
     sensor: dict
-    sizes: Sizes
-    sizes_path: Path
-
-    @property
-    def pair(self):
-        return self.sizes.pair
 
 
 def _check_finger(path, where, w, nf, l):
@@ -215,12 +210,28 @@ def read_spec(path, root="."):
     path = Path(path)
     root = Path(root)
     data = _read_toml(path)
+    own = {key: data.pop(key) for key in list(data) if key in OWN_LIMITS}
+    limits_name = data.pop("limits", None)
     _check(path, data, SPEC_KEYS)
-    limits_path = root / data["limits"]
-    limits = _read_toml(limits_path)
+    if limits_name is not None and own:
+        raise FlowError(f"{path}: give either limits or own [[corner]] and [[spec]] entries, not both")
+    if limits_name is None and not own:
+        raise FlowError(f"{path}: missing value limits (or own [[corner]] and [[spec]] entries)")
+    if limits_name is not None:
+        if not isinstance(limits_name, str):
+            raise FlowError(f"{path}: limits must be a str, not {limits_name!r}")
+        limits_path = root / limits_name
+        limits = _read_toml(limits_path)
+    else:
+        limits_path, limits = path, own
+    for key, kind in OWN_LIMITS.items():
+        if key in limits and not isinstance(limits[key], kind):
+            raise FlowError(f"{limits_path}: {key} must be a {kind.__name__}")
     if not limits.get("spec") or not limits.get("corner"):
         raise FlowError(f"{limits_path}: no [[spec]] rows or no [[corner]] entries")
+    for entry in limits["spec"] + limits["corner"]:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise FlowError(f"{limits_path}: every [[spec]] and [[corner]] entry needs a name")
     if not 0 <= data["guard_band"] < 1:
         raise FlowError(f"{path}: guard_band must lie between 0 and 1")
-    sizes_path = root / data["sizes"]
-    return Spec(path, limits, data["guard_band"], data["bench"], data["sensor"], read_sizes(sizes_path), sizes_path)
+    return Spec(path, limits, limits_path, data["guard_band"], data["bench"], data["sensor"])

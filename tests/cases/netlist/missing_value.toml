@@ -1,6 +1,5 @@
 limits = "signoff/fc_ota.limits.toml"
 guard_band = 0.10
-sizes = "specs/fc_ota_sizes.toml"
 
 [bench]
 cload_pf = 2.0

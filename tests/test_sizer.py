@@ -1,0 +1,297 @@
+import json
+import math
+import subprocess
+
+import pytest
+
+from albsizer import FlowError
+from albsizer import crosscheck
+from albsizer import kit
+from albsizer import sizer
+from albsizer.cli import main
+from albsizer.netlist import write_netlists
+from albsizer.spec import read_sizes
+from albsizer.tables import Table
+
+from conftest import ROOT, need
+
+CASES = ROOT / "tests" / "cases" / "sizer"
+TARGET = ROOT / "specs" / "fc_ota.toml"
+
+
+def row(name="gbw", quantity="gbw", low=None, high=None, corners=()):
+    return sizer.Row(name, quantity, low, high, False, "", corners)
+
+
+# Rows and their worst corners
+
+def test_worst_corner_of_a_min_row_in_either_order():
+    bound = row(low=10)
+    assert bound.worst({"tt": 12.0, "ss_hot": 11.0}) == "ss_hot"
+    assert bound.worst({"ss_hot": 11.0, "tt": 12.0}) == "ss_hot"
+
+
+def test_worst_corner_of_a_max_row_in_either_order():
+    bound = row(low=None, high=25)
+    assert bound.worst({"tt": 16.0, "sf_hot": 20.0}) == "sf_hot"
+    assert bound.worst({"sf_hot": 20.0, "tt": 16.0}) == "sf_hot"
+
+
+def test_a_row_judged_at_tt_alone_ignores_the_other_corners():
+    bound = row(high=0.5, corners=("tt",))
+    assert bound.worst({"tt": 0.2, "ss_hot": 0.4}) == "tt"
+    with pytest.raises(FlowError, match="judged at none"):
+        bound.worst({"ss_hot": 0.4})
+
+
+def test_guard_band_edges():
+    low, high = row(low=10), row(high=25)
+    assert low.margin(11.0, 0.1) == pytest.approx(0.0)
+    assert low.margin(10.99, 0.1) < 0
+    assert high.margin(22.5, 0.1) == pytest.approx(0.0)
+    assert high.margin(22.51, 0.1) < 0
+    assert low.margin(math.nan) == -math.inf
+
+
+def _found(supply, swing, area):
+    figures = {"supply_current": supply, "output_swing": swing, "area": area}
+    return sizer.Result(None, None, {"tt": {"figures": figures}}, [], 0.1)
+
+
+def test_choice_within_the_supply_band_goes_to_the_wider_swing_in_either_order():
+    rows = [sizer.Row("area", "area", None, 25000, True, "um2")]
+    cheap, wide = _found(170.0, 2.2, 20000), _found(190.0, 2.6, 21000)
+    assert sizer.choose([cheap, wide], rows) is wide
+    assert sizer.choose([wide, cheap], rows) is wide
+
+
+def test_choice_leaves_out_designs_past_the_supply_band():
+    rows = [sizer.Row("area", "area", None, 25000, True, "um2")]
+    cheap, costly = _found(170.0, 2.2, 20000), _found(200.0, 3.0, 20000)
+    assert sizer.choose([cheap, costly], rows) is cheap
+    assert sizer.choose([costly, cheap], rows) is cheap
+
+
+def test_choice_prefers_a_design_inside_the_area_row():
+    rows = [sizer.Row("area", "area", None, 25000, True, "um2")]
+    large, small = _found(170.0, 2.6, 30000), _found(175.0, 2.2, 24000)
+    assert sizer.choose([large, small], rows) is small
+    assert sizer.choose([small, large], rows) is small
+
+
+def test_choice_from_nothing_fails():
+    with pytest.raises(FlowError, match="no sized design"):
+        sizer.choose([], [])
+
+
+# Targets
+
+def test_default_target_reads_the_limits_file():
+    target = sizer.read_target(TARGET, root=ROOT)
+    assert [corner.name for corner in target.corners] == ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
+    assert [row.name for row in target.rows if row.stretch] == ["output_swing", "cm_error", "area"]
+    assert next(row for row in target.rows if row.name == "trimmed_offset").corners == ("tt",)
+    assert target.bench.cload == pytest.approx(2e-12)
+    assert (target.bench.cs, target.bench.cp) == (pytest.approx(100e-15), pytest.approx(50e-15))
+
+
+def test_target_with_its_own_rows_and_corners():
+    target = sizer.read_target(CASES / "own_rows.toml", root=ROOT)
+    assert [corner.name for corner in target.corners] == ["tt", "ss_hot"]
+    assert [row.quantity for row in target.rows] == ["gbw", "input_noise", "supply_current"]
+    assert target.corners[1].res == "high"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_key.toml", "unknown key load_pf"),
+    ("missing_value.toml", "missing value sensor.cp_ff"),
+    ("garbled.toml", "not valid TOML"),
+    ("absent.toml", "no such file"),
+    ("limits_and_rows.toml", "either limits or own"),
+    ("unknown_figure.toml", "no prediction for row 'input_noise'"),
+    ("no_supply_row.toml", "needs a supply_current row"),
+    ("vocm_fixed.toml", "bench.vocm must be"),
+    ("corner_without_vdd.toml", "corner 'ss_hot' needs name, process, vdd and temp"),
+])
+def test_bad_target_fails(name, message):
+    with pytest.raises(FlowError, match=message):
+        sizer.read_target(CASES / name, root=ROOT)
+
+
+def test_bad_target_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "out"
+    code = main(["size", str(CASES / "garbled.toml"), "--out", str(out)])
+    assert code == 1
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_tables_are_named(tmp_path):
+    target = sizer.read_target(CASES / "own_rows.toml", root=ROOT)
+    with pytest.raises(FlowError, match="no table .*nfet_g5v0d10v5-tt-27.pkl for corner tt"):
+        sizer.Kit(target.corners, tmp_path)
+
+
+def test_target_past_the_tables_names_the_row(spec_tables, tmp_path, capsys):
+    out = tmp_path / "out"
+    code = main(["size", str(CASES / "unreachable_gbw.toml"), "--tables", str(spec_tables), "--out", str(out)])
+    error = capsys.readouterr().err
+    assert code == 1
+    assert "within 360 uA" in error and "gbw" in error
+    assert not out.exists()
+
+
+# Interpolation and the kit
+
+def test_interpolation_agrees_with_pygmid(spec_tables):
+    path = spec_tables / "pfet_g5v0d10v5-ss-125.pkl"
+    curves, table = sizer.Curves(path), Table(path)
+    for l, vgs, vds, vsb in [(1.0, 0.93, 1.27, 0.0), (8.0, 1.234, 0.45, 0.31), (0.5, 2.01, 3.05, 0.9)]:
+        ours = curves.at(l, vgs, vds, vsb)
+        for key in ("ID", "GM", "GDS", "CGG", "SID"):
+            theirs = float(table.look_up(key, L=l, VGS=vgs, VDS=vds, VSB=vsb))
+            assert ours[key] == pytest.approx(theirs, rel=1e-9), key
+
+
+def test_length_off_the_grid_fails(spec_tables):
+    curves = sizer.Curves(spec_tables / "nfet_g5v0d10v5-tt-27.pkl")
+    with pytest.raises(FlowError, match="no length 1.2 um"):
+        curves.at(1.2, 1.0, 1.0)
+
+
+def _ngspice(tmp_path, pdk_root, body, name):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(f"* {name}\n.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                    f".option num_threads=1\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    values = {}
+    for line in done.stdout.splitlines():
+        if "=" in line and line.split("=")[0].strip() in ("resistance", "end_cap"):
+            key, value = line.split("=")
+            values[key.strip()] = float(value)
+    return values
+
+
+def test_sense_line_against_ngspice(tmp_path, pdk_root):
+    need("ngspice")
+    # An ac current into one end, the other end grounded: 1/R plus j w C/2 of the kit's model
+    values = _ngspice(tmp_path, pdk_root, """xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3500
+va a 0 dc 0.01 ac 1
+.control
+op
+let resistance = -0.01/i(va)
+echo "resistance = $&resistance"
+ac lin 1 1e6 1e6
+let end_cap = -imag(i(va))/(2*pi*1e6)
+echo "end_cap = $&end_cap"
+.endc""", "line")
+    assert kit.xhigh_po_resistance(3500, 0.35, temp=27) == pytest.approx(values["resistance"], rel=0.01)
+    assert kit.xhigh_po_capacitance(3500, 0.35) / 2 == pytest.approx(values["end_cap"], rel=0.02)
+
+
+def test_resistance_falls_with_temperature_at_the_high_corner():
+    cold = kit.xhigh_po_resistance(3500, 0.35, "high", "ss", -40)
+    hot = kit.xhigh_po_resistance(3500, 0.35, "high", "ss", 125)
+    assert hot < cold
+
+
+def test_unknown_resistor_corner_fails():
+    with pytest.raises(FlowError, match="corner 'wet' is none of"):
+        kit.xhigh_po_resistance(3500, 0.35, "wet")
+
+
+# The sized design against the schematic benches
+
+@pytest.fixture(scope="module")
+def sized(spec_tables, tmp_path_factory):
+    out = tmp_path_factory.mktemp("sized")
+    text = sizer.size(TARGET, out=out, tables=spec_tables, root=ROOT)
+    return out, text
+
+
+def test_size_writes_sizes_and_predictions(sized):
+    out, text = sized
+    sizes = read_sizes(out / "sizes.toml")
+    design = json.loads((out / "design.json").read_text())
+    assert design["binding_row"] in ("gbw", "input_noise")
+    assert set(design["rows"]) == {"dc_gain", "gbw", "pm_differential", "pm_common_mode", "input_noise",
+                                   "supply_current", "trimmed_offset", "output_swing", "cm_error", "area"}
+    assert set(design["rows"]["gbw"]["predicted"]) == {"tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"}
+    assert set(design["rows"]["trimmed_offset"]["predicted"]) == {"tt"}
+    assert set(design["halved_pair"]) == {"gbw", "input_noise"}
+    assert design["sizes"]["pair"]["w"] == sizes.pair.w
+    assert sizes.pair.nf % 2 == 0
+    assert "Binding row" in text and "Halved input pair" in text
+
+
+def test_sizes_file_reads_back_as_written(sized):
+    out, _ = sized
+    sizes = read_sizes(out / "sizes.toml")
+    assert sizer.sizes_text(sizes, TARGET).splitlines()[1:] == (out / "sizes.toml").read_text().splitlines()[1:]
+
+
+def test_halved_pair_keeps_everything_else(sized):
+    sizes = read_sizes(sized[0] / "sizes.toml")
+    halved = sizer.halved(sizes)
+    assert halved.pair.w == pytest.approx(sizes.pair.w / 2, abs=0.05 * sizes.pair.nf)
+    assert halved.pair.nf == sizes.pair.nf and halved.sink == sizes.sink
+
+
+def test_halved_pair_patch_applies(root, tmp_path):
+    need("patch")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(root / "tests" / "faults" / "pair_halved.patch")],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout
+    assert (root / "tests" / "faults" / "pair_halved.patch").read_text().startswith("Deliberate test bug")
+
+
+@pytest.fixture(scope="module")
+def simulated(sized, tmp_path_factory):
+    need("ngspice")
+    out = tmp_path_factory.mktemp("netlist")
+    sizes_path = sized[0] / "sizes.toml"
+    write_netlists(sizes_path, out / "clean", backend="jinja")
+    halved_path = out / "halved.toml"
+    halved_path.write_text(sizer.sizes_text(sizer.halved(read_sizes(sizes_path)), "a halved pair"))
+    write_netlists(halved_path, out / "halved", backend="jinja")
+    return {name: crosscheck.simulated_figures(out / name / "fc_ota.spice", root=ROOT) for name in ("clean", "halved")}
+
+
+@pytest.fixture(scope="module")
+def predicted(sized, spec_tables):
+    target = sizer.read_target(TARGET, root=ROOT)
+    tt = target.corners[0]
+    tables = sizer.Kit([tt], spec_tables)
+    sizes = read_sizes(sized[0] / "sizes.toml")
+    return {name: sizer.predict(value, target.bench, tables, tt, dac_line_noise=False)
+            for name, value in (("clean", sizes), ("halved", sizer.halved(sizes)))}
+
+
+def test_predictions_agree_with_the_benches_at_tt(predicted, simulated):
+    agreements = crosscheck.sizer_agreement(predicted["clean"], simulated["clean"])
+    assert [item.name for item in agreements] == ["gm1", "gbw", "input_noise", "supply_current"]
+    assert all(item.passed() for item in agreements), crosscheck.agreement_report(agreements)
+    assert abs(predicted["clean"]["figures"]["dc_gain"] - simulated["clean"]["dc_gain"]) < 3
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_fails_the_agreement(predicted, simulated, factor):
+    prediction = {"figures": {key: value * factor for key, value in predicted["clean"]["figures"].items()},
+                  "values": {key: value * factor for key, value in predicted["clean"]["values"].items()}}
+    assert not any(item.passed() for item in crosscheck.sizer_agreement(prediction, simulated["clean"]))
+
+
+def test_halved_pair_prediction_moves_as_the_benches_do(predicted, simulated):
+    for figure in ("gbw", "input_noise"):
+        clean, halved = predicted["clean"]["figures"][figure], predicted["halved"]["figures"][figure]
+        moved = crosscheck.same_sense(clean, halved, simulated["clean"][figure], simulated["halved"][figure])
+        assert moved, figure
+        # the same change read the wrong way round
+        assert not crosscheck.same_sense(halved, clean, simulated["clean"][figure], simulated["halved"][figure])
+    agreements = crosscheck.sizer_agreement(predicted["halved"], simulated["halved"])
+    assert all(item.passed() for item in agreements), crosscheck.agreement_report(agreements)
+
+
+def test_agreement_with_a_zero_simulated_value_fails():
+    assert not crosscheck.Agreement("gbw", "MHz", 10.0, 0.0).passed()
