@@ -141,9 +141,10 @@ The device tables (``make tables``, doc/device_tables.md) repeat three of the re
 - The headroom figure behind row 1 of the second review. A diode-connected 10/1 um pfet_g5v0d10v5 at
   5 uA needs |VGS| = 1.03 V at ss and 125 C in the tables, against 1.05 V in the review's own run.
 
-The whole OTA is now built as a schematic (doc/fc_ota.md), with hand sizes in specs/fc_ota_sizes.toml
-and a placeholder trim DAC whose split units are wired in their off state. These runs answer the rows
-of the second review that it covers. All are on the schematic of commit 2ae244f.
+The whole OTA was first built as a schematic (doc/fc_ota.md) with hand sizes, now kept in
+tests/cases/sizes/fc_ota_hand.toml, and a placeholder trim DAC whose split units are wired in their off
+state. These runs answer the rows of the second review that it covers. All are on the schematic of the
+hand sizes at commit 2ae244f.
 
 - Row 1, common-mode sensing. ``make cm-sweep`` and the signoff run swing the differential output from
   -2 V to +2 V with an open-loop input ramp. At ss_hot (3.0 V) both outputs reach the ends of the
@@ -166,9 +167,37 @@ of the second review that it covers. All are on the schematic of commit 2ae244f.
   shows an output held at 4.9 mV giving figures and one at 5.1 mV (either sign) giving none.
 - Row 6, sense network in the GBW budget. ``make gbw-check`` holds the ac bench's GBW at tt against gm1
   over the output capacitance with the 461 fF sense capacitor in it: 19.72 MHz by hand against
-  18.91 MHz simulated. On the schematic gbw is 14.65 MHz at ss_hot. The sense lines' own capacitance
-  appears only after extraction.
+  18.91 MHz simulated. On the schematic gbw is 14.65 MHz at ss_hot.
 
-The first review's halved-pair finding now has figures on the schematic. With the pair at half width,
-the worst input noise is 24.69 nV/rtHz (sf_hot) and the worst GBW 12.18 MHz (ss_hot), so neither
-fault entry is caught. Both stand as listed misses in signoff/pending.
+With the hand sizes and the pair at half width, the worst input noise was 24.69 nV/rtHz (sf_hot) and the
+worst GBW 12.18 MHz (ss_hot), so neither fault entry was caught.
+
+The sizer (doc/sizer.md) now sizes the OTA from the device tables. These runs are on the sizer's design
+at commit be805ad, by ``make`` and by signoff on the schematic.
+
+- First review, sink noise. The sizer builds the noise from the tables' 100 kHz noise of every device
+  group. At tt it predicts 17.76 nV/rtHz without the DAC bias line (which the placeholder makes common
+  mode) against 17.31 nV/rtHz from the noise bench (``make size-check``), and 22.4 nV/rtHz at sf_hot
+  with the line at full magnitude against 21.26 nV/rtHz simulated without it. input_noise binds: it
+  needs gm1 of 269 uS at sf_hot, where gbw needs 185 uS at ss_hot. The pair, sized for the sensor's SNR
+  optimum, now carries the largest share (14.2 nV/rtHz at sf_hot), with the sinks close behind (14.3).
+- First review, halved pair. The sizer predicts 13.16 MHz at ss_hot and 28.86 nV/rtHz at sf_hot for
+  the halved pair. The fault runs read 12.78 MHz and 27.62 nV/rtHz, so the input_noise entry is caught
+  and the gbw entry is a listed miss in signoff/pending.
+- First review, offset budget. The sizer reads sw_mm_vth0 from the kit and predicts an offset sigma of
+  2.68 mV. It sets the DAC full scale to 5 sigma at tt (13.4 mV, 4.4 uA) with an LSB of 0.212 mV. The
+  40 untrimmed samples come with the trim issue.
+- Second review, row 1. cm_tracking holds on the sized design at all five corners (at most 7.4 mV, at
+  sf_hot), and both outputs reach -2 V and +2 V differential at ss_hot and sf_hot. The sizer chooses,
+  among designs within 15 % of the lowest supply current, the one with the widest predicted swing.
+- Second review, row 3. The sizer's noise budget holds the DAC units and their bias line at full
+  magnitude: 5.6 nV/rtHz at tt and 7.0 nV/rtHz at sf_hot, with the bias line at half the full scale.
+- Second review, row 4. The error amplifier's current is set so that the predicted common-mode
+  crossover (3.8 MHz at tt) sits at a third of the mirror pole (11.0 MHz). The loop probe comes with
+  the loop issue.
+- Second review, row 6. The sizer counts the bridging capacitor and the line's own capacitance in gbw
+  and in the halved-pair prediction. Its GBW at tt is 20.26 MHz against 19.91 MHz from the ac bench.
+  The kit's xhigh_po model carries the line's capacitance as an area term only, half at each end
+  (81 fF for the sized 2600 um line at typical C), and Magic extracts no parasitics of resistor layers.
+  The review's 0.4 pF a side included the line's fringe, which neither the schematic nor the extracted
+  netlist carries.

@@ -14,7 +14,7 @@ Pass the tests:
 
     make test
 
-Both create the two Python environments on first use (`make venv`). CI runs `.ci/run`, which checks the tools, runs `make test`, runs `make`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending. `make benchmark` times the steps from an empty build folder.
+Both create the two Python environments on first use (`make venv`). `make` builds the device tables, sizes the OTA, writes the netlists and the layout, runs the layout rule and holds the sizer's predictions against the benches at tt. The tests take the tables of the specification's corners from build/tables and build them with `make spec-tables` if they are missing. CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending. `make benchmark` times the steps from an empty build folder.
 
 ## Tools
 
@@ -36,18 +36,19 @@ Both create the two Python environments on first use (`make venv`). CI runs `.ci
 | Step | Command | Output |
 |---|---|---|
 | Device tables | `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at 5 process corners and 3 temperatures, charts in build/tables/plots/; `make spec-tables` builds only the specification's corners (`albsizer tables --spec`) |
+| Sizing | `make size` (`albsizer size`) | build/fc_ota/sizes.toml and build/fc_ota/design.json from the tables, for the target specs/fc_ota.toml, with the predicted figure of every row at every corner (doc/sizer.md) |
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
 | Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches op, ac, noise and cm_sweep of benches/ on the schematic of fc_ota |
 | Schematic figure | `make schematic` (`albsizer schematic`) | doc/fc_ota_schematic.svg, drawn from build/fc_ota/fc_ota_core.spice |
-| Cross-checks | `make gbw-check`, `make op-point` | the ac bench's GBW at tt against gm1 over the output capacitance; the operating point at tt as tables |
+| Cross-checks | `make size-check`, `make gbw-check`, `make op-point` | the sizer's predictions at tt against the benches (part of `make`); the ac bench's GBW at tt against gm1 over the output capacitance; the operating point at tt as tables |
 | Review runs | `make cm-sweep`, `albsizer review [--corner NAME]` | the second review's cases on the schematic (doc/design_review.rst) |
 | Figures by corner | `albsizer figures --source TEXT` | a table of a signoff run's spec/values.csv, one column a corner |
 
 `make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every port, device, model and net, and on w, l, nf and m (w, l and m of resistors and capacitors). If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
 
-The sizes of every device group come from specs/fc_ota_sizes.toml until the sizer writes them in the same format. Paths inside a target are relative to the project's root.
+The sizes of every device group come from build/fc_ota/sizes.toml, which the sizer writes; the earlier hand sizes are a test input (tests/cases/sizes/fc_ota_hand.toml). Paths inside a target are relative to the project's root.
 
 ## Specification and open items
 

@@ -29,77 +29,77 @@ The figure is drawn by `make schematic` (`albsizer schematic`) from build/fc_ota
 
 ## How it works
 
-**Signal path.** The input pair M1, M2 (80/1 um a side, 20 uA each) folds into the NMOS sinks at FOLDN and FOLDP. NMOS cascodes M7, M8 carry the signal current to the outputs, where PMOS cascodes M9, M10 and PMOS sources M11, M12 load them from above. A rise of INP takes current from FOLDN, so more of the sink current flows through M7 and OUTN falls. The output resistance is the cascoded sinks and sources in parallel with the sense resistors, and the gain is gm1 times that, near 73 dB at tt.
+**Signal path.** The input pair M1, M2 (53.2/0.8 um a side, 25 uA each) folds into the NMOS sinks at FOLDN and FOLDP. NMOS cascodes M7, M8 carry the signal current to the outputs, where PMOS cascodes M9, M10 and PMOS sources M11, M12 load them from above. A rise of INP takes current from FOLDN, so more of the sink current flows through M7 and OUTN falls. The output resistance is the cascoded sinks and sources in parallel with the sense resistors, and the gain is gm1 times that, near 70 dB at tt.
 
-**Sinks.** Each folding node has a fixed sink (M5A, 32/8 um, gate on IBIAS) and a controlled sink (M5B, 10/8 um, gate on CMFB_IN). The sinks carry the pair's 20 uA, the output branch's 20 uA and half the DAC current. They are long and run at gm/ID near 4.6, because their noise, not the pair's, sets most of the input noise at 100 kHz.
+**Sinks.** Each folding node has a fixed sink (M5A, 18 units of 2.97/8 um, gate on IBIAS) and a controlled sink (M5B, 3 units of 2.95/8 um, gate on CMFB_IN). The sinks carry the pair's 25 uA, the output branch's 25 uA and half the DAC current. They are long and run at gm/ID near 5, because their flicker noise is as large as the pair's at 100 kHz.
 
-**Common-mode loop.** Two xhigh_po resistors of 0.35/3500 um (about 20 MOhm) sum OUTP and OUTN into VCMS, and a MIM capacitor of 15 x 15 um bridges each of them so that the sense path stays fast. Because VCMS sits at the output common mode whatever the differential swing, the error amplifier never sees more than the common-mode error at its inputs. The error amplifier is a PMOS pair MC1, MC2 in its own well on CTAIL, fed by 20 uA from MC0 and loaded by the NMOS diodes MC3, MC4. MC4 is CMFB_OUT, and its current is mirrored 1:1 into M5B and M6B. When the output common mode rises, MC2 takes more current, M5B and M6B sink more and pull the outputs down. CMFB_OUT is a diode node, so the loop has only the output poles as dominant poles and no gain node at the controlled-sink gates.
+**Common-mode loop.** Two xhigh_po resistors of 0.35/2600 um (about 19 MOhm at tt) sum OUTP and OUTN into VCMS, and a MIM capacitor of 16 x 16 um bridges each of them so that the sense path stays fast. Because VCMS sits at the output common mode whatever the differential swing, the error amplifier never sees more than the common-mode error at its inputs. The error amplifier is a PMOS pair MC1, MC2 in its own well on CTAIL, fed by 15 uA from MC0 and loaded by the NMOS diodes MC3, MC4. MC4 is CMFB_OUT, and its current is mirrored 1:1 into M5B and M6B. When the output common mode rises, MC2 takes more current, M5B and M6B sink more and pull the outputs down. CMFB_OUT is a diode node, so the loop has only the output poles as dominant poles and no gain node at the controlled-sink gates.
 
-**Bias.** IBIAS flows into the diode MB0 (10/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (3/8 um, fed 10 uA by MB5) sets VCASN and MB6 (4/4 um, fed 10 uA by MB7) sets VCASP. At tt they hold the folding nodes 0.17 V and the source drains 0.16 V above the saturation voltages of the sinks and sources (operating point below).
+**Bias.** IBIAS flows into the diode MB0 (4 units of 2.95/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (3.25/8 um, fed 10 uA by MB5) sets VCASN and MB6 (9.45/8 um, fed 10 uA by MB7) sets VCASP. At tt they hold the folding nodes 0.15 V and the source drains 0.10 V above the saturation voltages of the sinks and sources (operating point below).
 
-**Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 1 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 31 nA, 3.9 uA.
+**Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 2.2 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 35 nA, 4.4 uA.
 
 ## Sizes
 
-The sizes come from specs/fc_ota_sizes.toml, one group for each kind of device, in the format that the sizer will write. Every MOS group gives w (one device over all its fingers), l, nf and m. `make netlist` stops with a message naming the file, group and key if a group or key is missing or unknown, a size is not positive or a finger is shorter than the device allows, and then no netlist is written.
+The sizes come from build/fc_ota/sizes.toml, which `make size` (`albsizer size`, see doc/sizer.md) writes from the device tables, one group for each kind of device. The hand sizes that stood in before the sizer are kept as a test input in tests/cases/sizes/fc_ota_hand.toml. Every MOS group gives w (one device over all its fingers), l, nf and m. `make netlist` stops with a message naming the file, group and key if a group or key is missing or unknown, a size is not positive or a finger is shorter than the device allows, and then no netlist is written.
 
 | Group | Devices | W/L (um) | nf | m |
 |---|---|---|---|---|
-| pair | M1, M2 (units), dummies | 40/1 | 4 | 2 a side, 4 dummies |
-| tail | MT | 10/4 | 1 | 8 |
-| sink | M5A, M6A | 32/8 | 1 | 1 |
-| sink_cmfb | M5B, M6B | 10/8 | 1 | 1 |
-| cascode_n | M7, M8 | 20/1 | 2 | 1 |
-| cascode_p | M9, M10 | 20/1 | 2 | 1 |
-| source | M11, M12 | 10/4 | 1 | 4 |
-| bias_ref | MB0 | 10/8 | 1 | 1 |
-| bias_mirror_n | MB1, MB7 | 10/8 | 1 | 1 |
-| bias_diode_p | MB2 | 10/4 | 1 | 2 |
-| bias_mirror_p | MB5 | 10/4 | 1 | 2 |
-| bias_casn | MB4 | 3/8 | 1 | 1 |
-| bias_casp | MB6 | 4/4 | 1 | 1 |
-| sense_res | RSP, RSN | 0.35/3500 | | 1 |
-| sense_cap | CSP, CSN | 15/15 | | 1 |
-| cmfb_tail | MC0 | 10/4 | 1 | 4 |
-| cmfb_pair | MC1, MC2 | 20/1 | 1 | 1 |
-| cmfb_load | MC3, MC4 | 10/8 | 1 | 1 |
-| dac | unit halves, bias line | 1/8 units, 32-unit diode, 1/8 feed | | |
+| pair | M1, M2 (units), dummies | 26.6/0.8 | 4 | 2 a side, 4 dummies |
+| tail | MT | 4/4 | 1 | 20 |
+| sink | M5A, M6A | 2.97/8 | 1 | 18 |
+| sink_cmfb | M5B, M6B | 2.95/8 | 1 | 3 |
+| cascode_n | M7, M8 | 18.7/1 | 2 | 1 |
+| cascode_p | M9, M10 | 28.6/1 | 4 | 1 |
+| source | M11, M12 | 4/4 | 1 | 10 |
+| bias_ref | MB0 | 2.95/8 | 1 | 4 |
+| bias_mirror_n | MB1, MB7 | 2.95/8 | 1 | 4 |
+| bias_diode_p | MB2 | 4/4 | 1 | 4 |
+| bias_mirror_p | MB5 | 4/4 | 1 | 4 |
+| bias_casn | MB4 | 3.25/8 | 1 | 1 |
+| bias_casp | MB6 | 9.45/8 | 1 | 1 |
+| sense_res | RSP, RSN | 0.35/2600 | | 1 |
+| sense_cap | CSP, CSN | 16/16 | | 1 |
+| cmfb_tail | MC0 | 4/4 | 1 | 6 |
+| cmfb_pair | MC1, MC2 | 28.4/1 | 4 | 1 |
+| cmfb_load | MC3, MC4 | 2.95/8 | 1 | 3 |
+| dac | unit halves, bias line | 1/8 units, 63-unit diode, 2.6/8 feed | | |
 
 The netlists are written twice, by the Hdl21 generators in hdl/ and by the Jinja2 templates in templates/, and `make netlist` compares them device by device. sky130-hdl21's resistor and MIM primitives take no w and no m, so hdl/fc_ota_core.py declares the two kit subcircuits itself. ngspice ignores m on the xhigh_po resistor, so the sizes file allows only one resistor a side.
 
 ## Operating point at tt
 
-Printed by `make op-point` (`albsizer op`) on the schematic of commit 2ae244f, from the op bench at code 0111111.
+Printed by `make op-point` (`albsizer op`) on the schematic of commit be805ad, from the op bench at code 0111111.
 
 | Node | Voltage (V) |
 |---|---|
-| FOLDN | 0.496 |
-| TAIL | 2.291 |
-| VCASN | 1.574 |
-| SRCN | 2.845 |
-| VCASP | 1.514 |
-| VBP | 1.959 |
-| IBIAS | 1.195 |
-| VCMS | 1.652 |
-| CTAIL | 2.792 |
-| CMFB | 1.193 |
-| OUTP | 1.652 |
-| OUTN | 1.652 |
+| FOLDN | 0.452 |
+| TAIL | 2.279 |
+| VCASN | 1.540 |
+| SRCN | 2.871 |
+| VCASP | 1.555 |
+| VBP | 1.928 |
+| IBIAS | 1.174 |
+| VCMS | 1.657 |
+| CTAIL | 2.747 |
+| CMFB | 1.181 |
+| OUTP | 1.657 |
+| OUTN | 1.657 |
 
 | Device | ID (uA) | gm/ID (1/V) | abs VDS (V) | Vdsat (V) |
 |---|---|---|---|---|
-| M1 input | 19.93 | 15.4 | 1.794 | 0.103 |
-| MT tail | 39.86 | 5.8 | 1.009 | 0.291 |
-| M5A sink | 31.49 | 4.6 | 0.496 | 0.324 |
-| M5B controlled sink | 9.75 | 4.6 | 0.496 | 0.323 |
-| M7 NMOS cascode | 19.55 | 13.8 | 1.155 | 0.122 |
-| M9 PMOS cascode | 19.55 | 9.5 | 1.193 | 0.198 |
-| M11 source | 19.55 | 5.8 | 0.454 | 0.291 |
-| MC0 CMFB tail | 19.62 | 5.8 | 0.508 | 0.291 |
-| MC2 error amplifier | 9.91 | 12.7 | 1.598 | 0.137 |
-| MC4 CMFB_OUT diode | 9.91 | 4.7 | 1.193 | 0.323 |
+| M1 input | 24.98 | 13.4 | 1.826 | 0.113 |
+| MT tail | 49.97 | 5.1 | 1.020 | 0.330 |
+| M5A sink | 44.20 | 4.9 | 0.452 | 0.302 |
+| M5B controlled sink | 7.58 | 4.8 | 0.452 | 0.307 |
+| M7 NMOS cascode | 24.43 | 12.4 | 1.204 | 0.136 |
+| M9 PMOS cascode | 24.43 | 10.2 | 1.214 | 0.184 |
+| M11 source | 24.43 | 5.0 | 0.428 | 0.330 |
+| MC0 CMFB tail | 14.78 | 5.0 | 0.552 | 0.330 |
+| MC2 error amplifier | 7.78 | 15.0 | 1.566 | 0.108 |
+| MC4 CMFB_OUT diode | 7.78 | 4.9 | 1.181 | 0.307 |
 
-The supply current is 143.1 uA, of which 10 uA is the reference.
+The supply current is 160.8 uA, of which 10 uA is the reference.
 
 ## Benches
 
@@ -118,27 +118,29 @@ cm_sweep holds our own row cm_tracking (at most 10 mV) in signoff/fc_ota.toml. I
 
 ## Figures at each corner
 
-Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet.
+Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
 
-Figures of the signoff run of commit 2ae244f on the schematic of fc_ota.
+Figures of the signoff run on the schematic of commit be805ad.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | dB | 73.58 | 71.68 | 74.17 | 71 | 74.84 | schematic |
-| gbw | MHz | 18.73 | 14.65 | 22.96 | 15.06 | 22.29 | schematic |
-| input_noise | nV/rtHz | 15.93 | 19.97 | 13.3 | 20.1 | 13.19 | schematic |
-| supply_current | uA | 143.1 | 142.6 | 143.5 | 142.8 | 143.1 | schematic |
-| cm_error | mV | 1.579 | 6.139 | 7.729 | 1.317 | 2.768 | schematic |
-| cm_tracking | mV | 0.1277 | 7.351 | 0.009391 | 6.44 | 0.02714 | schematic |
+| dc_gain | dB | 70.16 | 67.85 | 71.18 | 67.44 | 71.51 | schematic |
+| gbw | MHz | 19.93 | 15.7 | 24.42 | 16.24 | 23.49 | schematic |
+| input_noise | nV/rtHz | 17.32 | 21.16 | 14.85 | 21.26 | 14.78 | schematic |
+| supply_current | uA | 160.8 | 160.2 | 161.3 | 160.1 | 161.3 | schematic |
+| cm_error | mV | 7.132 | 1.877 | 12.62 | 5.562 | 18.4 | schematic |
+| cm_tracking | mV | 0.1891 | 6.945 | 0.03596 | 7.448 | 0.0713 | schematic |
 
-The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row is met on the schematic at all five corners. The schematic carries none of the sense lines' capacitance to the substrate (about 0.4 pF a side) or the wiring, so gbw at ss_hot will fall after extraction, by about 15 % if the full 0.4 pF appears.
+The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row but cm_error is met on the schematic at all five corners. cm_error misses at ff_cold and fs_cold. The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason.
 
-The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic) and are not caught: with the pair at half width the worst input noise is 24.69 nV/rtHz at sf_hot and the worst GBW 12.18 MHz at ss_hot. Both are listed misses in signoff/pending.
+The kit's model of the sense resistor puts the line's capacitance to the substrate (its area term, about 81 fF for 2600 um at typical C) half at each end, so the schematic already carries it. Magic extracts no parasitics of resistor layers, so extraction adds only the wiring.
+
+The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). With the pair at half width the worst input noise is 27.62 nV/rtHz at sf_hot, which the input_noise entry catches, and the worst GBW is 12.78 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
 
 ## Cross-checks
 
-`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On commit 2ae244f it read gm1 = 306.9 uS, 2000 fF of load, 461.4 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um) and 16.2 fF of M8 and M10 drains, which gives 19.72 MHz by hand against 18.91 MHz from the bench (ratio 0.959). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it.
+`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On commit be805ad it read gm1 = 335.7 uS, 2000 fF of load, 524.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 40.5 fF of sense line at the output end and 19.0 fF of M8 and M10 drains, which gives 20.68 MHz by hand against 19.91 MHz from the bench (ratio 0.963). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md).
 
 ## Open items
 
-The layout of fc_ota_core and fc_ota, the loop probes (pm_differential, pm_common_mode), the swing bench, the start-up bench, the DAC switches with the calibration search, and the sizer are the next issues. signoff/pending lists every open row with its figure.
+The layout of fc_ota_core and fc_ota, the loop probes (pm_differential, pm_common_mode), the swing bench, the start-up bench and the DAC switches with the calibration search are the next issues. signoff/pending lists every open row with its figure.

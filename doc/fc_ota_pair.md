@@ -14,7 +14,7 @@ fc_ota_pair holds the PMOS input pair of the folded-cascode OTA (M1 and M2) with
 
 ## Schematic
 
-Each side is two units of W/L = 40/1 with four fingers (m = 2, so 80/1 a side), from the [pair] group of specs/fc_ota_sizes.toml. Four dummy units of the same size have drain, gate, source and bulk on TAIL. The netlist is written by hdl/fc_ota_pair.py with sky130-hdl21's primitives and again by templates/fc_ota_pair.spice.j2, and `make netlist` stops unless both agree on every device, net, w, l, nf and m. Every device sets m and mult alike, because the kit's models scale mismatch with mult.
+Each side is two units of W/L = 26.6/0.8 with four fingers (m = 2, so 53.2/0.8 a side), from the [pair] group of build/fc_ota/sizes.toml, which the sizer writes (doc/sizer.md). Four dummy units of the same size have drain, gate, source and bulk on TAIL. The netlist is written by hdl/fc_ota_pair.py with sky130-hdl21's primitives and again by templates/fc_ota_pair.spice.j2, and `make netlist` stops unless both agree on every device, net, w, l, nf and m. Every device sets m and mult alike, because the kit's models scale mismatch with mult.
 
 ## Layout
 
@@ -34,13 +34,15 @@ An unbroken n+ tap ring on TAIL closes the well, and an unbroken p+ ring on VSS 
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of main, run on two cores with an empty HOME on 2026-12-19.
+These come from the signoff run on commit be805ad, with the sizer's pair.
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 620.85 um2 (24.5 um x 25.3 um) | signoff lvs, fc_ota_pair.area_um2 |
-| Wiring capacitance | 99.7 fF | signoff pex, fc_ota_pair.wiring_fF |
+| Area | 396.98 um2 | signoff lvs, fc_ota_pair.area_um2 |
+| Wiring capacitance | 67.8 fF | signoff pex, fc_ota_pair.wiring_fF |
 | Centroid error of A against B | 0.000 um | layout rule |
 | DRC, LVS, extraction | pass, pass, pass | signoff drc, lvs, pex |
 
-About half of the wiring capacitance (52 fF) is TAIL to VSS, mostly the pair's own n-well over the substrate, and it shrinks only with the well. The matched nets come out alike in the extraction (FOLDN to INP 5.77 fF against FOLDP to INN 5.76 fF, INP and INN to TAIL 8.51 fF each).
+About half of the wiring capacitance (33 fF) is TAIL to VSS, mostly the pair's own n-well over the substrate, and it shrinks only with the well. The matched nets come out alike in the extraction (FOLDN to INP 3.66 fF against FOLDP to INN 3.65 fF, INP and INN to TAIL 6.14 fF each).
+
+The layout takes any even finger count. At short lengths the innermost drain columns lie closer to the centre line than the metal 3 strap of the outer folding node, so the drain track runs over both. tests/test_layout_rule.py builds the cell at 40/1, 29.4/0.5 and 44.1/0.75 um per unit and checks in Magic's extraction that every terminal lands on a named net.

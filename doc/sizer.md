@@ -1,0 +1,105 @@
+# Sizer
+
+`albsizer size` (`make size`) sizes fc_ota from the device tables for a target such as specs/fc_ota.toml. It writes build/fc_ota/sizes.toml, which the netlists and the layout are built from, and build/fc_ota/design.json with its predicted figure for every row at every corner. It runs no circuit simulation. Every figure comes from the tables' operating-point values, interpolated at the node voltages that the sized circuit sets up.
+
+## Target
+
+A target names the limits file it sizes for and adds what the benches hold fixed. The default target is specs/fc_ota.toml.
+
+| Key | Default target | Meaning |
+|---|---|---|
+| limits | signoff/fc_ota.limits.toml | rows and corners, read from that file and never repeated |
+| guard_band | 0.10 | every hard row must hold 10 % inside its limit at its worst corner |
+| bench.cload_pf | 2.0 | load on each output |
+| bench.vcmi_v | 1.2 | input common mode |
+| bench.vocm | "vdd/2" | output common-mode reference |
+| bench.iref_ua | 10.0 | reference current into IBIAS |
+| sensor.cs_ff, sensor.cp_ff | 100, 50 | sense and parasitic capacitance of the MEMS sensor |
+
+Another target can give its own `[[corner]]` and `[[spec]]` entries in the format of the limits file instead of `limits` (tests/cases/sizer/own_rows.toml is one). An unknown key, a missing value, a row whose figure the sizer cannot predict, a target without a supply_current row or a missing table is an error that names it, and then nothing is written.
+
+## How the devices are sized
+
+The sizer tries 50 load choices, with sinks at L = 8 um with gm/ID of 4, 5, 6, 8 or 10, and sources at L = 4 or 8 um with gm/ID of 4, 5, 6, 8 or 10. For each choice it looks for the lowest pair current, in steps of 2.5 uA, at which every hard row holds its guard band at every corner. Of the choices that fit, it keeps those within 15 % of the lowest supply current. Among those it prefers a design inside the area row, then the widest output swing in steps of 0.1 V, then the lower supply current. The swing stands for the headroom that the quiet loads leave, which our own cm_tracking row needs, because the outputs must reach -2 V and +2 V differential at 3.0 V.
+
+| Group | Rule |
+|---|---|
+| pair | Length and gm/ID (12 to 15 at tt) that put Cgs + (1 + G1) Cgd nearest (2 Cs + Cp) / 3, the optimum of the Sun dissertation (Section 5.1.1, equation 5-4 with eta = 1/3). G1 is the gain from the gate to the folding node, gm1 over the cascode's gm. Fingers of at most 10 um, an even count. |
+| tail, source, bias_diode_p, bias_mirror_p, cmfb_tail | one PMOS unit of 2.5 uA at the sources' L and gm/ID, repeated with m |
+| bias_ref, bias_mirror_n, sink_cmfb, cmfb_load | one NMOS unit of 2.5 uA at the sinks' L and gm/ID, repeated with m |
+| sink | the fixed part of the sink current on the same units, trimmed on the kit's 5 nm grid so that at tt the error amplifier sits balanced |
+| cascode_n, cascode_p | L = 1 um at gm/ID 12 (NMOS) and 10 (PMOS) |
+| bias_casn, bias_casp | wide-swing bias: the longest single diode whose gate voltage holds each folding node and source drain at least 0.1 V above its device's saturation voltage at every corner |
+| cmfb_pair, cmfb_tail, cmfb_load | PMOS pair at L = 1 um and gm/ID 15. The tail current is set so that the common-mode crossover sits at a third of the mirror pole at tt, then lowered in steps until pm_common_mode holds its guard band |
+| sense_res | as long as the area row allows with its guard band, and never shorter than dc_gain needs |
+| sense_cap | the smallest square MIM that passes 85 % of the output common mode to VCMS above the sense poles at every corner |
+| dac | full scale at 5 offset sigmas at tt, where the trim is run, bias line at half the full scale. A full scale whose LSB would pass 0.25 mV is an error, because fc_ota has no pin for a seventh magnitude bit |
+
+The offset sigma comes from the kit's sw_mm_vth0 (read from its models) over the square root of W L for the pair, both sinks and the sources, each weighted by its gm over gm1.
+
+## How each row is predicted
+
+| Row | Prediction |
+|---|---|
+| dc_gain | gm1 times the cascoded sink and source resistances in parallel with the sense resistor, whose value at each corner comes from the kit's xhigh_po model (sheet resistance, temperature coefficients, heads) |
+| gbw | gm1 over 2 pi times the load, the MIM bridge, half the sense line's capacitance and the cascodes' drains |
+| pm_differential | crossover with the loop benches' 1 pF feedback, against the folding-node and source-node poles |
+| pm_common_mode | crossover of the error amplifier's gm through the mirror, against the mirror, folding-node and source-node poles |
+| input_noise | drain noise at 100 kHz of the pair, sinks, sources and cascodes from the tables, plus the DAC units and its bias line at full magnitude, over gm1 |
+| supply_current | every branch current that the mirror ratios set from IBIAS |
+| trimmed_offset | one LSB at tt, the largest residue that a monotonic search can leave |
+| output_swing | differential output at which gm1 times the mean output resistance of the two sides halves, with the cascodes taken into triode along the tables |
+| cm_error | the current the error amplifier must supply above its balance, from every mirror at its own drain voltage, over its transconductance |
+| area | an estimate: device footprints doubled for guard rings and spacing, the sense lines at 0.56 um pitch and the MIM squares, plus 15 % for routing |
+
+The kit's xhigh_po model carries the line's capacitance to the substrate as an area term only (about 0.1 fF/um2), half at each end, and Magic extracts no parasitics of resistor layers. The sizer counts that capacitance, so the schematic and the extracted netlist see the same line.
+
+The halved-pair prediction sizes nothing anew. It halves the pair's width in the sized design and predicts gbw and input_noise again at every corner.
+
+## The default target
+
+Sized by `make` on commit be805ad in 37 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 5 and L = 4 um, and the pair is 53.2/0.8 um a side at 25 uA (gm/ID 13.2 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF).
+
+Predicted (sizer) and simulated (signoff run on the schematic of commit be805ad) figures:
+
+| Row | | tt | ss_hot | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| dc_gain (dB) | predicted | 69.17 | 66.12 | 70.75 | 66.05 | 70.56 |
+| | simulated | 70.16 | 67.85 | 71.18 | 67.44 | 71.51 |
+| gbw (MHz) | predicted | 20.26 | 16.08 | 24.93 | 16.65 | 24.41 |
+| | simulated | 19.93 | 15.70 | 24.42 | 16.24 | 23.49 |
+| input_noise (nV/rtHz) | predicted | 18.50 | 22.38 | 15.79 | 22.40 | 15.48 |
+| | simulated | 17.32 | 21.16 | 14.85 | 21.26 | 14.78 |
+| supply_current (uA) | predicted | 161.6 | 161.6 | 161.6 | 161.6 | 161.6 |
+| | simulated | 160.8 | 160.2 | 161.3 | 160.1 | 161.3 |
+| cm_error (mV, stretch) | predicted | 0.34 | 9.25 | 4.17 | 14.28 | 12.57 |
+| | simulated | 7.13 | 1.88 | 12.62 | 5.56 | 18.40 |
+| pm_differential (deg) | predicted | 82.7 | 83.9 | 81.7 | 84.4 | 80.8 |
+| pm_common_mode (deg) | predicted | 69.5 | 69.7 | 69.6 | 70.0 | 69.4 |
+| output_swing (Vppd, stretch) | predicted | 3.44 | 2.52 | 4.28 | 2.48 | 4.28 |
+| trimmed_offset (mV) | predicted | 0.212 | | | | |
+| area (um2, stretch) | predicted | 23140 | | | | |
+
+The predicted noise counts the DAC bias line at full magnitude, and the placeholder DAC makes that noise common mode, so the schematic reads lower. Without the line the prediction at tt is 17.76 nV/rtHz against 17.31 simulated (`make size-check`). The phase margins, swing, trimmed offset and area have no bench or layout yet, so they stand as predictions.
+
+cm_error is a difference of currents near 50 uA each, and the prediction misses the simulated figure by up to 9 mV. The stretch row is missed on the schematic (18.4 mV at fs_cold). The hand sizes met it (7.7 mV) with branch currents of 20 uA, whose drift between corners is smaller. The common-mode loop's transconductance is bounded by its crossover, so a larger loop gain cannot buy the error down.
+
+input_noise binds. At the worst corners gbw needs gm1 of 185 uS (ss_hot) and input_noise needs 269 uS (sf_hot). With the pair at the SNR optimum, its own flicker noise is the largest share (14.2 nV/rtHz at sf_hot, sinks 14.3, DAC at full magnitude 7.0, sources 6.7). Quieter loads would not bring gm1 down to what GBW needs, so no degeneration was added. The sizer has no degeneration resistors to offer for a target that needs them.
+
+The predicted offset sigma is 2.68 mV. The DAC full scale is 13.4 mV at tt and the LSB 0.212 mV.
+
+## Halved input pair
+
+| Row | Clean, simulated | Halved, predicted | Halved, simulated (fault run) | Limit | Caught |
+|---|---|---|---|---|---|
+| gbw | 15.70 MHz at ss_hot | 13.16 MHz at ss_hot | 12.78 MHz at ss_hot | 10 MHz | no |
+| input_noise | 21.26 nV/rtHz at sf_hot | 28.86 nV/rtHz at sf_hot | 27.62 nV/rtHz at sf_hot | 25 nV/rtHz | yes |
+
+tests/faults/pair_halved.patch makes the sizer write the halved pair, and signoff's two fault entries build the netlists from it. The gbw entry stays a listed miss in signoff/pending, as the sizer predicted, because the design is not weakened to catch it.
+
+## Checks
+
+- `make size-check` (`albsizer size-check`), part of `make`, runs the op, ac and noise benches at tt on the sized schematic and holds gm1, gbw, input_noise and supply_current against the predictions within 15 %. On commit be805ad it read 329.8 against 335.7 uS, 20.26 against 19.91 MHz, 17.76 against 17.31 nV/rtHz and 161.6 against 160.8 uA.
+- tests/test_sizer.py repeats that check on a fresh sizing, holds the halved-pair prediction against benches on a halved netlist (each figure within 15 % and moving the same way), and shows that a prediction scaled by 2 or by 1/2 fails. It also checks the interpolation against pygmid's Lookup, the kit's sense line (resistance and end capacitance) against an ngspice run, the worst-corner and design choices in either order of their inputs, and a target past the tables (GBW of 120 MHz within 360 uA), which stops naming gbw and writes nothing.
+
+The sizer interpolates the pygmid-format tables itself, slicing the grid at one length and drain and body voltage first, because a sizing makes tens of thousands of lookups. Its values agree with pygmid's Lookup to 1e-9.
