@@ -58,25 +58,21 @@ def _found(supply, swing, area):
     return sizer.Result(None, None, {"tt": {"figures": figures}}, [], 0.1)
 
 
-def test_choice_within_the_supply_band_goes_to_the_wider_swing_in_either_order():
-    rows = [sizer.Row("area", "area", None, 25000, True, "um2")]
-    cheap, wide = _found(170.0, 2.2, 20000), _found(190.0, 2.6, 21000)
-    assert sizer.choose([cheap, wide], rows) is wide
-    assert sizer.choose([wide, cheap], rows) is wide
+AREA_ROW = [sizer.Row("area", "area", None, 25000, True, "um2")]
 
 
-def test_choice_leaves_out_designs_past_the_supply_band():
-    rows = [sizer.Row("area", "area", None, 25000, True, "um2")]
-    cheap, costly = _found(170.0, 2.2, 20000), _found(200.0, 3.0, 20000)
-    assert sizer.choose([cheap, costly], rows) is cheap
-    assert sizer.choose([costly, cheap], rows) is cheap
-
-
-def test_choice_prefers_a_design_inside_the_area_row():
-    rows = [sizer.Row("area", "area", None, 25000, True, "um2")]
-    large, small = _found(170.0, 2.6, 30000), _found(175.0, 2.2, 24000)
-    assert sizer.choose([large, small], rows) is small
-    assert sizer.choose([small, large], rows) is small
+@pytest.mark.parametrize("kept, other", [
+    # within the supply band the wider swing wins
+    ((190.0, 2.6, 21000), (170.0, 2.2, 20000)),
+    # past the band the wider swing is left out
+    ((170.0, 2.2, 20000), (200.0, 3.0, 20000)),
+    # a design inside the area row comes first
+    ((175.0, 2.2, 24000), (170.0, 2.6, 30000)),
+])
+def test_choice_in_either_order(kept, other):
+    kept, other = _found(*kept), _found(*other)
+    assert sizer.choose([kept, other], AREA_ROW) is kept
+    assert sizer.choose([other, kept], AREA_ROW) is kept
 
 
 def test_choice_from_nothing_fails():
