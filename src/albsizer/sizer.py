@@ -3,8 +3,9 @@
 The sizer picks an inversion level and a length for each device group, derives every width
 from the tables' current density and predicts each row of the specification at each corner
 from the node voltages and small-signal values that the tables give for the sized circuit.
-Of the load choices it tries, it keeps the one with the lowest supply current at which every
-binding row holds its guard band at its worst corner. No circuit is simulated here.
+For each load choice it finds the lowest pair current at which every hard row holds its guard
+band at its worst corner, and of the designs near the lowest supply current it keeps the one
+inside the area row with the widest output swing. No circuit is simulated here.
 """
 
 import bisect
