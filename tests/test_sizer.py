@@ -130,11 +130,18 @@ def test_missing_tables_are_named(tmp_path):
 
 def test_target_past_the_tables_names_the_row(spec_tables, tmp_path, capsys):
     out = tmp_path / "out"
-    code = main(["size", str(CASES / "unreachable_gbw.toml"), "--tables", str(spec_tables), "--out", str(out)])
+    code = main(["size", str(CASES / "gbw_past_reach.toml"), "--tables", str(spec_tables), "--out", str(out)])
     error = capsys.readouterr().err
     assert code == 1
-    assert "within 360 uA" in error and "gbw" in error
+    assert "within 360 uA" in error and "the closest tries gave gbw" in error
     assert not out.exists()
+
+
+def test_target_just_inside_the_tables_is_sized(spec_tables, tmp_path):
+    sizer.size(CASES / "gbw_within_reach.toml", out=tmp_path, tables=spec_tables, root=ROOT)
+    design = json.loads((tmp_path / "design.json").read_text())
+    assert design["rows"]["gbw"]["predicted"]["tt"] >= 44 * 1.1
+    assert design["rows"]["supply_current"]["predicted"]["tt"] <= 400 * 0.9
 
 
 # Interpolation and the kit

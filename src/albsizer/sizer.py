@@ -989,9 +989,12 @@ class Sizer:
                 for corner in self.corners}
 
     def fit(self, choice, start):
-        """Smallest pair current on the unit grid at which every hard row holds; None if none under the supply cap."""
+        """Smallest pair current on the unit grid at which every hard row holds; None if none under the supply cap.
+
+        On failure the reasons name the rows that asked for more current than the supply row allows.
+        """
         current = start
-        reasons = []
+        drivers = []
         for _ in range(MAX_ATTEMPTS):
             sizes = self.refine(choice, current)
             # The swing is a stretch row and the slowest figure, so it waits for a passing design
@@ -999,8 +1002,13 @@ class Sizer:
             failing = [row for row in result.failing() if row.quantity != "output_swing"]
             if not failing:
                 return Result(sizes, choice, self.evaluate(sizes), self.rows, self.guard), []
+            wanting = [row for row in failing if row.quantity != "supply_current"]
+            if wanting:
+                drivers = [self._shortfall(result, row) for row in wanting]
+            else:
+                return None, drivers + [self._shortfall(result, failing[0])]
             scale = 1.0
-            for row in failing:
+            for row in wanting:
                 _, value = result.worst(row)
                 bound = row.low * (1 + self.guard) if row.low is not None else row.high * (1 - self.guard)
                 if row.quantity == "dc_gain":
@@ -1013,10 +1021,14 @@ class Sizer:
                     scale = max(scale, 1.25)
             new = math.ceil(current * scale / UNIT_CURRENT - 1e-9) * UNIT_CURRENT
             current = max(new, current + UNIT_CURRENT)
-            reasons = [f"{row.name} {result.worst(row)[1]:.4g} {row.unit} at {result.worst(row)[0]}" for row in failing]
             if currents(self.build(choice, current), self.bench.iref).supply > self.supply_cap:
-                return None, reasons
-        return None, reasons
+                return None, drivers
+        return None, drivers
+
+    @staticmethod
+    def _shortfall(result, row):
+        corner, value = result.worst(row)
+        return row, corner, value
 
     def run(self, choices=None, progress=None):
         choices = choices or [Choice(g, l, pg) for g in SINK_GMIDS for l, pg in SOURCE_CHOICES]
@@ -1047,15 +1059,21 @@ class Sizer:
         return max(UNIT_CURRENT, math.floor(gm / PAIR_GMID[1] / UNIT_CURRENT) * UNIT_CURRENT)
 
     def _unreachable(self, misses):
-        reasons = {}
-        for lines in misses.values():
-            for line in lines:
-                name = line.split(" ")[0]
-                reasons.setdefault(name, line)
-        supply = self.supply_cap * 1e6
-        text = "; ".join(reasons.values()) or "no load choice could be sized"
-        return (f"no sizing holds every row within {supply:g} uA (the supply_current row with its guard band): "
-                f"best tries missed {text}")
+        """The error for a target that no load choice meets: each row's best try over all choices."""
+        best, errors = {}, []
+        for reasons in misses.values():
+            for reason in reasons:
+                if isinstance(reason, str):
+                    errors.append(reason)
+                    continue
+                row, corner, value = reason
+                if row.name not in best or row.margin(value) > row.margin(best[row.name][2]):
+                    best[row.name] = reason
+        parts = [f"{row.name} {value:.4g} {row.unit} at {corner} ({row.bound()} with a guard band of {self.guard:.0%})"
+                 for row, corner, value in best.values()]
+        text = "; ".join(parts) or "; ".join(sorted(set(errors))) or "no load choice could be sized"
+        return (f"no sizing holds every row within {self.supply_cap * 1e6:g} uA (the supply_current row with "
+                f"its guard band): the closest tries gave {text}")
 
 
 def choose(found, rows):

@@ -1,4 +1,4 @@
-# GBW far past what the tables give within the supply limit
+# GBW just inside what the tables give within the supply_current row and its guard band at tt
 guard_band = 0.10
 
 [bench]
@@ -20,7 +20,7 @@ temp = 27
 [[spec]]
 name = "gbw"
 figure = "ac.gbw_mhz"
-min = 120
+min = 44
 unit = "MHz"
 
 [[spec]]

@@ -100,6 +100,6 @@ tests/faults/pair_halved.patch makes the sizer write the halved pair, and signof
 ## Checks
 
 - `make size-check` (`albsizer size-check`), part of `make`, runs the op, ac and noise benches at tt on the sized schematic and holds gm1, gbw, input_noise and supply_current against the predictions within 15 %. On commit be805ad it read 329.8 against 335.7 uS, 20.26 against 19.91 MHz, 17.76 against 17.31 nV/rtHz and 161.6 against 160.8 uA.
-- tests/test_sizer.py repeats that check on a fresh sizing, holds the halved-pair prediction against benches on a halved netlist (each figure within 15 % and moving the same way), and shows that a prediction scaled by 2 or by 1/2 fails. It also checks the interpolation against pygmid's Lookup, the kit's sense line (resistance and end capacitance) against an ngspice run, the worst-corner and design choices in either order of their inputs, and a target past the tables (GBW of 120 MHz within 360 uA), which stops naming gbw and writes nothing.
+- tests/test_sizer.py repeats that check on a fresh sizing, holds the halved-pair prediction against benches on a halved netlist (each figure within 15 % and moving the same way), and shows that a prediction scaled by 2 or by 1/2 fails. It also checks the interpolation against pygmid's Lookup, the kit's sense line (resistance and end capacitance) against an ngspice run, the worst-corner and design choices in either order of their inputs, and targets on either side of the reach of the tables at tt (GBW of 44 MHz is sized within 360 uA, 46 MHz stops with an error naming gbw and writes nothing).
 
 The sizer interpolates the pygmid-format tables itself, slicing the grid at one length and drain and body voltage first, because a sizing makes tens of thousands of lookups. Its values agree with pygmid's Lookup to 1e-9.
