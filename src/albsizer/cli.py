@@ -11,9 +11,9 @@ from . import review
 from . import schematic
 from . import tables
 from .netlist import write_netlists
+from .spec import read_sizes, read_spec
 
 SIZES = "build/fc_ota/sizes.toml"
-from .spec import read_sizes, read_spec
 
 
 def _netlist(args):

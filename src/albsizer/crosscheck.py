@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import re
 from pathlib import Path
 
 from . import FlowError
@@ -55,8 +54,12 @@ class GbwCheck:
         ])
 
 
+def _gm1_probe():
+    return benches.echo("probe_gm1", f"{PAIR_DEVICE}[gm]")
+
+
 def _probe_lines():
-    lines = benches.echo("probe_gm1", f"{PAIR_DEVICE}[gm]")
+    lines = _gm1_probe()
     for index, device in enumerate(OUTPUT_DEVICES):
         for parameter in DRAIN_CAPACITANCES:
             lines += benches.echo(f"probe_c{index}_{parameter}", f"{device}[{parameter}]")
@@ -173,7 +176,7 @@ class Agreement:
 def simulated_figures(netlist, corner=benches.TT, root="."):
     """gm1, gbw, input noise, supply current and dc gain of the schematic from our own bench runs."""
     root = Path(root)
-    probed = benches.run(root / "benches" / "op.sp", netlist, corner, extra=benches.echo("probe_gm1", f"{PAIR_DEVICE}[gm]"))
+    probed = benches.run(root / "benches" / "op.sp", netlist, corner, extra=_gm1_probe())
     ac = benches.run(root / "benches" / "ac.sp", netlist, corner)
     noise = benches.run(root / "benches" / "noise.sp", netlist, corner)
     found = {"gm1": probed.get("probe_gm1"), "supply_current": probed.get("idd_ua"), "gbw": ac.get("gbw_mhz"),

@@ -72,13 +72,17 @@ def mim_capacitance(w, l, m=1, corner="nominal", kit=KIT):
     return m * (area * w * l + perimeter * 2 * (w + l))
 
 
+def _xhigh_po_width(w, process, kit):
+    """Effective width of the line in the model, with the process corner's poly bias."""
+    return w - XHIGH_PO_DW + 2 * parameter("sw_polycd", "fet", process, kit) * 1e6
+
+
 def xhigh_po_resistance(l, w, res="nominal", process="tt", temp=27.0, kit=KIT):
     """Low-field resistance of one res_xhigh_po line, heads included, as the kit's model gives it."""
     sheet = parameter("sw_sky130_fd_pr__res_xhigh_po_rs", "res", _corner(res, "resistance"), kit)
     head = parameter("sw_poly_head_res", "res", _corner(res, "resistance"), kit)
-    polycd = parameter("sw_polycd", "fet", process, kit) * 1e6
     leff = l - XHIGH_PO_DL
-    weff = w - XHIGH_PO_DW + 2 * polycd
+    weff = _xhigh_po_width(w, process, kit)
     body_w = weff - XHIGH_PO_CROWDING * max(0.69 - w, 0.0)
     if leff <= 0 or body_w <= 0:
         raise FlowError(f"an xhigh_po line of {w:g}/{l:g} um has no body")
@@ -107,8 +111,7 @@ def xhigh_po_capacitance(l, w, cap="nominal", process="tt", kit=KIT):
     The model carries the area term alone, and Magic extracts no parasitics of resistor
     layers, so the extracted netlist carries the same.
     """
-    polycd = parameter("sw_polycd", "fet", process, kit) * 1e6
-    weff = w - XHIGH_PO_DW + 2 * polycd
+    weff = _xhigh_po_width(w, process, kit)
     scale = parameter("sw_fox_poly_cap", "cap", _corner(cap, "capacitance"), kit)
     return _poly_cap_density(kit) * weff * (l + XHIGH_PO_CAP_EXTRA_L) * scale
 

@@ -239,6 +239,10 @@ class Row:
             margins.append(1 - value / (self.high * (1 - guard)))
         return min(margins)
 
+    def guarded(self, guard):
+        """The bound moved inside by the guard band: the lower one for a min row, else the upper one."""
+        return self.low * (1 + guard) if self.low is not None else self.high * (1 - guard)
+
     def worst(self, values):
         """Name of the judged corner whose value lies nearest the bound; the first of equals."""
         judged = [name for name in values if self.judged(name)]
@@ -541,7 +545,7 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
     loop_gain_cm = k * error.gm / 2 * _parallel(1 / r_down, 1 / r_up)
 
     # Swing: the differential output range over which the incremental gain stays within 6 dB of its peak
-    swing = output_swing(sizes, flow, kit_tables, corner, point, gm1, r_sense) if with_swing else math.nan
+    swing = output_swing(sizes, flow, kit_tables, corner, point, gm1, (r_fold, r_src, r_sense)) if with_swing else math.nan
 
     # Common-mode error from the mirror currents with their drain voltages
     cm_error = _cm_error(sizes, flow, bench, kit_tables, corner, point)
@@ -598,7 +602,7 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
 SWING_STEP = 0.02
 
 
-def output_swing(sizes, flow, kit_tables, corner, point, gm1, r_sense):
+def output_swing(sizes, flow, kit_tables, corner, point, gm1, resistances):
     """Differential swing (Vppd) at which gm1 times the mean output resistance of the two sides halves.
 
     Each output moves by half the differential voltage from VOCM, and the NMOS or PMOS cascode
@@ -607,9 +611,7 @@ def output_swing(sizes, flow, kit_tables, corner, point, gm1, r_sense):
     their operating point.
     """
     n, p = kit_tables(NFET, corner), kit_tables(PFET, corner)
-    ops = point.ops
-    r_fold = _parallel(ops["sink"].gds, ops["sink_cmfb"].gds, ops["pair"].gds, ops["dac_units"].gds / 2)
-    r_src = 1 / ops["source"].gds
+    r_fold, r_src, r_sense = resistances
     v_source = corner.vdd - point.source_drain
 
     def resistance(v):
@@ -746,7 +748,7 @@ class Result:
             if row.stretch or row.quantity not in CURRENT_BOUND:
                 continue
             corner, value = self.worst(row)
-            bound = row.low * (1 + self.guard) if row.low is not None else row.high * (1 - self.guard)
+            bound = row.guarded(self.guard)
             ratio = (bound / value) if row.low is not None else (value / bound)
             gm1 = self.predictions[corner]["values"]["gm1_us"]
             needed[row.name] = {"corner": corner, "gm1_us": gm1 * ratio ** CURRENT_BOUND[row.quantity]}
@@ -973,7 +975,7 @@ class Sizer:
                 continue
             for corner in self.corners:
                 values = predict(sizes, self.bench, self.tables, corner, with_swing=False)["values"]
-                needed = 10 ** (row.low * (1 + self.guard) / 20) / (values["gain_gm_us"] * 1e-6)
+                needed = 10 ** (row.guarded(self.guard) / 20) / (values["gain_gm_us"] * 1e-6)
                 cascodes = values["r_cascodes_mohm"] * 1e6
                 if cascodes <= needed:
                     continue
@@ -1010,7 +1012,7 @@ class Sizer:
             scale = 1.0
             for row in wanting:
                 _, value = result.worst(row)
-                bound = row.low * (1 + self.guard) if row.low is not None else row.high * (1 - self.guard)
+                bound = row.guarded(self.guard)
                 if row.quantity == "dc_gain":
                     # The sense resistors bound the output resistance, so the gain follows gm1
                     scale = max(scale, 10 ** ((bound - value) / 20))

@@ -55,10 +55,10 @@ def _read_toml(path):
         raise FlowError(f"{path}: not valid TOML ({error})") from None
 
 
-def _check(path, data, schema, where="", optional=()):
+def _check(path, data, schema, where=""):
     """Every key known, every value present and of its type."""
     for key in data:
-        if key not in schema and key not in optional:
+        if key not in schema:
             raise FlowError(f"{path}: unknown key {where}{key}")
     for key, kind in schema.items():
         if key not in data:
