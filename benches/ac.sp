@@ -2,11 +2,22 @@
 
 .param vcmi = 1.2
 
+* Bounds of a linear operating point. vin_max is the trim range at the input: the DAC's full
+* scale referred to the input at the default design's worst corner (16.3 mV at ss_hot) with
+* about 20 % margin. The swing range is the plan's headroom, 0.6 V up to VDD - 0.5 V.
+.param vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
+
 vdd VDD 0 {vdd}
 vocm VOCM 0 {vdd/2}
 iref VDD IBIAS 10u
 vcmi CMI 0 {vcmi}
 vin VIN 0 dc 0 ac 1
+
+* the bounds as node voltages, which the control section can read
+vlimvin LIM_VIN 0 {vin_max}
+vlimvcm LIM_VCM 0 {vcm_max}
+vlimlo LIM_LO 0 {vout_min}
+vlimhi LIM_HI 0 {vdd - vout_top}
 
 * code 0000000
 vt6 TRIM6 0 0
@@ -30,19 +41,50 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
 .control
+let vservo = vector(1)
+let vcm_error = vector(1)
+let vout = vector(2)
+let limit = vector(4)
+
 op
-let vout_diff = abs(v(outp) - v(outn))
+let vservo[0] = v(inp) - v(inn)
+let vcm_error[0] = abs((v(outp) + v(outn))/2 - v(vocm))
+let vout[0] = v(outp)
+let vout[1] = v(outn)
+let limit[0] = v(lim_vin)
+let limit[1] = v(lim_vcm)
+let limit[2] = v(lim_lo)
+let limit[3] = v(lim_hi)
+
 ac dec 50 1 1g
 let gain = db(v(outp) - v(outn))
 meas ac gain_10hz find gain at = 10
 meas ac f_unity when gain = 0
-if op1.vout_diff < 5m
-  let gain_db = gain_10hz
-  let gbw_mhz = f_unity/1e6
-  echo "gain_db = $&gain_db"
-  echo "gbw_mhz = $&gbw_mhz"
+
+* a figure only from a linear operating point
+let vservo_worst = vecmax(abs(vservo))
+let vcm_worst = vecmax(vcm_error)
+let vout_low = vecmin(vout)
+let vout_high = vecmax(vout)
+let vservo_limit = limit[0]
+let vcm_limit = limit[1]
+let vout_min = limit[2]
+let vout_max = limit[3]
+if vservo_worst > vservo_limit
+  echo "no figure: the servo holds $&vservo_worst V across the inputs, past the trim range of $&vservo_limit V"
 else
-  echo "ac: differential output not held near zero, $&op1.vout_diff V"
+  if vcm_worst > vcm_limit
+    echo "no figure: the output common mode lies $&vcm_worst V from VOCM, past $&vcm_limit V"
+  else
+    if vout_low < vout_min | vout_high > vout_max
+      echo "no figure: the outputs span $&vout_low V to $&vout_high V, outside $&vout_min V to $&vout_max V"
+    else
+      let gain_db = gain_10hz
+      let gbw_mhz = f_unity/1e6
+      echo "gain_db = $&gain_db"
+      echo "gbw_mhz = $&gbw_mhz"
+    end
+  end
 end
 .endc
 

@@ -3,10 +3,21 @@
 .param vcmi = 1.2
 .param t6 = 0 t5 = 1 t4 = 1 t3 = 1 t2 = 1 t1 = 1 t0 = 1
 
+* Bounds of a linear operating point. vin_max is the trim range at the input: the DAC's full
+* scale referred to the input at the default design's worst corner (16.3 mV at ss_hot) with
+* about 20 % margin. The swing range is the plan's headroom, 0.6 V up to VDD - 0.5 V.
+.param vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
+
 vdd VDD 0 {vdd}
 vocm VOCM 0 {vdd/2}
 iref VDD IBIAS 10u
 vcmi CMI 0 {vcmi}
+
+* the bounds as node voltages, which the control section can read
+vlimvin LIM_VIN 0 {vin_max}
+vlimvcm LIM_VCM 0 {vcm_max}
+vlimlo LIM_LO 0 {vout_min}
+vlimhi LIM_HI 0 {vdd - vout_top}
 
 * trim code
 vt6 TRIM6 0 {t6*vdd}
@@ -28,29 +39,55 @@ cloadn OUTN 0 2p
 
 .control
 let idd = vector(2)
+let vservo = vector(2)
 let vcm_error = vector(2)
-let vout_diff = vector(2)
+let vout = vector(4)
+let limit = vector(4)
 
 op
 let idd[0] = -i(vdd)
+let vservo[0] = v(inp) - v(inn)
 let vcm_error[0] = abs((v(outp) + v(outn))/2 - v(vocm))
-let vout_diff[0] = abs(v(outp) - v(outn))
+let vout[0] = v(outp)
+let vout[1] = v(outn)
+let limit[0] = v(lim_vin)
+let limit[1] = v(lim_vcm)
+let limit[2] = v(lim_lo)
+let limit[3] = v(lim_hi)
 
 alterparam t6 = 1
 reset
 op
 let idd[1] = -i(vdd)
+let vservo[1] = v(inp) - v(inn)
 let vcm_error[1] = abs((v(outp) + v(outn))/2 - v(vocm))
-let vout_diff[1] = abs(v(outp) - v(outn))
+let vout[2] = v(outp)
+let vout[3] = v(outn)
 
 * a figure only from a linear operating point
-if vout_diff[0] < 5m & vout_diff[1] < 5m
-  let idd_ua = 1e6*vecmax(idd)
-  let vcm_error_mv = 1e3*vecmax(vcm_error)
-  echo "idd_ua = $&idd_ua"
-  echo "vcm_error_mv = $&vcm_error_mv"
+let vservo_worst = vecmax(abs(vservo))
+let vcm_worst = vecmax(vcm_error)
+let vout_low = vecmin(vout)
+let vout_high = vecmax(vout)
+let vservo_limit = limit[0]
+let vcm_limit = limit[1]
+let vout_min = limit[2]
+let vout_max = limit[3]
+if vservo_worst > vservo_limit
+  echo "no figure: the servo holds $&vservo_worst V across the inputs, past the trim range of $&vservo_limit V"
 else
-  echo "op: differential output not held near zero, $&vout_diff V"
+  if vcm_worst > vcm_limit
+    echo "no figure: the output common mode lies $&vcm_worst V from VOCM, past $&vcm_limit V"
+  else
+    if vout_low < vout_min | vout_high > vout_max
+      echo "no figure: the outputs span $&vout_low V to $&vout_high V, outside $&vout_min V to $&vout_max V"
+    else
+      let idd_ua = 1e6*vecmax(idd)
+      let vcm_error_mv = 1e3*vecmax(vcm_error)
+      echo "idd_ua = $&idd_ua"
+      echo "vcm_error_mv = $&vcm_error_mv"
+    end
+  end
 end
 .endc
 

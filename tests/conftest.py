@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import os
 import shutil
 import subprocess
@@ -29,6 +31,19 @@ def pdk_root():
     return Path(value)
 
 
+@contextlib.contextmanager
+def build_lock():
+    """One test worker at a time builds into build/; the others wait for its result."""
+    lock = ROOT / "build" / ".tests.lock"
+    lock.parent.mkdir(exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
 @pytest.fixture(scope="session")
 def spec_tables():
     """The tables of the default target's corners, built with make when the build folder lacks any."""
@@ -37,7 +52,18 @@ def spec_tables():
 
     folder = ROOT / "build" / "tables"
     jobs = spec_jobs(read_spec(ROOT / "specs" / "fc_ota.toml", root=ROOT).limits)
-    if any(not (folder / f"{job.name}.pkl").is_file() for job in jobs):
-        need("ngspice")
-        subprocess.run(["make", "spec-tables"], cwd=ROOT, check=True)
+    with build_lock():
+        if any(not (folder / f"{job.name}.pkl").is_file() for job in jobs):
+            need("ngspice")
+            subprocess.run(["make", "spec-tables"], cwd=ROOT, check=True)
     return folder
+
+
+@pytest.fixture(scope="session")
+def sized_design(spec_tables):
+    """build/fc_ota/design.json of the default target, sized with make when it is missing."""
+    design = ROOT / "build" / "fc_ota" / "design.json"
+    with build_lock():
+        if not design.is_file():
+            subprocess.run(["make", "size"], cwd=ROOT, check=True)
+    return design

@@ -1,12 +1,19 @@
-from pathlib import Path
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
 
 import pytest
 
 from albsizer import FlowError
 from albsizer import benches
 from albsizer import review
+from albsizer import sizer
 from albsizer.crosscheck import GbwCheck, check_gbw
 from albsizer.kit import mim_capacitance
+from albsizer.netlist import _number as spice_number
 from albsizer.netlist import write_netlists
 from albsizer.spec import read_sizes, read_spec
 
@@ -15,6 +22,8 @@ from conftest import ROOT, need
 BENCHES = ROOT / "benches"
 HAND = ROOT / "tests" / "cases" / "sizes" / "fc_ota_hand.toml"
 SIZES = read_sizes(HAND)
+FOLDING_CURRENT = ROOT / "tests" / "faults" / "folding_current.patch"
+BOUNDS = re.compile(r"^\.param vin_max = (\S+) vcm_max = (\S+) vout_min = (\S+) vout_top = (\S+)$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -40,9 +49,60 @@ def changed_bench(tmp_path, name, *edits):
     return path
 
 
-def servo_offset(volts, name="SERVO"):
-    return (f"eservo {name} 0 OUTP OUTN 1e4",
-            f"eservo {name} 0 value = {{1e4*(v(OUTP) - v(OUTN) - {volts})}}")
+def run_bench(bench, netlist, folder):
+    """Figures of one run and the lines in which the bench refuses to give them."""
+    figures = benches.run(bench, netlist, folder=folder)
+    refused = [line for line in (folder / "run.out").read_text().splitlines() if line.startswith("no figure")]
+    return figures, refused
+
+
+def op_verdict(tmp_path, netlist, edits, printed, reason):
+    """Run the changed op bench; it prints its figures, or one refusal that gives the reason."""
+    figures, refused = run_bench(changed_bench(tmp_path, "op", *edits), netlist, tmp_path / "run")
+    assert ("idd_ua" in figures) == printed and ("vcm_error_mv" in figures) == printed
+    assert len(refused) == (0 if printed else 1)
+    assert printed or reason in refused[0], refused
+
+
+def bounds(name="op"):
+    match = BOUNDS.search((BENCHES / f"{name}.sp").read_text())
+    assert match, f"{name}.sp has no bounds line"
+    names = ("vin_max", "vcm_max", "vout_min", "vout_top")
+    return {key: spice_number(value, name) for key, value in zip(names, match.groups())}
+
+
+def shared_lines(name):
+    """The bounds, their sources and the check of a bench, without the lines that print its figures."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    bound_lines = text[text.index("* Bounds of a linear"):text.index("\n", text.index(".param vin_max"))]
+    sources = [line for line in text.splitlines() if line.startswith("vlim")]
+    check_start = text.index("* a figure only from a linear operating point")
+    return bound_lines, sources, text[check_start:text.index("    else\n", check_start)]
+
+
+def probe_op(netlist, *edits, tmp_path):
+    """Signed output common-mode error and the output levels of the op bench's first point."""
+    bench = changed_bench(tmp_path, "op", *edits) if edits else BENCHES / "op.sp"
+    extra = (benches.echo("probe_cm", "(v(outp) + v(outn))/2 - v(vocm)")
+             + benches.echo("probe_low", "min(v(outp), v(outn))") + benches.echo("probe_high", "max(v(outp), v(outn))"))
+    return benches.run(bench, netlist, extra=extra)
+
+
+def input_offset(expression):
+    """The dut's INP pin behind a source, so that the servo holds the expression's value across the inputs."""
+    return (("xdut VDD 0 INP INN", "xdut VDD 0 INPD INN"),
+            ("cloadp OUTP 0 2p\n", f"cloadp OUTP 0 2p\nvoffset INP INPD {{{expression}}}\n"))
+
+
+def vocm_offset(expression):
+    """The dut's VOCM pin moved by the expression's value from the VOCM that the bench measures against."""
+    return (("OUTP OUTN VOCM IBIAS", "OUTP OUTN VOCMD IBIAS"),
+            ("cloadp OUTP 0 2p\n", f"cloadp OUTP 0 2p\nvcmoffset VOCMD VOCM {{{expression}}}\n"))
+
+
+def by_code(first, second):
+    """An expression with one value at TRIM6 low and another at TRIM6 high."""
+    return f"{first:.6g} + {second - first:.6g}*t6"
 
 
 # op
@@ -51,14 +111,6 @@ def test_op_figures_at_tt(netlist):
     figures = benches.run(BENCHES / "op.sp", netlist)
     assert 100 < figures["idd_ua"] < 250
     assert 0 <= figures["vcm_error_mv"] < 10
-
-
-@pytest.mark.parametrize("volts, printed", [(4.9e-3, True), (5.1e-3, False), (-5.1e-3, False)])
-def test_op_prints_only_with_the_output_near_zero(tmp_path, netlist, volts, printed):
-    bench = changed_bench(tmp_path, "op", servo_offset(volts))
-    figures = benches.run(bench, netlist)
-    assert ("idd_ua" in figures) == printed
-    assert ("vcm_error_mv" in figures) == printed
 
 
 @pytest.mark.parametrize("factor", ["t6", "(1 - t6)"])
@@ -71,6 +123,102 @@ def test_op_prints_the_larger_code_in_either_order(tmp_path, netlist, factor):
     figures = benches.run(bench, netlist)
     assert figures["idd_ua"] == pytest.approx(base["idd_ua"] + 11, abs=0.2)
     assert figures["vcm_error_mv"] > base["vcm_error_mv"] + 1
+
+
+# A linear operating point: op, noise and ac print figures only inside the bounds
+
+def test_op_noise_and_ac_share_the_bounds_and_their_check():
+    op = shared_lines("op")
+    assert shared_lines("noise") == op
+    assert shared_lines("ac") == op
+
+
+def test_trim_range_bound_covers_the_sized_full_scale(sized_design):
+    values = json.loads(sized_design.read_text())["values"]
+    full_scale = max(corner["dac_full_scale_mv"] for corner in values.values()) * 1e-3
+    ratio = bounds()["vin_max"] / full_scale
+    assert 1.1 <= ratio <= 1.5, f"vin_max is {ratio:.2f} times the largest DAC full scale at the input"
+
+
+@pytest.mark.parametrize("first, second, printed", [
+    (0.98, 1.02, False), (-1.02, -0.98, False), (0.98, 0.95, True), (-0.95, -0.98, True)])
+def test_op_servo_input_at_the_trim_range(tmp_path, netlist, first, second, printed):
+    limit = bounds()["vin_max"]
+    op_verdict(tmp_path, netlist, input_offset(by_code(first * limit, second * limit)), printed, "across the inputs")
+
+
+@pytest.fixture(scope="module")
+def vocm_edge(netlist, tmp_path_factory):
+    """The shift of the dut's VOCM pin at which the op bench reads a common-mode error of exactly vcm_max."""
+    limit = bounds()["vcm_max"]
+    error = probe_op(netlist, tmp_path=tmp_path_factory.mktemp("probe"))["probe_cm"]
+    shift = limit - error
+    moved = probe_op(netlist, *vocm_offset(shift), tmp_path=tmp_path_factory.mktemp("probe"))["probe_cm"]
+    return shift + limit - moved
+
+
+@pytest.mark.parametrize("first, second, printed", [
+    (-2e-3, 2e-3, False), (2e-3, -2e-3, False), (-2e-3, -4e-3, True)])
+def test_op_common_mode_at_its_bound(tmp_path, netlist, vocm_edge, first, second, printed):
+    op_verdict(tmp_path, netlist, vocm_offset(by_code(vocm_edge + first, vocm_edge + second)), printed, "common mode")
+
+
+@pytest.fixture(scope="module")
+def outputs(netlist, tmp_path_factory):
+    figures = probe_op(netlist, tmp_path=tmp_path_factory.mktemp("probe"))
+    return figures["probe_low"], figures["probe_high"]
+
+
+@pytest.mark.parametrize("step, low, high, printed", [
+    ("10m*t6", 1e-3, None, False), ("10m*(1 - t6)", 1e-3, None, False), ("10m*(1 - t6)", -1e-3, 9e-3, False),
+    ("10m*t6", -1e-3, 11e-3, True)])
+def test_op_outputs_at_the_swing_range(tmp_path, netlist, outputs, step, low, high, printed):
+    # one code 10 mV above the other, and the range's ends just past or just inside the outputs
+    top = "0.5" if high is None else f"{{vdd - {outputs[1] + high:.6g}}}"
+    ends = ("vout_min = 0.6 vout_top = 0.5", f"vout_min = {outputs[0] + low:.6g} vout_top = {top}")
+    op_verdict(tmp_path, netlist, (*vocm_offset(step), ends), printed, "outside")
+
+
+@pytest.mark.parametrize("line", ["", ".param vin_max = 2x0m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5"])
+def test_op_without_a_readable_bound_fails(tmp_path, netlist, line):
+    bench = changed_bench(tmp_path, "op", (".param vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5", line))
+    with pytest.raises(FlowError, match="ngspice failed on op"):
+        benches.run(bench, netlist)
+
+
+@pytest.fixture(scope="module")
+def folding_current(tmp_path_factory):
+    """The hand sizes' netlists, written by a copy of the package with the folding-current bug planted."""
+    need("patch")
+    assert FOLDING_CURRENT.read_text().startswith("Deliberate test bug")
+    copy = tmp_path_factory.mktemp("planted")
+    for folder in ("src", "templates", "hdl"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    done = subprocess.run(["patch", "-p1", "-i", str(FOLDING_CURRENT)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    command = [sys.executable, "-m", "albsizer.cli", "netlist", "--backend", "jinja", "--sizes", str(HAND),
+               "--out", str(copy / "netlist")]
+    done = subprocess.run(command, cwd=copy, env={**os.environ, "PYTHONPATH": str(copy / "src")},
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return copy / "netlist" / "fc_ota.spice"
+
+
+@pytest.mark.parametrize("name, figure", [("op", "idd_ua"), ("noise", "vn_nv"), ("ac", "gbw_mhz")])
+def test_current_into_a_folding_node_leaves_no_figure(tmp_path, folding_current, name, figure):
+    figures, refused = run_bench(BENCHES / f"{name}.sp", folding_current, tmp_path / "run")
+    assert figure not in figures
+    assert len(refused) == 1 and "across the inputs" in refused[0], refused
+
+
+@pytest.mark.parametrize("name, figure", [("op", "idd_ua"), ("noise", "vn_nv"), ("ac", "gbw_mhz")])
+def test_current_just_inside_the_trim_range_prints(tmp_path, netlist, name, figure):
+    # 95 % of the DAC's full magnitude, as a current taken from FOLDP into FOLDN
+    current = 0.95 * sizer.currents(SIZES, 10e-6).dac_full / 2
+    line = f"itrim xdut.xcore.foldp xdut.xcore.foldn {current:.4g}\n"
+    bench = changed_bench(tmp_path, name, ("cloadp OUTP 0 2p\n", "cloadp OUTP 0 2p\n" + line))
+    figures, refused = run_bench(bench, netlist, tmp_path / "run")
+    assert figure in figures, refused
 
 
 # noise
@@ -87,18 +235,7 @@ def test_noise_prints_the_larger_code_in_either_order(tmp_path, netlist, factor)
     assert figures["vn_nv"] == pytest.approx(expected, rel=0.03)
 
 
-def test_noise_prints_nothing_with_the_output_off_zero(tmp_path, netlist):
-    bench = changed_bench(tmp_path, "noise", servo_offset(5.1e-3, "SA"))
-    assert "vn_nv" not in benches.run(bench, netlist)
-
-
 # ac and the hand GBW
-
-def test_ac_prints_nothing_with_the_output_off_zero(tmp_path, netlist):
-    bench = changed_bench(tmp_path, "ac", servo_offset(5.1e-3, "SA"))
-    figures = benches.run(bench, netlist)
-    assert "gbw_mhz" not in figures and "gain_db" not in figures
-
 
 def test_gbw_against_hand_calculation(netlist, spec):
     check = check_gbw(netlist, SIZES, root=ROOT)
