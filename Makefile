@@ -13,7 +13,7 @@ ALBSIZER = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m albsizer.cli
 
 .PHONY: all venv tables size netlist layout rules test signoff benchmark lock clean
 
-all: tables size netlist layout rules size-check
+all: spec-tables size netlist layout rules size-check
 
 venv: .venv/.done .venv-hdl21/.done
 
@@ -29,7 +29,8 @@ venv: .venv/.done .venv-hdl21/.done
 	.venv-hdl21/bin/pip install --quiet hdl21 sky130-hdl21
 	touch $@
 
-# Device tables: every corner with charts; spec-tables builds only the specification's corners
+# Device tables: make builds the specification's corners, which is all that the sizer reads;
+# tables builds every corner with the charts
 TABLE_SOURCES := src/albsizer/tables.py src/albsizer/plots.py templates/device_sweep.sp.j2
 ALL_TABLES := build/tables/.all-corners
 SPEC_TABLES := build/tables/.spec-corners
@@ -91,8 +92,11 @@ cm-sweep: netlist
 include layout/layout.mk
 include layout/rules/rules.mk
 
+# Tests run side by side on the cores this process may use, one ngspice thread each
+TEST_WORKERS ?= $(shell nproc)
+
 test: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadgroup
 
 signoff: all
 	signoff run signoff/fc_ota.toml

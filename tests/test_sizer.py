@@ -18,6 +18,9 @@ from conftest import ROOT, need
 CASES = ROOT / "tests" / "cases" / "sizer"
 TARGET = ROOT / "specs" / "fc_ota.toml"
 
+# Tests of one sized design run in one worker, which sizes it once
+SIZED = pytest.mark.xdist_group("sized")
+
 
 def row(name="gbw", quantity="gbw", low=None, high=None, corners=()):
     return sizer.Row(name, quantity, low, high, False, "", corners)
@@ -213,6 +216,7 @@ def sized(spec_tables, tmp_path_factory):
     return out, text
 
 
+@SIZED
 def test_size_writes_sizes_and_predictions(sized):
     out, text = sized
     sizes = read_sizes(out / "sizes.toml")
@@ -228,12 +232,14 @@ def test_size_writes_sizes_and_predictions(sized):
     assert "Binding row" in text and "Halved input pair" in text
 
 
+@SIZED
 def test_sizes_file_reads_back_as_written(sized):
     out, _ = sized
     sizes = read_sizes(out / "sizes.toml")
     assert sizer.sizes_text(sizes, TARGET).splitlines()[1:] == (out / "sizes.toml").read_text().splitlines()[1:]
 
 
+@SIZED
 def test_halved_pair_keeps_everything_else(sized):
     sizes = read_sizes(sized[0] / "sizes.toml")
     halved = sizer.halved(sizes)
@@ -271,6 +277,7 @@ def predicted(sized, spec_tables):
             for name, value in (("clean", sizes), ("halved", sizer.halved(sizes)))}
 
 
+@SIZED
 def test_predictions_agree_with_the_benches_at_tt(predicted, simulated):
     agreements = crosscheck.sizer_agreement(predicted["clean"], simulated["clean"])
     assert [item.name for item in agreements] == ["gm1", "gbw", "input_noise", "supply_current"]
@@ -278,6 +285,7 @@ def test_predictions_agree_with_the_benches_at_tt(predicted, simulated):
     assert abs(predicted["clean"]["figures"]["dc_gain"] - simulated["clean"]["dc_gain"]) < 3
 
 
+@SIZED
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_a_factor_of_two_fails_the_agreement(predicted, simulated, factor):
     prediction = {"figures": {key: value * factor for key, value in predicted["clean"]["figures"].items()},
@@ -285,6 +293,7 @@ def test_a_factor_of_two_fails_the_agreement(predicted, simulated, factor):
     assert not any(item.passed() for item in crosscheck.sizer_agreement(prediction, simulated["clean"]))
 
 
+@SIZED
 def test_halved_pair_prediction_moves_as_the_benches_do(predicted, simulated):
     for figure in ("gbw", "input_noise"):
         clean, halved = predicted["clean"]["figures"][figure], predicted["halved"]["figures"][figure]

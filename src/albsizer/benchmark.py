@@ -9,8 +9,16 @@ from pathlib import Path
 from . import FlowError
 from .tables import default_workers
 
-STEPS = (("make spec-tables", ["make", "spec-tables"]), ("make tables", ["make", "tables"]), ("make size", ["make", "size"]), ("make netlist", ["make", "netlist"]), ("make layout", ["make", "layout"]),
-         ("make rules", ["make", "rules"]), ("signoff run", ["signoff", "run", "signoff/fc_ota.toml"]))
+STEPS = (
+    ("make spec-tables", ["make", "spec-tables"]),
+    ("make tables", ["make", "tables"]),
+    ("make size", ["make", "size"]),
+    ("make netlist", ["make", "netlist"]),
+    ("make layout", ["make", "layout"]),
+    ("make rules", ["make", "rules"]),
+    ("make test", ["make", "test"]),
+    ("signoff run", ["signoff", "run", "signoff/fc_ota.toml"]),
+)
 
 
 def check_times(report):

@@ -14,7 +14,11 @@ Pass the tests:
 
     make test
 
-Both create the two Python environments on first use (`make venv`). `make` builds the device tables, sizes the OTA, writes the netlists and the layout, runs the layout rule and holds the sizer's predictions against the benches at tt. The tests take the tables of the specification's corners from build/tables and build them with `make spec-tables` if they are missing. CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending. `make benchmark` times the steps from an empty build folder.
+Both create the two Python environments on first use (`make venv`). `make` builds the device tables of the specification's corners (10 of the 30, which is all that the sizer reads), sizes the OTA, writes the netlists and the layout, runs the layout rule and holds the sizer's predictions against the benches at tt. `make tables` builds the full set of 30 tables with their charts, for the temperature studies and doc/device_tables.md.
+
+The tests share that build. They take the tables from build/tables and the sized design from build/fc_ota, and make them with `make spec-tables` and `make size` if they are missing. `make test` runs them side by side on every core that the process may use (pytest-xdist, `TEST_WORKERS=N` to choose), and every ngspice run keeps to one thread.
+
+CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `signoff run signoff/fc_ota.toml` and prints signoff/pending, with the time at the end of each stage. `make benchmark` times the steps from an empty build folder.
 
 ## Tools
 
@@ -25,7 +29,7 @@ Both create the two Python environments on first use (`make venv`). `make` build
 | Netgen | LVS |
 | KLayout (Python module, found through `PYTHON_EXE`) | DRC deck and our layout rule |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification |
-| Python 3.11 | the albsizer package in .venv (numpy, scipy, jinja2, matplotlib, pygmid, pytest) |
+| Python 3.11 | the albsizer package in .venv (numpy, scipy, jinja2, matplotlib, pygmid, pytest, pytest-xdist) |
 | pygmid | reads the device tables and interpolates on their grid; version 1.2.12 serves on Python 3.11 with NumPy 2 |
 | Hdl21 | schematic generators in .venv-hdl21 (hdl21 and sky130-hdl21) |
 
@@ -35,7 +39,7 @@ Both create the two Python environments on first use (`make venv`). `make` build
 
 | Step | Command | Output |
 |---|---|---|
-| Device tables | `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at 5 process corners and 3 temperatures, charts in build/tables/plots/; `make spec-tables` builds only the specification's corners (`albsizer tables --spec`) |
+| Device tables | `make spec-tables` (`albsizer tables --spec`), part of `make`; `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at the specification's 5 corners, or with `make tables` at 5 process corners and 3 temperatures with charts in build/tables/plots/ |
 | Sizing | `make size` (`albsizer size`) | build/fc_ota/sizes.toml and build/fc_ota/design.json from the tables, for the target specs/fc_ota.toml, with the predicted figure of every row at every corner (doc/sizer.md) |
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
