@@ -163,8 +163,8 @@ hand sizes at commit 2ae244f.
   8.4 nV/rtHz at full magnitude. The noise bench runs both full-magnitude codes and prints the larger,
   and the sizer issue must count this in its budget.
 - Row 5, linear operating point. op and noise hold DC with a bench servo, noiseless and low-passed in
-  noise, and print nothing unless the differential output is within 5 mV of zero. tests/test_benches.py
-  shows an output held at 4.9 mV giving figures and one at 5.1 mV (either sign) giving none.
+  noise. They printed nothing unless the differential output was within 5 mV of zero, a check that the
+  servo always met; the next section gives the conditions that replaced it.
 - Row 6, sense network in the GBW budget. ``make gbw-check`` holds the ac bench's GBW at tt against gm1
   over the output capacitance with the 461 fF sense capacitor in it: 19.72 MHz by hand against
   18.91 MHz simulated. On the schematic gbw is 14.65 MHz at ss_hot.
@@ -201,3 +201,70 @@ at commit be805ad, by ``make`` and by signoff on the schematic.
   (81 fF for the sized 2600 um line at typical C), and Magic extracts no parasitics of resistor layers.
   The review's 0.4 pF a side included the line's fringe, which neither the schematic nor the extracted
   netlist carries.
+
+Linear operating point of the benches
+-------------------------------------
+
+The check of row 5 could not fail. The servo's gain of 10^4 holds the differential output at its
+correction over 10^4, so the output sat within 5 mV of zero whatever the input had to absorb, and the
+common mode was not looked at. We put 20 uA from VDD into FOLDN of the default design, as a broken DAC
+could, and ran the benches at tt on commit bc11da4. Both outputs sat at 3.03 V and the servo held
+62.3 mV across the inputs, while the old decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, all
+passing figures.
+
+op, noise and ac now print their figures only when the servo's input is within 20 mV (the DAC's full
+scale at the input at the worst corner, 16.3 mV at ss_hot, with about 20 % margin), the output common
+mode is within 0.1 V of VOCM and each output lies between 0.6 V and VDD - 0.5 V (doc/fc_ota.md). These
+runs on commit bc11da4 cover it:
+
+- tests/faults/folding_current.patch plants the 20 uA in every netlist. With it op, noise and ac print
+  no figure at tt (tests/test_benches.py), and the signoff fault entry folding_current_noise finds no
+  noise figure at any of the five corners (52 to 77 mV across the inputs).
+- A current of 95 % of the DAC's full magnitude, from FOLDP into FOLDN, still gives every figure.
+- On the op bench each bound is tried just inside and just past, with the two codes unequal in both
+  orders: a servo input of 0.98 and 1.02 times the bound, a common-mode error 2 mV either side of it,
+  and a swing range whose ends sit 1 mV inside or past the outputs.
+- The signoff run on the schematic gives the same figures at all five corners as before.
+
+A start-up bench can't carry the ideal servo: with it, a 10 us supply ramp at tt stopped at 5.9 us
+with "Timestep too small" in our run on the same commit.
+
+CI time
+-------
+
+Row 1 of the third review put CI near 60 minutes. ``make`` now builds only the 10 tables of the
+specification's corners, and the tests run side by side on the cores (pytest-xdist), sharing that
+build. Both runs of .ci/run below are on clean clones with an empty HOME under ``taskset -c 0,1``,
+and .ci/run now prints the time at the end of each stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Stage
+     - Before, commit 92e1ec4
+     - After, commit cfcab30
+   * - Environments
+     - 46 s
+     - 51 s
+   * - ``make``: device tables
+     - 396 s (30 tables and charts)
+     - 134 s (10 tables)
+   * - ``make``: sizing, netlists, layout, layout rule, size check
+     - 46 s
+     - 37 s
+   * - ``make test``
+     - 274 s (217 tests, one process)
+     - 201 s (233 tests, two workers)
+   * - signoff run
+     - 43 s (faults 33 s)
+     - 74 s (faults 61 s, one entry more)
+   * - Total
+     - 805 s (13 min 25 s)
+     - 498 s (8 min 18 s)
+
+The tables are now a quarter of the run and the tests two fifths. The three largest test setups
+left are the sizing of the default target and the bench runs on its schematic in tests/test_sizer.py
+(about 40 s together, kept in one worker), and the GBW hand check (20 s). The last session's note
+gave 27.5 minutes for commit 92e1ec4 on its machine, about twice the time measured here, so the
+minutes of the two machines can't be compared directly.
