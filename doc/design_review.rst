@@ -221,9 +221,10 @@ runs on commit bc11da4 cover it:
   no figure at tt (tests/test_benches.py), and the signoff fault entry folding_current_noise finds no
   noise figure at any of the five corners (52 to 77 mV across the inputs).
 - A current of 95 % of the DAC's full magnitude, from FOLDP into FOLDN, still gives every figure.
-- On the op bench each bound is tried just inside and just past, with the two codes unequal in both
-  orders: a servo input of 0.98 and 1.02 times the bound, a common-mode error 2 mV either side of it,
-  and a swing range whose ends sit 1 mV inside or past the outputs.
+- On the op bench each bound is tried just inside and just past it: a servo input of 0.98 and 1.02
+  times the bound, a common-mode error 2 mV either side of it, and a swing range whose ends sit 1 mV
+  inside or past the outputs. The two codes give unequal values, and the failing one is the first
+  code in one case and the second in another (for the upper end of the swing range, the first only).
 - The signoff run on the schematic gives the same figures at all five corners as before.
 
 A start-up bench can't carry the ideal servo: with it, a 10 us supply ramp at tt stopped at 5.9 us
@@ -265,6 +266,6 @@ and .ci/run now prints the time at the end of each stage.
 
 The tables are now a quarter of the run and the tests two fifths. The three largest test setups
 left are the sizing of the default target and the bench runs on its schematic in tests/test_sizer.py
-(about 40 s together, kept in one worker), and the GBW hand check (20 s). The last session's note
-gave 27.5 minutes for commit 92e1ec4 on its machine, about twice the time measured here, so the
-minutes of the two machines can't be compared directly.
+(about 40 s together, kept in one worker), and the GBW hand check (20 s). An earlier
+measurement of commit 92e1ec4 on another machine gave 27.5 minutes, about twice the time measured
+here, so minutes from the two machines can't be compared directly.
