@@ -3,10 +3,11 @@
 .param vcmi = 1.2
 .param t6 = 0
 
-* Bounds of a linear operating point. vin_max is the trim range at the input: the DAC's full
-* scale referred to the input at the default design's worst corner (16.3 mV at ss_hot) with
-* about 20 % margin. The swing range is the plan's headroom, 0.6 V up to VDD - 0.5 V.
-.param vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
+* Bounds of a linear operating point. The differential output stays within vdiff_max of zero, as
+* the plan asks. vin_max is the trim range at the input: the DAC's full scale referred to the input
+* at the default design's worst corner (16.3 mV at ss_hot) with about 20 % margin. The swing range
+* is the plan's headroom, 0.6 V up to VDD - 0.5 V.
+.param vdiff_max = 5m vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
 
 vdd VDD 0 {vdd}
 vocm VOCM 0 {vdd/2}
@@ -15,6 +16,7 @@ vcmi CMI 0 {vcmi}
 vin VIN 0 dc 0 ac 1
 
 * the bounds as node voltages, which the control section can read
+vlimdiff LIM_DIFF 0 {vdiff_max}
 vlimvin LIM_VIN 0 {vin_max}
 vlimvcm LIM_VCM 0 {vcm_max}
 vlimlo LIM_LO 0 {vout_min}
@@ -46,12 +48,14 @@ cloadn OUTN 0 2p
 unset sqrnoise
 let vn = vector(2)
 let vservo = vector(2)
+let vdiff = vector(2)
 let vcm_error = vector(2)
 let vout = vector(4)
-let limit = vector(4)
+let limit = vector(5)
 
 op
 let vservo[0] = v(inp) - v(inn)
+let vdiff[0] = v(outp) - v(outn)
 let vcm_error[0] = abs((v(outp) + v(outn))/2 - v(vocm))
 let vout[0] = v(outp)
 let vout[1] = v(outn)
@@ -59,6 +63,7 @@ let limit[0] = v(lim_vin)
 let limit[1] = v(lim_vcm)
 let limit[2] = v(lim_lo)
 let limit[3] = v(lim_hi)
+let limit[4] = v(lim_diff)
 noise v(outp,outn) vin lin 1 100k 100k
 let vn[0] = inoise_spectrum
 
@@ -66,6 +71,7 @@ alterparam t6 = 1
 reset
 op
 let vservo[1] = v(inp) - v(inn)
+let vdiff[1] = v(outp) - v(outn)
 let vcm_error[1] = abs((v(outp) + v(outn))/2 - v(vocm))
 let vout[2] = v(outp)
 let vout[3] = v(outn)
@@ -73,6 +79,7 @@ noise v(outp,outn) vin lin 1 100k 100k
 let vn[1] = inoise_spectrum
 
 * a figure only from a linear operating point
+let vdiff_worst = vecmax(abs(vdiff))
 let vservo_worst = vecmax(abs(vservo))
 let vcm_worst = vecmax(vcm_error)
 let vout_low = vecmin(vout)
@@ -81,17 +88,22 @@ let vservo_limit = limit[0]
 let vcm_limit = limit[1]
 let vout_min = limit[2]
 let vout_max = limit[3]
-if vservo_worst > vservo_limit
-  echo "no figure: the servo holds $&vservo_worst V across the inputs, past the trim range of $&vservo_limit V"
+let vdiff_limit = limit[4]
+if vdiff_worst > vdiff_limit
+  echo "no figure: the differential output lies $&vdiff_worst V from zero, past $&vdiff_limit V"
 else
-  if vcm_worst > vcm_limit
-    echo "no figure: the output common mode lies $&vcm_worst V from VOCM, past $&vcm_limit V"
+  if vservo_worst > vservo_limit
+    echo "no figure: the servo holds $&vservo_worst V across the inputs, past the trim range of $&vservo_limit V"
   else
-    if vout_low < vout_min | vout_high > vout_max
-      echo "no figure: the outputs span $&vout_low V to $&vout_high V, outside $&vout_min V to $&vout_max V"
+    if vcm_worst > vcm_limit
+      echo "no figure: the output common mode lies $&vcm_worst V from VOCM, past $&vcm_limit V"
     else
-      let vn_nv = 1e9*vecmax(vn)
-      echo "vn_nv = $&vn_nv"
+      if vout_low < vout_min | vout_high > vout_max
+        echo "no figure: the outputs span $&vout_low V to $&vout_high V, outside $&vout_min V to $&vout_max V"
+      else
+        let vn_nv = 1e9*vecmax(vn)
+        echo "vn_nv = $&vn_nv"
+      end
     end
   end
 end

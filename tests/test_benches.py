@@ -23,7 +23,8 @@ BENCHES = ROOT / "benches"
 HAND = ROOT / "tests" / "cases" / "sizes" / "fc_ota_hand.toml"
 SIZES = read_sizes(HAND)
 FOLDING_CURRENT = ROOT / "tests" / "faults" / "folding_current.patch"
-BOUNDS = re.compile(r"^\.param vin_max = (\S+) vcm_max = (\S+) vout_min = (\S+) vout_top = (\S+)$", re.MULTILINE)
+BOUNDS = re.compile(r"^\.param vdiff_max = (\S+) vin_max = (\S+) vcm_max = (\S+) vout_min = (\S+) vout_top = (\S+)$",
+                    re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -67,14 +68,14 @@ def op_verdict(tmp_path, netlist, edits, printed, reason):
 def bounds(name="op"):
     match = BOUNDS.search((BENCHES / f"{name}.sp").read_text())
     assert match, f"{name}.sp has no bounds line"
-    names = ("vin_max", "vcm_max", "vout_min", "vout_top")
+    names = ("vdiff_max", "vin_max", "vcm_max", "vout_min", "vout_top")
     return {key: spice_number(value, name) for key, value in zip(names, match.groups())}
 
 
 def shared_lines(name):
     """The bounds, their sources and the check of a bench, without the lines that print its figures."""
     text = (BENCHES / f"{name}.sp").read_text()
-    bound_lines = text[text.index("* Bounds of a linear"):text.index("\n", text.index(".param vin_max"))]
+    bound_lines = text[text.index("* Bounds of a linear"):text.index("\n", text.index(".param vdiff_max"))]
     sources = [line for line in text.splitlines() if line.startswith("vlim")]
     check_start = text.index("* a figure only from a linear operating point")
     return bound_lines, sources, text[check_start:text.index("    else\n", check_start)]
@@ -86,6 +87,11 @@ def probe_op(netlist, *edits, tmp_path):
     extra = (benches.echo("probe_cm", "(v(outp) + v(outn))/2 - v(vocm)")
              + benches.echo("probe_low", "min(v(outp), v(outn))") + benches.echo("probe_high", "max(v(outp), v(outn))"))
     return benches.run(bench, netlist, extra=extra)
+
+
+def output_offset(expression):
+    """The servo set to hold the expression's value across the outputs instead of zero."""
+    return (("eservo SERVO 0 OUTP OUTN 1e4", f"eservo SERVO 0 value = {{1e4*(v(OUTP) - v(OUTN) - ({expression}))}}"),)
 
 
 def input_offset(expression):
@@ -140,6 +146,12 @@ def test_trim_range_bound_covers_the_sized_full_scale(sized_design):
     assert 1.1 <= ratio <= 1.5, f"vin_max is {ratio:.2f} times the largest DAC full scale at the input"
 
 
+@pytest.mark.parametrize("first, second, printed", [(0.98, 1.02, False), (-1.02, -0.98, False), (0.98, 0.9, True)])
+def test_op_differential_output_at_its_bound(tmp_path, netlist, first, second, printed):
+    limit = bounds()["vdiff_max"]
+    op_verdict(tmp_path, netlist, output_offset(by_code(first * limit, second * limit)), printed, "differential output")
+
+
 @pytest.mark.parametrize("first, second, printed", [
     (0.98, 1.02, False), (-1.02, -0.98, False), (0.98, 0.95, True), (-0.95, -0.98, True)])
 def test_op_servo_input_at_the_trim_range(tmp_path, netlist, first, second, printed):
@@ -179,9 +191,9 @@ def test_op_outputs_at_the_swing_range(tmp_path, netlist, outputs, step, low, hi
     op_verdict(tmp_path, netlist, (*vocm_offset(step), ends), printed, "outside")
 
 
-@pytest.mark.parametrize("line", ["", ".param vin_max = 2x0m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5"])
+@pytest.mark.parametrize("line", ["", ".param vdiff_max = 5m vin_max = 2x0m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5"])
 def test_op_without_a_readable_bound_fails(tmp_path, netlist, line):
-    bench = changed_bench(tmp_path, "op", (".param vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5", line))
+    bench = changed_bench(tmp_path, "op", (BOUNDS.search((BENCHES / "op.sp").read_text())[0], line))
     with pytest.raises(FlowError, match="ngspice failed on op"):
         benches.run(bench, netlist)
 
