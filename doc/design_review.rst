@@ -164,7 +164,7 @@ hand sizes at commit 2ae244f.
   and the sizer issue must count this in its budget.
 - Row 5, linear operating point. op and noise hold DC with a bench servo, noiseless and low-passed in
   noise. They printed nothing unless the differential output was within 5 mV of zero, a check that the
-  servo always met; the next section gives the conditions that replaced it.
+  servo always met; the next section gives the conditions added to it.
 - Row 6, sense network in the GBW budget. ``make gbw-check`` holds the ac bench's GBW at tt against gm1
   over the output capacitance with the 461 fF sense capacitor in it: 19.72 MHz by hand against
   18.91 MHz simulated. On the schematic gbw is 14.65 MHz at ss_hot.
@@ -208,27 +208,29 @@ Linear operating point of the benches
 The check of row 5 could not fail. The servo's gain of 10^4 holds the differential output at its
 correction over 10^4, so the output sat within 5 mV of zero whatever the input had to absorb, and the
 common mode was not looked at. We put 20 uA from VDD into FOLDN of the default design, as a broken DAC
-could, and ran the benches at tt on commit bc11da4. Both outputs sat at 3.03 V and the servo held
-62.3 mV across the inputs, while the old decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, all
-passing figures.
+could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held
+62.3 mV across the inputs, while the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, all passing
+figures.
 
-op, noise and ac now print their figures only when the servo's input is within 20 mV (the DAC's full
-scale at the input at the worst corner, 16.3 mV at ss_hot, with about 20 % margin), the output common
-mode is within 0.1 V of VOCM and each output lies between 0.6 V and VDD - 0.5 V (doc/fc_ota.md). These
-runs on commit bc11da4 cover it:
+op, noise and ac keep that check, and now print their figures only when also the servo's input is
+within 20 mV (the DAC's full scale at the input at the worst corner, 16.3 mV at ss_hot, with about
+20 % margin), the output common mode is within 0.1 V of VOCM and each output lies between 0.6 V and
+VDD - 0.5 V (doc/fc_ota.md). These
+runs on commit c85417b cover it:
 
 - tests/faults/folding_current.patch plants the 20 uA in every netlist. With it op, noise and ac print
   no figure at tt (tests/test_benches.py), and the signoff fault entry folding_current_noise finds no
   noise figure at any of the five corners (52 to 77 mV across the inputs).
-- A current of 95 % of the DAC's full magnitude, from FOLDP into FOLDN, still gives every figure.
-- On the op bench each bound is tried just inside and just past it: a servo input of 0.98 and 1.02
-  times the bound, a common-mode error 2 mV either side of it, and a swing range whose ends sit 1 mV
+- A current of 95 % of the DAC's full magnitude, from FOLDP into FOLDN, still gives every figure
+  (the servo holds 12.5 mV at tt).
+- On the op bench each bound is tried just inside and just past it: a differential output and a
+  servo input of 0.98 and 1.02 times their bounds, a common-mode error 2 mV either side of it, and a swing range whose ends sit 1 mV
   inside or past the outputs. The two codes give unequal values, and the failing one is the first
   code in one case and the second in another (for the upper end of the swing range, the first only).
 - The signoff run on the schematic gives the same figures at all five corners as before.
 
-A start-up bench can't carry the ideal servo: with it, a 10 us supply ramp at tt stopped at 5.9 us
-with "Timestep too small" in our run on the same commit.
+A start-up bench can't carry the ideal servo: with the servo of the op deck of commit bc11da4, a
+10 us supply ramp at tt stopped at 5.9 us with "Timestep too small" in our run.
 
 CI time
 -------

@@ -116,19 +116,20 @@ cm_sweep was first written as a DC sweep, but ngspice returned a non-converged p
 
 ### A linear operating point
 
-op, ac and noise give their figures only from a linear operating point. After every operating point (both codes in op and noise) the deck reads three quantities and holds them against bounds that it sets as parameters. If one is out of bounds, the deck prints a single line that starts with "no figure" and names it, and prints no figure, so signoff fails the row.
+op, ac and noise give their figures only from a linear operating point. After every operating point (both codes in op and noise) the deck reads four quantities and holds them against bounds that it sets as parameters. If one is out of bounds, the deck prints a single line that starts with "no figure" and names it, and prints no figure, so signoff fails the row.
 
 | Quantity | Bound (parameter) | Reason |
 |---|---|---|
+| differential output | at most 5 mV either way (vdiff_max) | the plan's check, kept although the servo alone always meets it |
 | servo's differential input, v(INP) - v(INN) | at most 20 mV either way (vin_max) | the trim range at the input, that is the DAC's full scale over gm1 at the default design's worst corner (16.3 mV at ss_hot) with about 20 % margin |
 | output common mode minus VOCM | at most 0.1 V either way (vcm_max) | ten times the cm_error limit; past it the common-mode loop no longer holds the outputs |
 | each output | from 0.6 V (vout_min) to VDD - 0.5 V (vout_top) | the headroom of the output stack in the plan |
 
 The check runs in this order and reports the first bound that fails. The bounds, their sources and the check are the same lines in all three decks, and the trim bench will take them over. With the servo in place the outputs stay within the common-mode bound of VOCM, so the swing range only fails together with one of the other two.
 
-The earlier check, a differential output within 5 mV of zero, could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the benches at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the old decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The new decks print no figure. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (52 to 77 mV across the inputs). A current of 95 % of the DAC's full magnitude, taken from FOLDP into FOLDN, still gives every figure. These runs are ours, on commit bc11da4.
+The differential output within 5 mV of zero was the only check before, and alone it could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The decks of commit c85417b print no figure there. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (52 to 77 mV across the inputs). A current of 95 % of the DAC's full magnitude (2.09 uA taken from FOLDP into FOLDN) makes the servo hold 12.5 mV at tt, and every figure is still printed. These runs are ours, on the schematic of the default design.
 
-A start-up bench can't carry this servo. In our run at tt on commit bc11da4, a 10 us supply ramp with the servo of op in place stopped at 5.9 us with "Timestep too small" (ngspice named a body node of the DAC's bias line), so the start-up bench will hold its inputs without it.
+A start-up bench can't carry this servo. In our run at tt with the decks of commit bc11da4, a 10 us supply ramp with the servo of op in place stopped at 5.9 us with "Timestep too small" (ngspice named a body node of the DAC's bias line), so the start-up bench will hold its inputs without it.
 
 cm_sweep holds our own row cm_tracking (at most 10 mV) in signoff/fc_ota.toml. It keeps the second review's first case in CI: sensing that can't follow the upper half of the swing lets the common mode walk up by hundreds of millivolts.
 
@@ -136,7 +137,7 @@ cm_sweep holds our own row cm_tracking (at most 10 mV) in signoff/fc_ota.toml. I
 
 Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
 
-Figures of the signoff run on the schematic of commit be805ad. The signoff run on commit bc11da4, with the bounded benches, gave the same figures.
+Figures of the signoff run on the schematic of commit be805ad. The signoff run on commit c85417b, with the bounded benches, gave the same figures.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
 |---|---|---|---|---|---|---|---|
