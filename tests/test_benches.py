@@ -10,7 +10,7 @@ import pytest
 from albsizer import FlowError
 from albsizer import benches
 from albsizer import review
-from albsizer import sizer
+from albsizer import predict
 from albsizer.crosscheck import GbwCheck, check_gbw
 from albsizer.kit import mim_capacitance
 from albsizer.netlist import _number as spice_number
@@ -226,7 +226,7 @@ def test_current_into_a_folding_node_leaves_no_figure(tmp_path, folding_current,
 @pytest.mark.parametrize("name, figure", [("op", "idd_ua"), ("noise", "vn_nv"), ("ac", "gbw_mhz")])
 def test_current_just_inside_the_trim_range_prints(tmp_path, netlist, name, figure):
     # 95 % of the DAC's full magnitude, as a current taken from FOLDP into FOLDN
-    current = 0.95 * sizer.currents(SIZES, 10e-6).dac_full / 2
+    current = 0.95 * predict.currents(SIZES, 10e-6).dac_full / 2
     line = f"itrim xdut.xcore.foldp xdut.xcore.foldn {current:.4g}\n"
     bench = changed_bench(tmp_path, name, ("cloadp OUTP 0 2p\n", "cloadp OUTP 0 2p\n" + line))
     figures, refused = run_bench(bench, netlist, tmp_path / "run")

@@ -7,11 +7,15 @@ import pytest
 from albsizer import FlowError
 from albsizer import crosscheck
 from albsizer import kit
+from albsizer import lookup
+from albsizer import predict
+from albsizer import search
 from albsizer import sizer
 from albsizer.cli import main
 from albsizer.netlist import write_netlists
 from albsizer.spec import read_sizes
 from albsizer.tables import Table
+from albsizer.target import Row, read_target
 
 from conftest import ROOT, need
 
@@ -23,7 +27,7 @@ SIZED = pytest.mark.xdist_group("sized")
 
 
 def row(name="gbw", quantity="gbw", low=None, high=None, corners=()):
-    return sizer.Row(name, quantity, low, high, False, "", corners)
+    return Row(name, quantity, low, high, False, "", corners)
 
 
 # Rows and their worst corners
@@ -58,10 +62,10 @@ def test_guard_band_edges():
 
 def _found(supply, swing, area):
     figures = {"supply_current": supply, "output_swing": swing, "area": area}
-    return sizer.Result(None, None, {"tt": {"figures": figures}}, [], 0.1)
+    return search.Result(None, None, {"tt": {"figures": figures}}, [], 0.1)
 
 
-AREA_ROW = [sizer.Row("area", "area", None, 25000, True, "um2")]
+AREA_ROW = [Row("area", "area", None, 25000, True, "um2")]
 
 
 @pytest.mark.parametrize("kept, other", [
@@ -74,19 +78,19 @@ AREA_ROW = [sizer.Row("area", "area", None, 25000, True, "um2")]
 ])
 def test_choice_in_either_order(kept, other):
     kept, other = _found(*kept), _found(*other)
-    assert sizer.choose([kept, other], AREA_ROW) is kept
-    assert sizer.choose([other, kept], AREA_ROW) is kept
+    assert search.choose([kept, other], AREA_ROW) is kept
+    assert search.choose([other, kept], AREA_ROW) is kept
 
 
 def test_choice_from_nothing_fails():
     with pytest.raises(FlowError, match="no sized design"):
-        sizer.choose([], [])
+        search.choose([], [])
 
 
 # Targets
 
 def test_default_target_reads_the_limits_file():
-    target = sizer.read_target(TARGET, root=ROOT)
+    target = read_target(TARGET, root=ROOT)
     assert [corner.name for corner in target.corners] == ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
     assert [row.name for row in target.rows if row.stretch] == ["output_swing", "cm_error", "area"]
     assert next(row for row in target.rows if row.name == "trimmed_offset").corners == ("tt",)
@@ -95,7 +99,7 @@ def test_default_target_reads_the_limits_file():
 
 
 def test_target_with_its_own_rows_and_corners():
-    target = sizer.read_target(CASES / "own_rows.toml", root=ROOT)
+    target = read_target(CASES / "own_rows.toml", root=ROOT)
     assert [corner.name for corner in target.corners] == ["tt", "ss_hot"]
     assert [row.quantity for row in target.rows] == ["gbw", "input_noise", "supply_current"]
     assert target.corners[1].res == "high"
@@ -114,7 +118,7 @@ def test_target_with_its_own_rows_and_corners():
 ])
 def test_bad_target_fails(name, message):
     with pytest.raises(FlowError, match=message):
-        sizer.read_target(CASES / name, root=ROOT)
+        read_target(CASES / name, root=ROOT)
 
 
 def test_bad_target_writes_nothing(tmp_path, capsys):
@@ -126,9 +130,9 @@ def test_bad_target_writes_nothing(tmp_path, capsys):
 
 
 def test_missing_tables_are_named(tmp_path):
-    target = sizer.read_target(CASES / "own_rows.toml", root=ROOT)
+    target = read_target(CASES / "own_rows.toml", root=ROOT)
     with pytest.raises(FlowError, match="no table .*nfet_g5v0d10v5-tt-27.pkl for corner tt"):
-        sizer.Kit(target.corners, tmp_path)
+        lookup.Kit(target.corners, tmp_path)
 
 
 def test_target_past_the_tables_names_the_row(spec_tables, tmp_path, capsys):
@@ -151,7 +155,7 @@ def test_target_just_inside_the_tables_is_sized(spec_tables, tmp_path):
 
 def test_interpolation_agrees_with_pygmid(spec_tables):
     path = spec_tables / "pfet_g5v0d10v5-ss-125.pkl"
-    curves, table = sizer.Curves(path), Table(path)
+    curves, table = lookup.Curves(path), Table(path)
     for l, vgs, vds, vsb in [(1.0, 0.93, 1.27, 0.0), (8.0, 1.234, 0.45, 0.31), (0.5, 2.01, 3.05, 0.9)]:
         ours = curves.at(l, vgs, vds, vsb)
         for key in ("ID", "GM", "GDS", "CGG", "SID"):
@@ -160,7 +164,7 @@ def test_interpolation_agrees_with_pygmid(spec_tables):
 
 
 def test_length_off_the_grid_fails(spec_tables):
-    curves = sizer.Curves(spec_tables / "nfet_g5v0d10v5-tt-27.pkl")
+    curves = lookup.Curves(spec_tables / "nfet_g5v0d10v5-tt-27.pkl")
     with pytest.raises(FlowError, match="no length 1.2 um"):
         curves.at(1.2, 1.0, 1.0)
 
@@ -269,11 +273,11 @@ def simulated(sized, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted(sized, spec_tables):
-    target = sizer.read_target(TARGET, root=ROOT)
+    target = read_target(TARGET, root=ROOT)
     tt = target.corners[0]
-    tables = sizer.Kit([tt], spec_tables)
+    tables = lookup.Kit([tt], spec_tables)
     sizes = read_sizes(sized[0] / "sizes.toml")
-    return {name: sizer.predict(value, target.bench, tables, tt, dac_line_noise=False)
+    return {name: predict.predict(value, target.bench, tables, tt, dac_line_noise=False)
             for name, value in (("clean", sizes), ("halved", sizer.halved(sizes)))}
 
 

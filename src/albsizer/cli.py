@@ -51,11 +51,13 @@ def _size(args):
 
 
 def _size_check(args):
-    from . import sizer
+    from .lookup import Kit
+    from .predict import predict
+    from .target import read_target
 
-    target = sizer.read_target(args.target)
+    target = read_target(args.target)
     corner = next(corner for corner in target.corners if corner.name == "tt")
-    prediction = sizer.predict(read_sizes(args.sizes), target.bench, sizer.Kit([corner], args.tables), corner,
+    prediction = predict(read_sizes(args.sizes), target.bench, Kit([corner], args.tables), corner,
                                dac_line_noise=False)
     simulated = crosscheck.simulated_figures(args.netlist)
     agreements = crosscheck.sizer_agreement(prediction, simulated)

@@ -1,0 +1,435 @@
+"""Search for the lowest-current sizes that hold every hard row at its worst corner."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from . import FlowError
+from . import kit
+from .footprint import MAX_FINGER_W, MIN_W, RES_PITCH, ROUTING_FACTOR, area, mos, on_grid, width
+from .lookup import NFET, PFET, bias, density
+from .predict import currents, operating_point, predict, cm_imbalance
+from .spec import Dac, Mos, Pair, Passive, Sizes
+
+
+# Rows that more current helps, and how the needed current follows the predicted figure
+CURRENT_BOUND = {"gbw": 1.0, "input_noise": 2.0}
+
+# Design rules
+UNIT_CURRENT = 2.5e-6          # mirror unit of the NMOS and PMOS bias lines
+PAIR_LENGTHS = (0.5, 0.8, 1.0, 1.5, 2.0)
+PAIR_GMID = (12.0, 15.0)       # moderate inversion at tt
+PAIR_DUMMIES = 4
+SNR_ETA = 1.0 / 3.0            # gate capacitance at (2 Cs + Cp) / 3
+SINK_LENGTH = 8.0
+SINK_GMIDS = (4.0, 5.0, 6.0, 8.0, 10.0)
+SOURCE_CHOICES = tuple((l, g) for l in (4.0, 8.0) for g in (4.0, 5.0, 6.0, 8.0, 10.0))
+CASCODE_L = 1.0
+CASCODE_GMID = {NFET: 12.0, PFET: 10.0}
+DIODE_LENGTHS = (8.0, 4.0, 2.0, 1.0)
+FOLD_MARGIN = 0.1              # folding nodes and source drains above saturation, worst corner
+CMFB_L = 1.0
+CMFB_GMID = 15.0
+CMFB_CROSSOVER = 1.0 / 3.0     # of the mirror pole
+CMFB_SHARE = (0.15, 0.5)       # controlled part of the sink current
+SENSE_TRANSFER = 0.85          # VCMS over the output common mode above the sense poles
+SENSE_RES_W = 0.35
+SENSE_RES_MIN_L = 1000.0
+DAC_BITS = 6
+DAC_UNIT = (1.0, 8.0)
+DAC_BIAS_RATIO = 2             # full scale over the bias line current
+DAC_SIGMAS = 5.0
+DAC_LSB_MAX = 0.25e-3
+MAX_ATTEMPTS = 12
+SUPPLY_TOLERANCE = 0.15         # designs this close to the lowest supply current count as equal
+
+
+@dataclasses.dataclass(frozen=True)
+class Choice:
+    sink_gmid: float
+    source_l: float
+    source_gmid: float
+
+    def __str__(self):
+        return (f"sinks gm/ID {self.sink_gmid:g} at L = {SINK_LENGTH:g} um, "
+                f"sources gm/ID {self.source_gmid:g} at L = {self.source_l:g} um")
+
+
+@dataclasses.dataclass
+class Result:
+    sizes: Sizes
+    choice: Choice
+    predictions: dict        # corner name: predict()
+    rows: list
+    guard: float
+
+    def figure(self, row, corner):
+        return self.predictions[corner]["figures"][row.quantity]
+
+    def worst(self, row):
+        values = {name: prediction["figures"][row.quantity] for name, prediction in self.predictions.items()}
+        corner = row.worst(values)
+        return corner, values[corner]
+
+    def binding(self):
+        """The row that sets the pair current: of the rows that more current helps, the one nearest its guard band."""
+        hard = [row for row in self.rows if not row.stretch]
+        current = [row for row in hard if row.quantity in CURRENT_BOUND] or hard
+        return min(current, key=lambda row: row.margin(self.worst(row)[1], self.guard))
+
+    def gm1_needed(self):
+        """gm1 (uS) that each row that current helps needs at its worst corner, with the guard band."""
+        needed = {}
+        for row in self.rows:
+            if row.stretch or row.quantity not in CURRENT_BOUND:
+                continue
+            corner, value = self.worst(row)
+            bound = row.guarded(self.guard)
+            ratio = (bound / value) if row.low is not None else (value / bound)
+            gm1 = self.predictions[corner]["values"]["gm1_us"]
+            needed[row.name] = {"corner": corner, "gm1_us": gm1 * ratio ** CURRENT_BOUND[row.quantity]}
+        return needed
+
+    def failing(self):
+        return [row for row in self.rows if not row.stretch and row.margin(self.worst(row)[1], self.guard) < 0]
+
+
+class Sizer:
+    def __init__(self, target, kit_tables):
+        self.target = target
+        self.tables = kit_tables
+        self.corners = target.corners
+        self.tt = next((corner for corner in self.corners if corner.process == "tt"), self.corners[0])
+        self.rows = target.rows
+        self.guard = target.guard_band
+        self.bench = target.bench
+        supply = next(row for row in self.rows if row.quantity == "supply_current")
+        self.supply_cap = supply.high * (1 - self.guard) * 1e-6
+
+    # Design steps at tt
+
+    def _pmos_unit(self, choice):
+        p = self.tables(PFET, self.tt)
+        idw, _, _ = p.density_for_gmid(choice.source_l, choice.source_gmid, 0.4)
+        return on_grid(UNIT_CURRENT / idw)
+
+    def _nmos_unit(self, choice):
+        n = self.tables(NFET, self.tt)
+        idw, _, _ = n.density_for_gmid(SINK_LENGTH, choice.sink_gmid, 0.5)
+        return on_grid(UNIT_CURRENT / idw)
+
+    def _pair(self, current):
+        """Length and inversion level that put the gate capacitance nearest the SNR optimum."""
+        p = self.tables(PFET, self.tt)
+        best = None
+        optimum = SNR_ETA * (2 * self.bench.cs + self.bench.cp)
+        for l in PAIR_LENGTHS:
+            for gmid in np.arange(PAIR_GMID[0], PAIR_GMID[1] + 1e-9, 0.25):
+                idw, _, point = p.density_for_gmid(l, gmid, 1.2)
+                w = current / idw
+                scale = w / p.width
+                # The drain sits on the folding node, whose gain over the gate is gm1 / gm of the cascode
+                gain = gmid / CASCODE_GMID[NFET]
+                capacitance = (point["CGS"] + (1 + gain) * point["CGD"]) * scale
+                score = (round(abs(capacitance - optimum) * 1e15, 0), -gmid, -l)
+                if best is None or score < best[0]:
+                    best = (score, l, w)
+        _, l, w = best
+        unit = w / 2
+        nf = max(2, 2 * math.ceil(unit / (2 * MAX_FINGER_W) - 1e-9))
+        finger = max(MIN_W, on_grid(unit / nf))
+        return Pair(device=PFET, w=round(finger * nf, 4), l=l, nf=nf, units=2, dummies=PAIR_DUMMIES)
+
+    def _cascode(self, device, current):
+        curves = self.tables(device, self.tt)
+        idw, _, _ = curves.density_for_gmid(CASCODE_L, CASCODE_GMID[device], 1.0)
+        return mos(current / idw, CASCODE_L)
+
+    def _diode_for_vgs(self, device, current, vgs_needed, vsb=0.0):
+        """The longest diode whose VGS at the current is at least vgs_needed at every corner."""
+        for l in DIODE_LENGTHS:
+            widths = []
+            for corner in self.corners:
+                curves = self.tables(device, corner)
+                idw = density(curves, l, vgs_needed[corner.name], vgs_needed[corner.name], vsb)
+                widths.append(current / idw if idw > 0 else math.inf)
+            w = min(widths)
+            if MIN_W <= w <= 200:
+                return mos(w, l)
+        raise FlowError(f"no {device} diode of {', '.join(f'{l:g}' for l in DIODE_LENGTHS)} um length "
+                        f"gives the cascode gate voltage at {current * 1e6:.3g} uA")
+
+    def _cascode_bias(self, sizes, flow):
+        """Wide-swing diodes: each folding node and source drain FOLD_MARGIN above saturation at every corner."""
+        needed_n, needed_p = {}, {}
+        for corner in self.corners:
+            n, p = self.tables(NFET, corner), self.tables(PFET, corner)
+            vdd, vocm = corner.vdd, self.bench.vocm_ratio * corner.vdd
+            fold = bias(n, sizes.sink.l, width(sizes.sink), flow.sink_fixed, 0.6).vdsat + FOLD_MARGIN
+            cascode = bias(n, sizes.cascode_n.l, width(sizes.cascode_n), flow.source, vocm - fold, fold)
+            needed_n[corner.name] = fold + cascode.vgs
+            drain = bias(p, sizes.source.l, width(sizes.source), flow.source, 0.6).vdsat + FOLD_MARGIN
+            cascode = bias(p, sizes.cascode_p.l, width(sizes.cascode_p), flow.source, vdd - drain - vocm, drain)
+            needed_p[corner.name] = drain + cascode.vgs
+        return (self._diode_for_vgs(NFET, flow.mirror_p, needed_n),
+                self._diode_for_vgs(PFET, flow.mirror_n, needed_p))
+
+    def build(self, choice, pair_current, dac_full=4e-6, sense_l=3500.0, bridge=15.0, cmfb_tail=None):
+        """Sizes for one load choice and pair current; the DAC, sense network and CMFB come from refine()."""
+        iref = self.bench.iref
+        unit_p, unit_n = self._pmos_unit(choice), self._nmos_unit(choice)
+        def count(current):
+            return max(1, round(current / UNIT_CURRENT))
+
+        pair = self._pair(pair_current)
+        source_current = pair_current
+        if cmfb_tail is None:
+            cmfb_tail = 4 * UNIT_CURRENT
+        controlled = cmfb_tail / 2
+        sink_fixed = pair_current + source_current + dac_full / 2 - controlled
+        # The DAC line sets the unit current; the feed is a narrow copy of the reference diode
+        line = dac_full / DAC_BIAS_RATIO
+        ref = mos(unit_n * count(iref), SINK_LENGTH, count(iref))
+        feed = on_grid(width(ref) * line / iref)
+        half = dac_full / (2 * (2 ** DAC_BITS - 1))
+        dac = Dac(bits=DAC_BITS, unit_w=DAC_UNIT[0], unit_l=DAC_UNIT[1], bias_units=max(1, round(line / half)),
+                  bias_w=max(MIN_W, feed), bias_l=SINK_LENGTH)
+        sizes = Sizes(
+            pair=pair,
+            tail=mos(unit_p * count(2 * pair_current), choice.source_l, count(2 * pair_current)),
+            sink=mos(width(ref) * sink_fixed / iref, SINK_LENGTH, max(1, round(sink_fixed / UNIT_CURRENT))),
+            sink_cmfb=mos(unit_n * controlled / UNIT_CURRENT, SINK_LENGTH, max(1, round(controlled / UNIT_CURRENT))),
+            cascode_n=self._cascode(NFET, source_current),
+            cascode_p=self._cascode(PFET, source_current),
+            source=mos(unit_p * count(source_current), choice.source_l, count(source_current)),
+            bias_ref=ref,
+            bias_mirror_n=mos(unit_n * count(iref), SINK_LENGTH, count(iref)),
+            bias_diode_p=mos(unit_p * count(iref), choice.source_l, count(iref)),
+            bias_mirror_p=mos(unit_p * count(iref), choice.source_l, count(iref)),
+            # placeholders until the cascode bias is solved below
+            bias_casn=Mos(w=1.0, l=8.0, nf=1, m=1),
+            bias_casp=Mos(w=1.0, l=4.0, nf=1, m=1),
+            sense_res=Passive(w=SENSE_RES_W, l=sense_l, m=1),
+            sense_cap=Passive(w=bridge, l=bridge, m=1),
+            cmfb_tail=mos(unit_p * count(cmfb_tail), choice.source_l, count(cmfb_tail)),
+            cmfb_pair=self._cmfb_pair(cmfb_tail),
+            cmfb_load=mos(unit_n * controlled / UNIT_CURRENT, SINK_LENGTH, max(1, round(controlled / UNIT_CURRENT))),
+            dac=dac,
+        )
+        flow = currents(sizes, iref)
+        casn, casp = self._cascode_bias(sizes, flow)
+        return dataclasses.replace(sizes, bias_casn=casn, bias_casp=casp)
+
+    def _cmfb_pair(self, tail):
+        p = self.tables(PFET, self.tt)
+        idw, _, _ = p.density_for_gmid(CMFB_L, CMFB_GMID, 1.0)
+        return mos(tail / 2 / idw, CMFB_L)
+
+    def refine(self, choice, pair_current):
+        """Sizes with the CMFB, the DAC and the sense network set from the predicted figures."""
+        tail = self._cmfb_tail(self.build(choice, pair_current), pair_current)
+        dac_full, sense_l, bridge = 4e-6, 3500.0, 15.0
+        for _ in range(2):
+            sizes = self.build(choice, pair_current, dac_full, sense_l, bridge, tail)
+            dac_full = self._dac_full(sizes)
+            if dac_full is None:
+                raise FlowError(f"offset: the offset sigma needs an LSB above {DAC_LSB_MAX * 1e3:g} mV with {DAC_BITS} "
+                                "magnitude bits, and fc_ota has no pin for another bit")
+            bridge = self._bridge(sizes)
+            sense_l = self._sense_length(self.build(choice, pair_current, dac_full, sense_l, bridge, tail))
+        return self._balance(self._cmfb_margin(choice, pair_current, dac_full, sense_l, bridge, tail))
+
+    def _balance(self, sizes):
+        """Trim the fixed sinks so that at tt the error amplifier sits balanced with the outputs at VOCM."""
+        for _ in range(3):
+            flow = currents(sizes, self.bench.iref)
+            point = operating_point(sizes, flow, self.bench, self.tables, self.tt)
+            excess, _ = cm_imbalance(sizes, self.tables, self.tt, point)
+            n = self.tables(NFET, self.tt)
+            fixed = width(sizes.sink) * density(n, sizes.sink.l, point.ops["ref"].vgs, point.fold)
+            controlled = point.ops["sink_cmfb"].current
+            scale = (fixed + excess * controlled / (flow.cmfb_tail / 2)) / fixed
+            # On the kit's 5 nm grid, since a step of GRID_UM over every unit moves the balance by about 1 uA
+            sizes = dataclasses.replace(sizes, sink=mos(width(sizes.sink) * scale, sizes.sink.l, sizes.sink.m, grid=0.005))
+        return sizes
+
+    def _cmfb_margin(self, choice, pair_current, dac_full, sense_l, bridge, tail):
+        """Lower the error amplifier current one step at a time until the common-mode margin holds."""
+        rows = [row for row in self.rows if row.quantity == "pm_common_mode" and not row.stretch]
+        while True:
+            sizes = self.build(choice, pair_current, dac_full, sense_l, bridge, tail)
+            if not rows or tail <= 4 * UNIT_CURRENT:
+                return sizes
+            worst = min(predict(sizes, self.bench, self.tables, corner, with_swing=False)["figures"]["pm_common_mode"]
+                        for corner in self.corners)
+            if rows[0].margin(worst, self.guard) >= 0:
+                return sizes
+            tail -= 2 * UNIT_CURRENT
+
+    def _cmfb_tail(self, sizes, pair_current):
+        """Error amplifier current that puts the common-mode crossover at CMFB_CROSSOVER of the mirror pole."""
+        prediction = predict(sizes, self.bench, self.tables, self.tt, with_swing=False)["values"]
+        ratio = prediction["crossover_cm_mhz"] / prediction["pole_mirror_mhz"]
+        current = 4 * UNIT_CURRENT * CMFB_CROSSOVER / ratio
+        sink_total = 2 * pair_current
+        low, high = CMFB_SHARE[0] * sink_total * 2, CMFB_SHARE[1] * sink_total * 2
+        current = min(max(current, low), high)
+        return max(2, round(current / (2 * UNIT_CURRENT))) * 2 * UNIT_CURRENT
+
+    def _bridge(self, sizes):
+        """Smallest square MIM side (whole um) that passes SENSE_TRANSFER of the common mode at every corner."""
+        needed = 0.0
+        flow = currents(sizes, self.bench.iref)
+        for corner in self.corners:
+            line = kit.xhigh_po_capacitance(sizes.sense_res.l, sizes.sense_res.w, corner.cap, corner.process)
+            error = operating_point(sizes, flow, self.bench, self.tables, corner).ops["cmfb_pair"]
+            needed = max(needed, SENSE_TRANSFER * (line + error.cgg) / (2 * (1 - SENSE_TRANSFER)))
+        side = 2.0
+        while kit.mim_capacitance(side, side, 1, "low") < needed:
+            side += 1.0
+        return side
+
+    def _dac_full(self, sizes):
+        """Full scale at DAC_SIGMAS offset sigmas at tt, where the trim is run; None if the LSB then passes DAC_LSB_MAX."""
+        values = predict(sizes, self.bench, self.tables, self.tt, with_swing=False)["values"]
+        gm1 = values["gm1_us"] * 1e-6
+        needed = DAC_SIGMAS * values["offset_sigma_mv"] * 1e-3 * gm1
+        if needed / (2 ** DAC_BITS - 1) / gm1 > DAC_LSB_MAX:
+            return None
+        return needed
+
+    def _sense_length(self, sizes):
+        """Sense lines as long as the area row allows with its guard band, and never shorter than dc_gain needs."""
+        length = SENSE_RES_MIN_L
+        rows = [row for row in self.rows if row.quantity == "area" and row.high is not None]
+        if rows:
+            allowed = rows[0].high * (1 - self.guard)
+            without = area(dataclasses.replace(sizes, sense_res=Passive(w=SENSE_RES_W, l=0.0, m=1)))
+            length = max(length, math.floor((allowed - without) / (ROUTING_FACTOR * 2 * RES_PITCH) / 100) * 100)
+        for row in self.rows:
+            if row.quantity != "dc_gain" or row.low is None or row.stretch:
+                continue
+            for corner in self.corners:
+                values = predict(sizes, self.bench, self.tables, corner, with_swing=False)["values"]
+                needed = 10 ** (row.guarded(self.guard) / 20) / (values["gain_gm_us"] * 1e-6)
+                cascodes = values["r_cascodes_mohm"] * 1e6
+                if cascodes <= needed:
+                    continue
+                resistance = 1 / (1 / needed - 1 / cascodes)
+                line = sizes.sense_res.l * resistance / (values["r_sense_mohm"] * 1e6)
+                length = max(length, math.ceil(line / 100) * 100)
+        return float(length)
+
+    # Search
+
+    def evaluate(self, sizes, with_swing=True):
+        return {corner.name: predict(sizes, self.bench, self.tables, corner, with_swing=with_swing)
+                for corner in self.corners}
+
+    def fit(self, choice, start):
+        """Smallest pair current on the unit grid at which every hard row holds; None if none under the supply cap.
+
+        On failure the reasons name the rows that asked for more current than the supply row allows.
+        """
+        current = start
+        drivers = []
+        for _ in range(MAX_ATTEMPTS):
+            sizes = self.refine(choice, current)
+            # The swing is a stretch row and the slowest figure, so it waits for a passing design
+            result = Result(sizes, choice, self.evaluate(sizes, with_swing=False), self.rows, self.guard)
+            failing = [row for row in result.failing() if row.quantity != "output_swing"]
+            if not failing:
+                return Result(sizes, choice, self.evaluate(sizes), self.rows, self.guard), []
+            wanting = [row for row in failing if row.quantity != "supply_current"]
+            if wanting:
+                drivers = [self._shortfall(result, row) for row in wanting]
+            else:
+                return None, drivers + [self._shortfall(result, failing[0])]
+            scale = 1.0
+            for row in wanting:
+                _, value = result.worst(row)
+                bound = row.guarded(self.guard)
+                if row.quantity == "dc_gain":
+                    # The sense resistors bound the output resistance, so the gain follows gm1
+                    scale = max(scale, 10 ** ((bound - value) / 20))
+                elif row.quantity in CURRENT_BOUND:
+                    ratio = (bound / value) if row.low is not None else (value / bound)
+                    scale = max(scale, ratio ** CURRENT_BOUND[row.quantity])
+                else:
+                    scale = max(scale, 1.25)
+            new = math.ceil(current * scale / UNIT_CURRENT - 1e-9) * UNIT_CURRENT
+            current = max(new, current + UNIT_CURRENT)
+            if currents(self.build(choice, current), self.bench.iref).supply > self.supply_cap:
+                return None, drivers
+        return None, drivers
+
+    @staticmethod
+    def _shortfall(result, row):
+        corner, value = result.worst(row)
+        return row, corner, value
+
+    def run(self, choices=None, progress=None):
+        choices = choices or [Choice(g, l, pg) for g in SINK_GMIDS for l, pg in SOURCE_CHOICES]
+        start = self._start_current()
+        found, misses = [], {}
+        for choice in choices:
+            try:
+                result, reasons = self.fit(choice, start)
+            except FlowError as error:
+                result, reasons = None, [str(error)]
+            if result:
+                found.append(result)
+            else:
+                misses[str(choice)] = reasons
+            if progress:
+                progress(choice, result)
+        if not found:
+            raise FlowError(self._unreachable(misses))
+
+        return choose(found, self.rows)
+
+    def _start_current(self):
+        """Pair current that the GBW row needs with gm/ID at the top of its range and 2.5 pF a side."""
+        rows = [row for row in self.rows if row.quantity == "gbw" and row.low is not None]
+        if not rows:
+            return 4 * UNIT_CURRENT
+        gm = 2 * math.pi * rows[0].low * 1e6 * (1 + self.guard) * (self.bench.cload + 0.5e-12)
+        return max(UNIT_CURRENT, math.floor(gm / PAIR_GMID[1] / UNIT_CURRENT) * UNIT_CURRENT)
+
+    def _unreachable(self, misses):
+        """The error for a target that no load choice meets: each row's best try over all choices."""
+        best, errors = {}, []
+        for reasons in misses.values():
+            for reason in reasons:
+                if isinstance(reason, str):
+                    errors.append(reason)
+                    continue
+                row, corner, value = reason
+                if row.name not in best or row.margin(value) > row.margin(best[row.name][2]):
+                    best[row.name] = reason
+        parts = [f"{row.name} {value:.4g} {row.unit} at {corner} ({row.bound()} with a guard band of {self.guard:.0%})"
+                 for row, corner, value in best.values()]
+        text = "; ".join(parts) or "; ".join(sorted(set(errors))) or "no load choice could be sized"
+        return (f"no sizing holds every row within {self.supply_cap * 1e6:g} uA (the supply_current row with "
+                f"its guard band): the closest tries gave {text}")
+
+
+def choose(found, rows):
+    """Of the sized designs, the one within SUPPLY_TOLERANCE of the lowest supply current that stays
+    inside the area row, then has the widest swing (in steps of 0.1 V), then the lowest supply."""
+    area_rows = [row for row in rows if row.quantity == "area"]
+
+    def supply(result):
+        return max(p["figures"]["supply_current"] for p in result.predictions.values())
+
+    def key(result):
+        over = sum(row.margin(result.worst(row)[1]) < 0 for row in area_rows)
+        swing = min(p["figures"]["output_swing"] for p in result.predictions.values())
+        return (over, -round(swing, 1), supply(result))
+
+    if not found:
+        raise FlowError("no sized design to choose from")
+    lowest = min(supply(result) for result in found)
+    return min((result for result in found if supply(result) <= lowest * (1 + SUPPLY_TOLERANCE)), key=key)
+
