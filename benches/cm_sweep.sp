@@ -1,10 +1,12 @@
 * cm_sweep: output common mode while the differential output swings from -2 V to +2 V
 
-.param vcmi = 1.2
+* Bench conditions of the default target. A corner's params override them, because signoff places
+* its own .param lines after the deck's.
+.param cload = 2p iref = 10u vcmi = 1.2 vocm = {vdd/2}
 
 vdd VDD 0 {vdd}
-vocm VOCM 0 {vdd/2}
-iref VDD IBIAS 10u
+vocm VOCM 0 {vocm}
+iref VDD IBIAS {iref}
 vcmi CMI 0 {vcmi}
 * slow enough that the outputs follow the input as at DC
 vin VIN 0 pwl(0 0 5m 10m 15m -10m)
@@ -23,8 +25,8 @@ einp INP CMI VIN 0 0.5
 einn INN CMI VIN 0 -0.5
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 fc_ota
-cloadp OUTP 0 2p
-cloadn OUTN 0 2p
+cloadp OUTP 0 {cload}
+cloadn OUTN 0 {cload}
 
 .control
 tran 2u 15m 0 5u

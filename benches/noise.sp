@@ -1,17 +1,20 @@
 * noise: input-referred differential noise density at 100 kHz, at both full-magnitude trim codes
 
-.param vcmi = 1.2
+* Bench conditions of the default target. A corner's params override them, because signoff places
+* its own .param lines after the deck's.
+.param cload = 2p iref = 10u vcmi = 1.2 vocm = {vdd/2}
 .param t6 = 0
 
 * Bounds of a linear operating point. The differential output stays within vdiff_max of zero, as
 * the plan asks. vin_max is the trim range at the input: the DAC's full scale referred to the input
 * at the default design's worst corner (16.3 mV at ss_hot) with about 20 % margin. The swing range
-* is the plan's headroom, 0.6 V up to VDD - 0.5 V.
+* is the plan's headroom, 0.6 V up to VDD - 0.5 V. The limits file that albsizer size writes for
+* another target sets vin_max from the full scale of the design sized for it.
 .param vdiff_max = 5m vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
 
 vdd VDD 0 {vdd}
-vocm VOCM 0 {vdd/2}
-iref VDD IBIAS 10u
+vocm VOCM 0 {vocm}
+iref VDD IBIAS {iref}
 vcmi CMI 0 {vcmi}
 vin VIN 0 dc 0 ac 1
 
@@ -40,8 +43,8 @@ einp INP CMI value = {-0.5*v(SB) + 0.5*v(VIN)}
 einn INN CMI value = {0.5*v(SB) - 0.5*v(VIN)}
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 fc_ota
-cloadp OUTP 0 2p
-cloadn OUTN 0 2p
+cloadp OUTP 0 {cload}
+cloadn OUTN 0 {cload}
 
 .control
 * densities in V/rtHz

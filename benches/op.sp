@@ -1,17 +1,20 @@
-* op: supply current and output common-mode error at both full-scale trim codes
+* op: supply current and output common-mode error at both full-scale trim codes, offset at code zero
 
-.param vcmi = 1.2
-.param t6 = 0 t5 = 1 t4 = 1 t3 = 1 t2 = 1 t1 = 1 t0 = 1
+* Bench conditions of the default target. A corner's params override them, because signoff places
+* its own .param lines after the deck's.
+.param cload = 2p iref = 10u vcmi = 1.2 vocm = {vdd/2}
+.param t6 = 0 t5 = 0 t4 = 0 t3 = 0 t2 = 0 t1 = 0 t0 = 0
 
 * Bounds of a linear operating point. The differential output stays within vdiff_max of zero, as
 * the plan asks. vin_max is the trim range at the input: the DAC's full scale referred to the input
 * at the default design's worst corner (16.3 mV at ss_hot) with about 20 % margin. The swing range
-* is the plan's headroom, 0.6 V up to VDD - 0.5 V.
+* is the plan's headroom, 0.6 V up to VDD - 0.5 V. The limits file that albsizer size writes for
+* another target sets vin_max from the full scale of the design sized for it.
 .param vdiff_max = 5m vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
 
 vdd VDD 0 {vdd}
-vocm VOCM 0 {vdd/2}
-iref VDD IBIAS 10u
+vocm VOCM 0 {vocm}
+iref VDD IBIAS {iref}
 vcmi CMI 0 {vcmi}
 
 * the bounds as node voltages, which the control section can read
@@ -36,17 +39,18 @@ einp INP CMI SERVO 0 -0.5
 einn INN CMI SERVO 0 0.5
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 fc_ota
-cloadp OUTP 0 2p
-cloadn OUTN 0 2p
+cloadp OUTP 0 {cload}
+cloadn OUTN 0 {cload}
 
 .control
-let idd = vector(2)
-let vservo = vector(2)
-let vdiff = vector(2)
-let vcm_error = vector(2)
-let vout = vector(4)
+let idd = vector(3)
+let vservo = vector(3)
+let vdiff = vector(3)
+let vcm_error = vector(3)
+let vout = vector(6)
 let limit = vector(5)
 
+* code 0000000
 op
 let idd[0] = -i(vdd)
 let vservo[0] = v(inp) - v(inn)
@@ -60,7 +64,13 @@ let limit[2] = v(lim_lo)
 let limit[3] = v(lim_hi)
 let limit[4] = v(lim_diff)
 
-alterparam t6 = 1
+* codes 0111111 and 1111111
+alterparam t5 = 1
+alterparam t4 = 1
+alterparam t3 = 1
+alterparam t2 = 1
+alterparam t1 = 1
+alterparam t0 = 1
 reset
 op
 let idd[1] = -i(vdd)
@@ -69,6 +79,16 @@ let vdiff[1] = v(outp) - v(outn)
 let vcm_error[1] = abs((v(outp) + v(outn))/2 - v(vocm))
 let vout[2] = v(outp)
 let vout[3] = v(outn)
+
+alterparam t6 = 1
+reset
+op
+let idd[2] = -i(vdd)
+let vservo[2] = v(inp) - v(inn)
+let vdiff[2] = v(outp) - v(outn)
+let vcm_error[2] = abs((v(outp) + v(outn))/2 - v(vocm))
+let vout[4] = v(outp)
+let vout[5] = v(outn)
 
 * a figure only from a linear operating point
 let vdiff_worst = vecmax(abs(vdiff))
@@ -93,10 +113,12 @@ else
       if vout_low < vout_min | vout_high > vout_max
         echo "no figure: the outputs span $&vout_low V to $&vout_high V, outside $&vout_min V to $&vout_max V"
       else
-        let idd_ua = 1e6*vecmax(idd)
-        let vcm_error_mv = 1e3*vecmax(vcm_error)
+        let idd_ua = 1e6*vecmax(idd[1,2])
+        let vcm_error_mv = 1e3*vecmax(vcm_error[1,2])
+        let vos_mv = 1e3*vservo[0]
         echo "idd_ua = $&idd_ua"
         echo "vcm_error_mv = $&vcm_error_mv"
+        echo "vos_mv = $&vos_mv"
       end
     end
   end

@@ -271,3 +271,56 @@ left are the sizing of the default target and the bench runs on its schematic in
 (about 40 s together, kept in one worker), and the GBW hand check (20 s). An earlier
 measurement of commit 92e1ec4 on another machine gave 27.5 minutes, about twice the time measured
 here, so minutes from the two machines can't be compared directly.
+
+Offset sigma
+------------
+
+The sizer's offset sigma counts every matched group whose mismatch reaches the differential input:
+the pair, both sinks, the sources, the DAC's unit halves (63 on each side at code zero) and the
+cascodes, whose own error is divided by the gain of their local feedback. The tail, the bias branches
+and the error amplifier are shared by both sides and move only the common mode. The kit's g5v0d10v5
+models draw mismatch on the threshold alone (delvto, sw_mm_vth0 over the square root of l w mult, with
+8.2 mV um for nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5). Their oxide and mobility terms are
+commented out, so the current-factor term is zero. tests/test_offset.py holds both terms against 200
+samples of a single device of each type.
+
+``albsizer offset-check`` runs the op bench's mismatch samples at tt under signoff and fails when the
+simulated sigma of vos_mv lies outside 1 +/- 0.2 times the prediction, because 100 samples know a
+standard deviation to about 7 %. We ran it on commit 6ef45d9, with uncommitted changes in the working
+tree (among them the op bench's vos_mv), on the schematic of build/fc_ota with 100 samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Group
+     - Sigma (mV)
+   * - pair
+     - 2.601
+   * - sinks
+     - 0.377
+   * - controlled sinks
+     - 0.148
+   * - sources
+     - 0.506
+   * - DAC unit halves
+     - 0.065
+   * - NMOS cascodes
+     - 0.080
+   * - PMOS cascodes
+     - 0.025
+   * - all (threshold of pair, sinks and sources alone: 2.681)
+     - 2.683
+   * - simulated, 100 samples (mean -0.238 mV)
+     - 3.120
+
+The ratio is 1.163, inside the tolerance. In our own run of the same 100 sample decks, with the
+delvto of every device printed, a least-squares fit of vos_mv to each group's threshold difference
+leaves 0.004 mV unexplained. Its coefficients agree with the predicted gm ratios within 5 % for the
+pair, the sinks, the sources and the DAC (pair 1.02, sinks 0.65, sources 0.40), and those of the
+cascodes are 0.027 and 0.006 against 0.030 and 0.008 predicted. The excess therefore lies in the
+draws themselves. The pair's threshold difference has a sigma of 2.85 mV in these samples against
+2.60 mV from the kit. A further 400 samples (``signoff sim signoff/fc_ota.toml op --schematic
+--corner tt --samples 400 --seed 1``, same tree) gave 2.651 mV on 399 of them, a ratio of 0.988. The
+sample with seed 10007 converged to both outputs at -0.76 V at every code and printed no figure, and
+offset-check fails on such a sample.

@@ -3,11 +3,13 @@ import fcntl
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+SECOND_TARGET = ROOT / "tests" / "cases" / "sizer" / "second_target.toml"
 
 
 @pytest.fixture
@@ -67,3 +69,21 @@ def sized_design(spec_tables):
         if not design.is_file():
             subprocess.run(["make", "size"], cwd=ROOT, check=True)
     return design
+
+
+@pytest.fixture(scope="session")
+def second_design(spec_tables):
+    """build/second: the second target sized, with its signoff files and netlists, made again when a source is newer."""
+    folder = ROOT / "build" / "second"
+    made = [folder / name for name in ("sizes.toml", "design.json", "target_second_target.toml", "target_second_target.limits.toml", "fc_ota.spice")]
+    sources = [SECOND_TARGET, ROOT / "signoff" / "fc_ota.toml", *(ROOT / "src" / "albsizer").glob("*.py"),
+               *(ROOT / "hdl").glob("*.py"), *(ROOT / "templates").glob("*.j2")]
+    albsizer = [sys.executable, "-m", "albsizer.cli"]
+    with build_lock():
+        newest = max(path.stat().st_mtime for path in sources)
+        if any(not path.is_file() or path.stat().st_mtime < newest for path in made):
+            subprocess.run([*albsizer, "size", str(SECOND_TARGET.relative_to(ROOT)), "--tables", str(spec_tables),
+                            "--out", "build/second"], cwd=ROOT, check=True)
+            subprocess.run([*albsizer, "netlist", "--sizes", "build/second/sizes.toml", "--out", "build/second"],
+                           cwd=ROOT, check=True)
+    return folder

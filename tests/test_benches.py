@@ -23,6 +23,7 @@ BENCHES = ROOT / "benches"
 HAND = ROOT / "tests" / "cases" / "sizes" / "fc_ota_hand.toml"
 SIZES = read_sizes(HAND)
 FOLDING_CURRENT = ROOT / "tests" / "faults" / "folding_current.patch"
+LOAD = "cloadp OUTP 0 {cload}\n"
 BOUNDS = re.compile(r"^\.param vdiff_max = (\S+) vin_max = (\S+) vcm_max = (\S+) vout_min = (\S+) vout_top = (\S+)$",
                     re.MULTILINE)
 
@@ -97,13 +98,13 @@ def output_offset(expression):
 def input_offset(expression):
     """The dut's INP pin behind a source, so that the servo holds the expression's value across the inputs."""
     return (("xdut VDD 0 INP INN", "xdut VDD 0 INPD INN"),
-            ("cloadp OUTP 0 2p\n", f"cloadp OUTP 0 2p\nvoffset INP INPD {{{expression}}}\n"))
+            (LOAD, LOAD + f"voffset INP INPD {{{expression}}}\n"))
 
 
 def vocm_offset(expression):
     """The dut's VOCM pin moved by the expression's value from the VOCM that the bench measures against."""
     return (("OUTP OUTN VOCM IBIAS", "OUTP OUTN VOCMD IBIAS"),
-            ("cloadp OUTP 0 2p\n", f"cloadp OUTP 0 2p\nvcmoffset VOCMD VOCM {{{expression}}}\n"))
+            (LOAD, LOAD + f"vcmoffset VOCMD VOCM {{{expression}}}\n"))
 
 
 def by_code(first, second):
@@ -125,7 +126,7 @@ def test_op_prints_the_larger_code_in_either_order(tmp_path, netlist, factor):
     extra = (f"iextra VDD 0 {{{factor}*10u}}\n"
              f"ishiftp VDD OUTP {{{factor}*0.5u}}\n"
              f"ishiftn VDD OUTN {{{factor}*0.5u}}\n")
-    bench = changed_bench(tmp_path, "op", ("cloadp OUTP 0 2p\n", "cloadp OUTP 0 2p\n" + extra))
+    bench = changed_bench(tmp_path, "op", (LOAD, LOAD + extra))
     figures = benches.run(bench, netlist)
     assert figures["idd_ua"] == pytest.approx(base["idd_ua"] + 11, abs=0.2)
     assert figures["vcm_error_mv"] > base["vcm_error_mv"] + 1
@@ -157,6 +158,23 @@ def test_op_differential_output_at_its_bound(tmp_path, netlist, first, second, p
 def test_op_servo_input_at_the_trim_range(tmp_path, netlist, first, second, printed):
     limit = bounds()["vin_max"]
     op_verdict(tmp_path, netlist, input_offset(by_code(first * limit, second * limit)), printed, "across the inputs")
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_op_prints_the_signed_offset_of_code_zero(tmp_path, netlist, offset):
+    # the full-scale codes see 2 mV more, which vos_mv must leave out
+    figures = benches.run(changed_bench(tmp_path, "op", *input_offset(f"{offset:g} + 2m*t5")), netlist)
+    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("first, printed", [(1.02, False), (-1.02, False), (0.98, True)])
+def test_op_code_zero_at_the_trim_range(tmp_path, netlist, first, printed):
+    # code zero at first times the bound, both full-scale codes well inside it
+    limit = bounds()["vin_max"]
+    expression = f"{first * limit:.6g} + {(0.5 - first) * limit:.6g}*t5"
+    figures, refused = run_bench(changed_bench(tmp_path, "op", *input_offset(expression)), netlist, tmp_path / "run")
+    assert ("vos_mv" in figures) == printed and ("idd_ua" in figures) == printed
+    assert printed or (len(refused) == 1 and "across the inputs" in refused[0]), refused
 
 
 @pytest.fixture(scope="module")
@@ -228,7 +246,7 @@ def test_current_just_inside_the_trim_range_prints(tmp_path, netlist, name, figu
     # 95 % of the DAC's full magnitude, as a current taken from FOLDP into FOLDN
     current = 0.95 * predict.currents(SIZES, 10e-6).dac_full / 2
     line = f"itrim xdut.xcore.foldp xdut.xcore.foldn {current:.4g}\n"
-    bench = changed_bench(tmp_path, name, ("cloadp OUTP 0 2p\n", "cloadp OUTP 0 2p\n" + line))
+    bench = changed_bench(tmp_path, name, (LOAD, LOAD + line))
     figures, refused = run_bench(bench, netlist, tmp_path / "run")
     assert figure in figures, refused
 
@@ -241,7 +259,7 @@ def test_noise_prints_the_larger_code_in_either_order(tmp_path, netlist, factor)
     # 20 kOhm in series with INP adds 18.2 nV/rtHz at 27 C at one of the two codes
     bench = changed_bench(tmp_path, "noise",
                           ("einp INP CMI", "einp INPX CMI"),
-                          ("cloadp OUTP 0 2p\n", f"cloadp OUTP 0 2p\nrseries INPX INP {{1 + {factor}*20k}}\n"))
+                          (LOAD, LOAD + f"rseries INPX INP {{1 + {factor}*20k}}\n"))
     figures = benches.run(bench, netlist)
     expected = (base["vn_nv"] ** 2 + 18.2 ** 2) ** 0.5
     assert figures["vn_nv"] == pytest.approx(expected, rel=0.03)
@@ -284,7 +302,7 @@ def test_cm_sweep_at_tt(netlist):
 def test_cm_sweep_takes_the_larger_half_in_either_order(tmp_path, netlist, current):
     base = benches.run(BENCHES / "cm_sweep.sp", netlist)
     extra = f"ishiftp VDD OUTP {current}\nishiftn VDD OUTN {current}\n"
-    bench = changed_bench(tmp_path, "cm_sweep", ("cloadp OUTP 0 2p\n", "cloadp OUTP 0 2p\n" + extra))
+    bench = changed_bench(tmp_path, "cm_sweep", (LOAD, LOAD + extra))
     figures = benches.run(bench, netlist)
     assert figures["cm_shift_max_mv"] > base["cm_shift_max_mv"] + 2
 
@@ -308,7 +326,7 @@ def test_missing_bench_fails(netlist, tmp_path):
 
 
 def test_ngspice_error_fails(tmp_path, netlist):
-    bench = changed_bench(tmp_path, "op", ("cloadp OUTP 0 2p\n", "cloadp OUTP 0 2p\nxbroken OUTP nosuchcell\n"))
+    bench = changed_bench(tmp_path, "op", (LOAD, LOAD + "xbroken OUTP nosuchcell\n"))
     with pytest.raises(FlowError, match="ngspice failed on op"):
         benches.run(bench, netlist)
 

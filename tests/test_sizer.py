@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 
 import pytest
@@ -9,6 +10,7 @@ from albsizer import crosscheck
 from albsizer import kit
 from albsizer import lookup
 from albsizer import predict
+from albsizer import review
 from albsizer import search
 from albsizer import sizer
 from albsizer.cli import main
@@ -17,7 +19,7 @@ from albsizer.spec import read_sizes
 from albsizer.tables import Table
 from albsizer.target import Row, read_target
 
-from conftest import ROOT, need
+from conftest import ROOT, build_lock, need
 
 CASES = ROOT / "tests" / "cases" / "sizer"
 TARGET = ROOT / "specs" / "fc_ota.toml"
@@ -60,6 +62,19 @@ def test_guard_band_edges():
     assert low.margin(math.nan) == -math.inf
 
 
+
+def test_guard_band_of_a_gain_row_is_taken_on_the_linear_gain():
+    gain = Row("dc_gain", "dc_gain", 60, None, False, "dB")
+    edge = 20 * math.log10(1000 * 1.1)
+    assert gain.guarded(0.1) == pytest.approx(edge)
+    assert gain.margin(edge + 0.01, 0.1) > 0
+    assert gain.margin(edge - 0.01, 0.1) < 0
+    # 10 % of the figure in dB would ask for 66 dB
+    assert gain.margin(61.0, 0.1) > 0
+    loss = Row("loss", "dc_gain", None, -20, False, "dB")
+    assert loss.guarded(0.1) == pytest.approx(-20 + 20 * math.log10(0.9))
+    assert loss.margin(-20.9, 0.1) < 0 < loss.margin(-21.0, 0.1)
+
 def _found(supply, swing, area):
     figures = {"supply_current": supply, "output_swing": swing, "area": area}
     return search.Result(None, None, {"tt": {"figures": figures}}, [], 0.1)
@@ -75,6 +90,11 @@ AREA_ROW = [Row("area", "area", None, 25000, True, "um2")]
     ((170.0, 2.2, 20000), (200.0, 3.0, 20000)),
     # a design inside the area row comes first
     ((175.0, 2.2, 24000), (170.0, 2.6, 30000)),
+    # past the area row, the nearer one in steps of 10 % of its limit
+    ((175.0, 2.2, 26000), (170.0, 2.6, 30000)),
+    ((175.0, 2.2, 27500), (170.0, 2.6, 27600)),
+    # within one step the wider swing wins
+    ((175.0, 2.6, 27000), (170.0, 2.2, 26000)),
 ])
 def test_choice_in_either_order(kept, other):
     kept, other = _found(*kept), _found(*other)
@@ -135,20 +155,69 @@ def test_missing_tables_are_named(tmp_path):
         lookup.Kit(target.corners, tmp_path)
 
 
+def _supply_quoted(error):
+    return float(re.search(r"and ([0-9.]+) uA from the supply", error)[1])
+
+
 def test_target_past_the_tables_names_the_row(spec_tables, tmp_path, capsys):
     out = tmp_path / "out"
     code = main(["size", str(CASES / "gbw_past_reach.toml"), "--tables", str(spec_tables), "--out", str(out)])
     error = capsys.readouterr().err
     assert code == 1
-    assert "within 360 uA" in error and "the closest tries gave gbw" in error
+    assert "within 360 uA" in error and "\n  gbw " in error
+    assert error.count("closest design") == 1
+    assert "supply_current stops the search" in error
+    assert _supply_quoted(error) <= 360
     assert not out.exists()
 
 
 def test_target_just_inside_the_tables_is_sized(spec_tables, tmp_path):
     sizer.size(CASES / "gbw_within_reach.toml", out=tmp_path, tables=spec_tables, root=ROOT)
     design = json.loads((tmp_path / "design.json").read_text())
-    assert design["rows"]["gbw"]["predicted"]["tt"] >= 44 * 1.1
+    assert design["rows"]["gbw"]["predicted"]["tt"] >= 35 * 1.1
     assert design["rows"]["supply_current"]["predicted"]["tt"] <= 400 * 0.9
+
+
+def test_a_current_that_the_scaled_step_skips_is_tried(spec_tables):
+    target = read_target(CASES / "skipped_current.toml", root=ROOT)
+    search_ = search.Sizer(target, lookup.Kit(target.corners, spec_tables))
+    choice = search.Choice(5.0, 8.0, 6.0)
+    start = search_.start_current()
+    first = search_.attempt(choice, start)
+    step = search_.next_current(first, start)
+    assert not first.holds()
+    assert search_.attempt(choice, step).supply() > 88 * 0.9
+    result = search_.fit(choice, start)
+    assert isinstance(result, search.Result)
+    assert start < result.pair_current() < step
+
+
+def test_target_with_a_skipped_current_is_sized(spec_tables, tmp_path):
+    sizer.size(CASES / "skipped_current.toml", out=tmp_path, tables=spec_tables, root=ROOT)
+    design = json.loads((tmp_path / "design.json").read_text())
+    assert max(design["rows"]["supply_current"]["predicted"].values()) <= 88 * 0.9
+
+
+def test_refusal_names_one_design_inside_the_bound_and_supply_current(spec_tables, tmp_path, capsys):
+    out = tmp_path / "out"
+    code = main(["size", str(CASES / "refused_by_supply.toml"), "--tables", str(spec_tables), "--out", str(out)])
+    error = capsys.readouterr().err
+    assert code == 1
+    assert error.count("closest design") == 1
+    assert _supply_quoted(error) <= 90 * 0.9
+    assert "\n  gbw " in error and "short by" in error
+    assert "supply_current stops the search" in error
+    assert not out.exists()
+
+
+def test_refusal_that_current_cannot_help_leaves_supply_current_out(spec_tables, tmp_path, capsys):
+    out = tmp_path / "out"
+    code = main(["size", str(CASES / "refused_by_offset.toml"), "--tables", str(spec_tables), "--out", str(out)])
+    error = capsys.readouterr().err
+    assert code == 1
+    assert "\n  trimmed_offset " in error
+    assert "supply_current stops" not in error
+    assert not out.exists()
 
 
 # Interpolation and the kit
@@ -169,9 +238,9 @@ def test_length_off_the_grid_fails(spec_tables):
         curves.at(1.2, 1.0, 1.0)
 
 
-def _ngspice(tmp_path, pdk_root, body, name):
+def _ngspice(tmp_path, pdk_root, body, name, models="combined"):
     deck = tmp_path / f"{name}.sp"
-    deck.write_text(f"* {name}\n.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    deck.write_text(f"* {name}\n.lib {pdk_root}/sky130A/libs.tech/{models}/sky130.lib.spice tt\n"
                     f".option num_threads=1\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:]
@@ -183,10 +252,8 @@ def _ngspice(tmp_path, pdk_root, body, name):
     return values
 
 
-def test_sense_line_against_ngspice(tmp_path, pdk_root):
-    need("ngspice")
-    # An ac current into one end, the other end grounded: 1/R plus j w C/2 of the kit's model
-    values = _ngspice(tmp_path, pdk_root, """xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3500
+# An ac current into one end, the other end grounded: 1/R plus j w C/2 of the kit's model
+SENSE_LINE_DECK = """xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3500
 va a 0 dc 0.01 ac 1
 .control
 op
@@ -195,9 +262,21 @@ echo "resistance = $&resistance"
 ac lin 1 1e6 1e6
 let end_cap = -imag(i(va))/(2*pi*1e6)
 echo "end_cap = $&end_cap"
-.endc""", "line")
+.endc"""
+
+
+def test_sense_line_against_ngspice(tmp_path, pdk_root):
+    need("ngspice")
+    values = _ngspice(tmp_path, pdk_root, SENSE_LINE_DECK, "line")
     assert kit.xhigh_po_resistance(3500, 0.35, temp=27) == pytest.approx(values["resistance"], rel=0.01)
     assert kit.xhigh_po_capacitance(3500, 0.35) / 2 == pytest.approx(values["end_cap"], rel=0.02)
+
+
+def test_sense_line_sidewall_against_the_reference_models(tmp_path, pdk_root):
+    need("ngspice")
+    values = _ngspice(tmp_path, pdk_root, SENSE_LINE_DECK, "line", models="ngspice")
+    assert kit.xhigh_po_capacitance_sidewall(3500, 0.35) / 2 == pytest.approx(values["end_cap"], rel=0.02)
+    assert kit.xhigh_po_capacitance_sidewall(3500, 0.35) > 3 * kit.xhigh_po_capacitance(3500, 0.35)
 
 
 def test_resistance_falls_with_temperature_at_the_high_corner():
@@ -234,6 +313,27 @@ def test_size_writes_sizes_and_predictions(sized):
     assert design["sizes"]["pair"]["w"] == sizes.pair.w
     assert sizes.pair.nf % 2 == 0
     assert "Binding row" in text and "Halved input pair" in text
+
+
+@SIZED
+def test_every_saturated_device_keeps_its_margin_at_every_corner(sized):
+    design = json.loads((sized[0] / "design.json").read_text())
+    margins = design["saturation_v"]
+    assert set(margins) == {"tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"}
+    for corner, groups in margins.items():
+        assert set(groups) == set(predict.SATURATED)
+        assert min(groups.values()) >= 0.1, corner
+
+
+def test_least_saturation_margin_in_either_order():
+    def result(first, second):
+        predictions = {"tt": {"saturation_v": {"sink": first, "sink_cmfb": 0.3}},
+                       "fs_cold": {"saturation_v": {"sink": 0.3, "sink_cmfb": second}}}
+        return search.Result(None, None, predictions, [], 0.1)
+    assert result(0.12, 0.091).saturation() == (0.091, "sink_cmfb", "fs_cold")
+    assert result(0.091, 0.12).saturation() == (0.091, "sink", "tt")
+    assert not search.Result(None, None, {"tt": {"figures": {}, "saturation_v": {"sink": 0.099}}}, [], 0.1).holds()
+    assert search.Result(None, None, {"tt": {"figures": {}, "saturation_v": {"sink": 0.1}}}, [], 0.1).holds()
 
 
 @SIZED
@@ -311,3 +411,28 @@ def test_halved_pair_prediction_moves_as_the_benches_do(predicted, simulated):
 
 def test_agreement_with_a_zero_simulated_value_fails():
     assert not crosscheck.Agreement("gbw", "MHz", 10.0, 0.0).passed()
+
+
+# Sense-line sidewall capacitance
+
+def test_sidewall_deck_needs_the_instance():
+    with pytest.raises(FlowError, match="no xdut line"):
+        review.sidewall_deck("* ac\ncloadp OUTP 0 2p\n.end\n", 1e-13)
+    text = review.sidewall_deck("* ac\nxdut VDD 0 fc_ota\n.end\n", 1.5e-13)
+    assert "csidewallp OUTP 0 1.5e-13" in text and "csidewallcm xdut.xcore.vcms 0 3e-13" in text
+
+
+@SIZED
+def test_sidewall_review_moves_gbw_as_the_sizer_predicts(sized_design, tmp_path):
+    need("signoff")
+    with build_lock():
+        if not (ROOT / "build" / "fc_ota" / "fc_ota.spice").is_file():
+            subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
+        text = review.sidewall(TARGET, ROOT / "build" / "fc_ota" / "sizes.toml", tables=ROOT / "build" / "tables",
+                               out=tmp_path)
+    rows = [line.split("|") for line in text.splitlines() if line.startswith("| signoff") or line.startswith("| with")]
+    (_, _, simulated_model, predicted_model, _, _), (_, _, simulated_wall, predicted_wall, _, _) = rows
+    simulated = float(simulated_wall) / float(simulated_model)
+    predicted = float(predicted_wall) / float(predicted_model)
+    assert simulated < 0.99
+    assert simulated == pytest.approx(predicted, abs=0.02)

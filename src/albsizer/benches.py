@@ -35,11 +35,17 @@ def header(netlist, corner=TT, library=None):
 
 
 def deck(bench_text, netlist, corner=TT, library=None):
-    """The bench with its title line replaced by our header."""
+    """The bench with its title line replaced by our header and the corner's params before its .end."""
     lines = bench_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise FlowError("a bench must begin with its title line")
-    return header(netlist, corner, library) + "\n".join(lines[1:]) + "\n"
+    body = lines[1:]
+
+    # The last .param of a name wins, so the corner's params go after the bench's own, as signoff puts them
+    params = [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    at = ends[-1] if ends else len(body)
+    return header(netlist, corner, library) + "\n".join(body[:at] + params + body[at:]) + "\n"
 
 
 def parse_figures(text, where="ngspice"):

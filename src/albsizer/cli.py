@@ -9,6 +9,7 @@ from . import crosscheck
 from . import datasheet
 from . import review
 from . import schematic
+from . import signoff_files
 from . import tables
 from .netlist import write_netlists
 from .spec import read_sizes, read_spec
@@ -59,7 +60,9 @@ def _size_check(args):
     corner = next(corner for corner in target.corners if corner.name == "tt")
     prediction = predict(read_sizes(args.sizes), target.bench, Kit([corner], args.tables), corner,
                                dac_line_noise=False)
-    simulated = crosscheck.simulated_figures(args.netlist)
+    where = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+             "params": signoff_files.bench_params(target.bench)}
+    simulated = crosscheck.simulated_figures(args.netlist, where)
     agreements = crosscheck.sizer_agreement(prediction, simulated)
     print(f"Predicted against simulated at tt ({args.sizes}, {args.netlist}); the DAC bias line is left out of the "
           "predicted noise, as the placeholder DAC makes it common mode")
@@ -94,7 +97,10 @@ def _figures(args):
 
 
 def _review(args):
-    print(review.report(args.netlist, read_spec(args.spec).limits, args.corner), end="")
+    if args.sidewall:
+        print(review.sidewall(args.spec, args.sizes, corner_name=args.corner or "ss_hot", tables=args.tables), end="")
+        return
+    print(review.report(args.netlist, read_spec(args.spec).limits, args.corner or "tt"), end="")
 
 
 def _schematic(args):
@@ -104,6 +110,13 @@ def _schematic(args):
 
 def _benchmark(args):
     print(benchmark.run(), end="")
+
+
+def _offset_check(args):
+    from . import offset_check
+
+    print(offset_check.offset_check(args.target, args.sizes, args.config, tables=args.tables, samples=args.samples,
+                                    out=args.out, cores=args.cores), end="")
 
 
 def main(argv=None):
@@ -160,7 +173,11 @@ def main(argv=None):
     cases = commands.add_parser("review", help="run the second review's cases 2 and 3 on the schematic")
     cases.add_argument("spec", nargs="?", default="specs/fc_ota.toml")
     cases.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
-    cases.add_argument("--corner", default="tt")
+    cases.add_argument("--corner", help="default tt, or ss_hot with --sidewall")
+    cases.add_argument("--sidewall", action="store_true",
+                       help="the ac bench with the sense lines' sidewall capacitance added, beside the sizer's figures")
+    cases.add_argument("--sizes", default=SIZES)
+    cases.add_argument("--tables", default="build/tables")
     cases.set_defaults(run=_review)
 
     drawing = commands.add_parser("schematic", help="draw the OTA core from its netlist as an SVG figure")
@@ -171,6 +188,16 @@ def main(argv=None):
 
     timing = commands.add_parser("benchmark", help="time a clean build and the signoff run")
     timing.set_defaults(run=_benchmark)
+
+    offset = commands.add_parser("offset-check", help="hold the predicted offset sigma against signoff's mismatch samples at tt")
+    offset.add_argument("target", nargs="?", default="specs/fc_ota.toml")
+    offset.add_argument("--sizes", default=SIZES)
+    offset.add_argument("--tables", default="build/tables")
+    offset.add_argument("--config", default="signoff/fc_ota.toml")
+    offset.add_argument("--samples", type=int, default=100)
+    offset.add_argument("--cores", type=int, default=2, help="signoff's -j")
+    offset.add_argument("--out", default="build/offset_check", help="signoff's run folder, emptied first")
+    offset.set_defaults(run=_offset_check)
 
     args = parser.parse_args(argv)
     try:

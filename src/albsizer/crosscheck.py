@@ -128,7 +128,7 @@ def _op_probe_lines():
 
 
 def operating_point(netlist, root="."):
-    """Node voltages and device values of the op bench's first code at tt, as Markdown tables."""
+    """Node voltages and device values of the op bench at code zero and tt, as Markdown tables."""
     figures = benches.run(Path(root) / "benches" / "op.sp", netlist, extra=_op_probe_lines())
     missing = [name for name in [f"probe_v{index}" for index in range(len(OP_NODES))] if name not in figures]
     if missing:

@@ -20,6 +20,8 @@ XHIGH_PO_HEAD = 188.2
 XHIGH_PO_HEAD_W = 1.41
 XHIGH_PO_CAP_EXTRA_L = 2.08
 XHIGH_PO_TNOM = 25.0
+# res_xhigh_po__base of the kit's reference models: its cell ends lie 2.08 um past each head
+XHIGH_PO_REF_END_L = 2 * 2.08
 
 
 def _read(path):
@@ -114,6 +116,33 @@ def xhigh_po_capacitance(l, w, cap="nominal", process="tt", kit=KIT):
     weff = _xhigh_po_width(w, process, kit)
     scale = parameter("sw_fox_poly_cap", "cap", _corner(cap, "capacitance"), kit)
     return _poly_cap_density(kit) * weff * (l + XHIGH_PO_CAP_EXTRA_L) * scale
+
+
+@functools.lru_cache(maxsize=None)
+def poly_precision_constants(res="nominal", cap="nominal", kit=KIT):
+    """crpf_precision (F/um2) and crpfsw_precision_1_1 (F/um) of the kit's ngspice r+c corner files."""
+    names = {"nominal": "typical", "high": "high", "low": "low"}
+    r, c = names[_corner(res, "resistance")], names[_corner(cap, "capacitance")]
+    path = kit_root(kit) / "libs.tech" / "ngspice" / "r+c" / f"res_{r}__cap_{c}.spice"
+    text = _read(path)
+    values = []
+    for key in ("crpf_precision", "crpfsw_precision_1_1"):
+        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise FlowError(f"{path}: no value of {key}")
+        values.append(float(match[1]))
+    return values[0] * 1e-12, values[1] * 1e-6
+
+
+def xhigh_po_capacitance_sidewall(l, w, res="nominal", cap="nominal", kit=KIT):
+    """Capacitance of one line to the substrate in the kit's reference model, area and sidewall.
+
+    The reference model (res_xhigh_po__base) adds the sidewall term that the combined models
+    leave out, about three times the area term for a 0.35 um line. Half of it sits at each end.
+    """
+    area, sidewall = poly_precision_constants(res, cap, kit)
+    length = l + XHIGH_PO_REF_END_L
+    return area * length * w + 2 * sidewall * (length + w)
 
 
 def db(value):

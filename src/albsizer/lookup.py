@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import FlowError
-from .tables import load, mismatch_coefficient, table_name
+from .tables import device_mismatch, load, mismatch_coefficient, table_name
 
 
 NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
@@ -145,6 +145,7 @@ class Kit:
                         raise FlowError(f"no table {path} for corner {corner.name}: run 'make spec-tables'")
                     self.curves[key] = Curves(path)
         self.avt = {device: mismatch_coefficient(device) for device in (NFET, PFET)}
+        self.mismatch = {device: device_mismatch(device) for device in (NFET, PFET)}
 
     def __call__(self, device, corner):
         return self.curves[(device, corner.process, int(corner.temp))]

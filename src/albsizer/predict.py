@@ -7,7 +7,7 @@ from . import FlowError
 from . import kit
 from .footprint import area, width
 from .lookup import NFET, PFET, bias, density, diode
-from .mismatch import offset_sigma
+from .mismatch import offset_breakdown
 from .target import Corner
 
 
@@ -141,11 +141,52 @@ def operating_point(sizes, flow, bench, kit_tables, corner):
     ctail, ops["cmfb_pair"] = _settle(error_pair, vocm + 1.0)
     ops["cmfb_tail"] = bias(p, sizes.cmfb_tail.l, width(sizes.cmfb_tail), flow.cmfb_tail, vdd - ctail)
 
+    # Bias mirrors into their diodes
+    ops["diode_p"] = diode(p, sizes.bias_diode_p.l, width(sizes.bias_diode_p), flow.mirror_n)
+    ops["mirror_vbp"] = bias(n, sizes.bias_mirror_n.l, width(sizes.bias_mirror_n), flow.mirror_n,
+                             vdd - ops["diode_p"].vgs)
+    ops["mirror_casp"] = bias(n, sizes.bias_mirror_n.l, width(sizes.bias_mirror_n), flow.mirror_n, vcasp)
+    ops["mirror_casn"] = bias(p, sizes.bias_mirror_p.l, width(sizes.bias_mirror_p), flow.mirror_p, vdd - vcasn)
+
     dac = sizes.dac
     ops["dac_units"] = bias(p, dac.unit_l, dac.unit_w * 2 * (2 ** dac.bits - 1), flow.dac_full, vdd - v_fold)
     ops["dac_diode"] = diode(p, dac.unit_l, dac.unit_w * dac.bias_units, flow.dac_line)
     ops["dac_feed"] = bias(n, dac.bias_l, dac.bias_w, flow.dac_line, vdd - ops["dac_diode"].vgs)
     return Point(corner, vocm, v_fold, vsd_source, tail_node, vcasn, vcasp, ctail, ops)
+
+
+# Devices that must stay saturated, by their netlist names; diodes always are
+SATURATED = {
+    "pair": "M1 M2",
+    "tail": "MT",
+    "sink": "M5A M6A",
+    "sink_cmfb": "M5B M6B",
+    "cascode_n": "M7 M8",
+    "cascode_p": "M9 M10",
+    "source": "M11 M12",
+    "mirror_vbp": "MB1",
+    "mirror_casn": "MB5",
+    "mirror_casp": "MB7",
+    "cmfb_tail": "MC0",
+    "cmfb_pair": "MC1 MC2",
+    "dac_units": "DAC units",
+    "dac_feed": "MBN",
+}
+
+
+def saturation_margins(point):
+    """Drain-source voltage above the saturation voltage (V) of every device that must stay saturated."""
+    return {name: point.ops[name].vds - point.ops[name].vdsat for name in SATURATED}
+
+
+def sense_line_capacitance(sizes, corner, sidewall=True):
+    """One sense line's capacitance in the combined models that signoff simulates, and the figure
+    that the predictions count: the larger one of the kit's reference model with its sidewall term."""
+    line = sizes.sense_res
+    model = kit.xhigh_po_capacitance(line.l, line.w, corner.cap, corner.process)
+    if not sidewall:
+        return model, model
+    return model, max(model, kit.xhigh_po_capacitance_sidewall(line.l, line.w, corner.res, corner.cap))
 
 
 def _parallel(*conductances):
@@ -156,11 +197,12 @@ def _degrees(ratio):
     return math.degrees(math.atan(ratio))
 
 
-def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=True):
+def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=True, sidewall=True):
     """Every figure at one corner, with the values it came from.
 
     dac_line_noise counts the DAC bias line's noise at full magnitude; the placeholder DAC
     without switches feeds half its units to each side, which makes that noise common mode.
+    sidewall=False counts the sense lines as signoff's models have them, for the review run.
     """
     flow = currents(sizes, bench.iref)
     point = operating_point(sizes, flow, bench, kit_tables, corner)
@@ -168,7 +210,7 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
     pair, cas_n, cas_p = ops["pair"], ops["cascode_n"], ops["cascode_p"]
 
     # Output node
-    c_line = kit.xhigh_po_capacitance(sizes.sense_res.l, sizes.sense_res.w, corner.cap, corner.process)
+    c_line_model, c_line = sense_line_capacitance(sizes, corner, sidewall)
     c_bridge = kit.mim_capacitance(sizes.sense_cap.w, sizes.sense_cap.l, sizes.sense_cap.m, corner.cap)
     r_sense = kit.xhigh_po_resistance(sizes.sense_res.l, sizes.sense_res.w, corner.res, corner.process, corner.temp)
     c_devices = cas_n.cdd + cas_p.cdd
@@ -223,8 +265,9 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
     # Common-mode error from the mirror currents with their drain voltages
     cm_error = _cm_error(sizes, flow, bench, kit_tables, corner, point)
 
-    # Offset: threshold mismatch of the pair, the sinks and the sources
-    sigma = offset_sigma(sizes, kit_tables, ops)
+    # Offset of every matched group
+    offsets = offset_breakdown(sizes, kit_tables, ops)
+    sigma = math.sqrt(sum(term ** 2 for term in offsets.values()))
     lsb = 2 * flow.dac_half / gm1
 
     figures = {
@@ -241,10 +284,12 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
     }
     values = {
         "gm1_us": gm1 * 1e6,
+        "pair_current_ua": flow.pair * 1e6,
         "pair_gmid": gm1 / pair.current,
         "pair_gate_ff": (pair.cgs + (1 + gm1 / gm7) * pair.cgd) * 1e15,
         "c_out_ff": c_out * 1e15,
         "c_sense_line_ff": c_line * 1e15,
+        "c_sense_line_model_ff": c_line_model * 1e15,
         "c_bridge_ff": c_bridge * 1e15,
         "r_sense_mohm": r_sense / 1e6,
         "r_out_mohm": r_out / 1e6,
@@ -258,10 +303,11 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
         "loop_gain_cm_db": kit.db(loop_gain_cm),
         "sense_transfer": transfer,
         "fold_v": point.fold,
-        "fold_margin_v": point.fold - ops["sink"].vdsat,
+        "fold_margin_v": point.fold - max(ops["sink"].vdsat, ops["sink_cmfb"].vdsat),
         "source_margin_v": point.source_drain - ops["source"].vdsat,
         "tail_margin_v": corner.vdd - point.tail_node - ops["tail"].vdsat,
         "offset_sigma_mv": sigma * 1e3,
+        **{f"offset_{group}_mv": term * 1e3 for group, term in offsets.items()},
         "dac_full_scale_mv": flow.dac_full / gm1 * 1e3,
         "noise_pair_nv": math.sqrt(2 * pair.sid) / gm1 * 1e9,
         "noise_sinks_nv": math.sqrt(2 * (ops["sink"].sid + ops["sink_cmfb"].sid)) / gm1 * 1e9,
@@ -269,7 +315,8 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
         "noise_dac_nv": math.sqrt(dac) / gm1 * 1e9,
     }
     return {"figures": {key: float(value) for key, value in figures.items()},
-            "values": {key: float(value) for key, value in values.items()}}
+            "values": {key: float(value) for key, value in values.items()},
+            "saturation_v": {key: float(value) for key, value in saturation_margins(point).items()}}
 
 
 SWING_STEP = 0.02

@@ -1,6 +1,7 @@
 """Short runs of the second review's cases 2 and 3 on the schematic."""
 
 import re
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -32,7 +33,8 @@ def full_magnitude(netlist_text):
 def unsplit_dac(netlist, root=".", where=benches.TT):
     bench = Path(root) / "benches" / "op.sp"
     base = benches.run(bench, netlist, where)
-    text = bench.read_text().replace("cloadp OUTP 0 2p\n", f"cloadp OUTP 0 2p\n{UNSPLIT_SOURCE}\n", 1)
+    load = "cloadp OUTP 0 {cload}\n"
+    text = bench.read_text().replace(load, f"{load}{UNSPLIT_SOURCE}\n", 1)
     if UNSPLIT_SOURCE not in text:
         raise FlowError(f"{bench}: no load line to add the unsplit DAC current after")
     with tempfile.TemporaryDirectory() as folder:
@@ -64,3 +66,98 @@ def report(netlist, limits, corner_name="tt", root="."):
         f"case 3: input noise {vn_split:.2f} nV/rtHz with the DAC split evenly, {vn_full:.2f} nV/rtHz with "
         f"every unit into FOLDN ({added:.2f} nV/rtHz from the DAC)",
     ]) + "\n"
+
+
+# Sense-line sidewall capacitance
+
+REVIEW_CONFIG = """# Written by albsizer review --sidewall
+name = "fc_ota_review"
+include = "{limits}"
+
+[library]
+cells = ["fc_ota_pair", "fc_ota_core", "fc_ota"]
+layout = ""
+schematic = "{netlists}/{{cell}}.spice"
+
+[[cell]]
+name = "fc_ota_pair"
+ports = "INP INN FOLDN FOLDP TAIL VSS"
+
+[[cell]]
+name = "fc_ota_core"
+ports = "VDD VSS INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMFB_OUT CMFB_IN"
+
+[[cell]]
+name = "fc_ota"
+ports = "VDD VSS INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"
+
+[[bench]]
+name = "ac"
+deck = "{deck}"
+"""
+
+
+def sidewall_deck(bench_text, added):
+    """The ac bench with the sidewall term at both ends of both lines: one at each output, two at VCMS."""
+    lines = bench_text.splitlines()
+    at = next((index for index, line in enumerate(lines) if line.lower().startswith("xdut ")), None)
+    if at is None:
+        raise FlowError("the ac bench has no xdut line to add the sense-line capacitance after")
+    lines[at + 1:at + 1] = [f"csidewallp OUTP 0 {added:.6g}", f"csidewalln OUTN 0 {added:.6g}",
+                            f"csidewallcm xdut.xcore.vcms 0 {2 * added:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_ac(config, corner_name):
+    """gbw_mhz of signoff's schematic run of the ac bench at one corner."""
+    try:
+        done = subprocess.run(["signoff", "sim", str(config), "ac", "--corner", corner_name, "--schematic"],
+                              capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise FlowError("no signoff command on this machine") from None
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"signoff sim of {config} ran past 600 s") from None
+    match = re.search(rf"^ac {re.escape(corner_name)}:.*\bgbw_mhz=(\S+)", done.stdout, re.MULTILINE)
+    if done.returncode != 0 or not match:
+        raise FlowError(f"signoff sim {config} ac at {corner_name} printed no gbw_mhz:\n{(done.stdout + done.stderr)[-1500:]}")
+    return float(match[1])
+
+
+def sidewall(target_path, sizes_path, netlists="build/fc_ota", corner_name="ss_hot", tables="build/tables",
+             out="build/review"):
+    """gbw from signoff's models and with the sidewall term added, beside the sizer's predictions."""
+    from .lookup import Kit
+    from .predict import predict, sense_line_capacitance
+    from .spec import read_sizes, read_spec
+    from .target import read_target
+
+    target = read_target(target_path)
+    corner = next((corner for corner in target.corners if corner.name == corner_name), None)
+    if corner is None:
+        raise FlowError(f"{target_path} has no corner {corner_name}")
+    sizes = read_sizes(sizes_path)
+    model, counted = sense_line_capacitance(sizes, corner)
+    added = (counted - model) / 2
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    limits = read_spec(target_path).limits_path
+    deck = out / "ac_sidewall.sp"
+    deck.write_text(sidewall_deck(Path("benches/ac.sp").read_text(), added))
+    simulated = {}
+    for name, bench in (("model", "benches/ac.sp"), ("sidewall", deck)):
+        config = out / f"{name}.toml"
+        config.write_text(REVIEW_CONFIG.format(limits=limits, netlists=netlists, deck=bench))
+        simulated[name] = signoff_ac(config, corner_name)
+
+    kit_tables = Kit([corner], tables)
+    predicted = {name: predict(sizes, target.bench, kit_tables, corner, with_swing=False, sidewall=flag)["figures"]
+                 for name, flag in (("model", False), ("sidewall", True))}
+    lines = [f"at {corner_name}, {sizes_path}: each line {model * 1e15:.1f} fF in signoff's models, "
+             f"{counted * 1e15:.1f} fF with the sidewall term ({added * 1e15:.1f} fF more at each end)",
+             "| Lines | gbw simulated (MHz) | gbw predicted (MHz) | pm_common_mode predicted (deg) |",
+             "|---|---|---|---|"]
+    for name, words in (("model", "signoff's models"), ("sidewall", "with the sidewall term")):
+        lines.append(f"| {words} | {simulated[name]:.3f} | {predicted[name]['gbw']:.3f} | "
+                     f"{predicted[name]['pm_common_mode']:.2f} |")
+    return "\n".join(lines) + "\n"

@@ -9,7 +9,7 @@ from . import FlowError
 from . import kit
 from .footprint import MAX_FINGER_W, MIN_W, RES_PITCH, ROUTING_FACTOR, area, mos, on_grid, width
 from .lookup import NFET, PFET, bias, density
-from .predict import currents, operating_point, predict, cm_imbalance
+from .predict import SATURATED, cm_imbalance, saturation_margins, currents, operating_point, predict, sense_line_capacitance
 from .spec import Dac, Mos, Pair, Passive, Sizes
 
 
@@ -26,9 +26,9 @@ SINK_LENGTH = 8.0
 SINK_GMIDS = (4.0, 5.0, 6.0, 8.0, 10.0)
 SOURCE_CHOICES = tuple((l, g) for l in (4.0, 8.0) for g in (4.0, 5.0, 6.0, 8.0, 10.0))
 CASCODE_L = 1.0
-CASCODE_GMID = {NFET: 12.0, PFET: 10.0}
+CASCODE_GMID = {NFET: 18.0, PFET: 18.0}
 DIODE_LENGTHS = (8.0, 4.0, 2.0, 1.0)
-FOLD_MARGIN = 0.1              # folding nodes and source drains above saturation, worst corner
+SATURATION_MARGIN = 0.1        # every saturated device above its VDSAT, worst corner
 CMFB_L = 1.0
 CMFB_GMID = 15.0
 CMFB_CROSSOVER = 1.0 / 3.0     # of the mirror pole
@@ -43,6 +43,7 @@ DAC_SIGMAS = 5.0
 DAC_LSB_MAX = 0.25e-3
 MAX_ATTEMPTS = 12
 SUPPLY_TOLERANCE = 0.15         # designs this close to the lowest supply current count as equal
+AREA_STEP = 0.1                # designs this close to each other past the area row count as equal
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,6 +94,26 @@ class Result:
 
     def failing(self):
         return [row for row in self.rows if not row.stretch and row.margin(self.worst(row)[1], self.guard) < 0]
+
+    def saturation(self):
+        """The least margin above VDSAT over every saturated device and corner, its group and corner."""
+        return min((margin, group, corner) for corner, prediction in self.predictions.items()
+                   for group, margin in prediction["saturation_v"].items())
+
+    def holds(self):
+        return not self.failing() and self.saturation()[0] >= SATURATION_MARGIN
+
+    def closeness(self):
+        """The margin of the hard row that misses by most; the larger, the closer the design."""
+        return min((row.margin(self.worst(row)[1], self.guard) for row in self.rows if not row.stretch),
+                   default=0.0)
+
+    def supply(self):
+        """The largest predicted supply current (uA) over the corners."""
+        return max(prediction["figures"]["supply_current"] for prediction in self.predictions.values())
+
+    def pair_current(self):
+        return self.predictions[next(iter(self.predictions))]["values"]["pair_current_ua"] * 1e-6
 
 
 class Sizer:
@@ -160,20 +181,53 @@ class Sizer:
         raise FlowError(f"no {device} diode of {', '.join(f'{l:g}' for l in DIODE_LENGTHS)} um length "
                         f"gives the cascode gate voltage at {current * 1e6:.3g} uA")
 
-    def _cascode_bias(self, sizes, flow):
-        """Wide-swing diodes: each folding node and source drain FOLD_MARGIN above saturation at every corner."""
+    def _cascode_bias(self, sizes, flow, extra_n=None, extra_p=None):
+        """Wide-swing diodes: each folding node and source drain SATURATION_MARGIN above the
+        saturation voltage of every sink or source on it, at every corner, plus any extra asked."""
         needed_n, needed_p = {}, {}
+        controlled = flow.sink_total - flow.sink_fixed
         for corner in self.corners:
             n, p = self.tables(NFET, corner), self.tables(PFET, corner)
             vdd, vocm = corner.vdd, self.bench.vocm_ratio * corner.vdd
-            fold = bias(n, sizes.sink.l, width(sizes.sink), flow.sink_fixed, 0.6).vdsat + FOLD_MARGIN
+            vdsat = bias(n, sizes.sink.l, width(sizes.sink), flow.sink_fixed, 0.5).vdsat
+            if controlled > 0:
+                vdsat = max(vdsat, bias(n, sizes.sink_cmfb.l, width(sizes.sink_cmfb), controlled, 0.5).vdsat)
+            fold = vdsat + SATURATION_MARGIN + (extra_n or {}).get(corner.name, 0.0)
             cascode = bias(n, sizes.cascode_n.l, width(sizes.cascode_n), flow.source, vocm - fold, fold)
             needed_n[corner.name] = fold + cascode.vgs
-            drain = bias(p, sizes.source.l, width(sizes.source), flow.source, 0.6).vdsat + FOLD_MARGIN
+            drain = (bias(p, sizes.source.l, width(sizes.source), flow.source, 0.5).vdsat + SATURATION_MARGIN
+                     + (extra_p or {}).get(corner.name, 0.0))
             cascode = bias(p, sizes.cascode_p.l, width(sizes.cascode_p), flow.source, vdd - drain - vocm, drain)
             needed_p[corner.name] = drain + cascode.vgs
         return (self._diode_for_vgs(NFET, flow.mirror_p, needed_n),
                 self._diode_for_vgs(PFET, flow.mirror_n, needed_p))
+
+    def _saturate(self, sizes):
+        """Raise the cascode gates where a sink or source ends up short of its margin.
+
+        The diodes are sized from saturation voltages estimated before the nodes settle and are
+        then put on the layout grid, which can leave a few millivolts short at one corner.
+        """
+        flow = currents(sizes, self.bench.iref)
+        extra_n = {corner.name: 0.0 for corner in self.corners}
+        extra_p = dict(extra_n)
+        for _ in range(4):
+            short = False
+            for corner in self.corners:
+                margins = saturation_margins(operating_point(sizes, flow, self.bench, self.tables, corner))
+                fold = SATURATION_MARGIN + 0.002 - min(margins["sink"], margins["sink_cmfb"])
+                drain = SATURATION_MARGIN + 0.002 - margins["source"]
+                if fold > 0.002:
+                    extra_n[corner.name] += fold
+                    short = True
+                if drain > 0.002:
+                    extra_p[corner.name] += drain
+                    short = True
+            if not short:
+                break
+            casn, casp = self._cascode_bias(sizes, flow, extra_n, extra_p)
+            sizes = dataclasses.replace(sizes, bias_casn=casn, bias_casp=casp)
+        return sizes
 
     def build(self, choice, pair_current, dac_full=4e-6, sense_l=3500.0, bridge=15.0, cmfb_tail=None):
         """Sizes for one load choice and pair current; the DAC, sense network and CMFB come from refine()."""
@@ -238,7 +292,7 @@ class Sizer:
                                 "magnitude bits, and fc_ota has no pin for another bit")
             bridge = self._bridge(sizes)
             sense_l = self._sense_length(self.build(choice, pair_current, dac_full, sense_l, bridge, tail))
-        return self._balance(self._cmfb_margin(choice, pair_current, dac_full, sense_l, bridge, tail))
+        return self._saturate(self._balance(self._cmfb_margin(choice, pair_current, dac_full, sense_l, bridge, tail)))
 
     def _balance(self, sizes):
         """Trim the fixed sinks so that at tt the error amplifier sits balanced with the outputs at VOCM."""
@@ -282,7 +336,7 @@ class Sizer:
         needed = 0.0
         flow = currents(sizes, self.bench.iref)
         for corner in self.corners:
-            line = kit.xhigh_po_capacitance(sizes.sense_res.l, sizes.sense_res.w, corner.cap, corner.process)
+            _, line = sense_line_capacitance(sizes, corner)
             error = operating_point(sizes, flow, self.bench, self.tables, corner).ops["cmfb_pair"]
             needed = max(needed, SENSE_TRANSFER * (line + error.cgg) / (2 * (1 - SENSE_TRANSFER)))
         side = 2.0
@@ -327,69 +381,91 @@ class Sizer:
         return {corner.name: predict(sizes, self.bench, self.tables, corner, with_swing=with_swing)
                 for corner in self.corners}
 
-    def fit(self, choice, start):
-        """Smallest pair current on the unit grid at which every hard row holds; None if none under the supply cap.
+    def attempt(self, choice, current):
+        sizes = self.refine(choice, current)
+        # The swing is a stretch row and the slowest figure, so it waits for a passing design
+        return Result(sizes, choice, self.evaluate(sizes, with_swing=False), self.rows, self.guard)
 
-        On failure the reasons name the rows that asked for more current than the supply row allows.
-        """
-        current = start
-        drivers = []
-        for _ in range(MAX_ATTEMPTS):
-            sizes = self.refine(choice, current)
-            # The swing is a stretch row and the slowest figure, so it waits for a passing design
-            result = Result(sizes, choice, self.evaluate(sizes, with_swing=False), self.rows, self.guard)
-            failing = [row for row in result.failing() if row.quantity != "output_swing"]
-            if not failing:
-                return Result(sizes, choice, self.evaluate(sizes), self.rows, self.guard), []
-            wanting = [row for row in failing if row.quantity != "supply_current"]
-            if wanting:
-                drivers = [self._shortfall(result, row) for row in wanting]
+    def next_current(self, result, current):
+        """The next pair current on the grid, scaled by the shortfall of the rows that more current helps."""
+        scale = 1.0
+        for row in result.failing():
+            if row.quantity == "supply_current":
+                continue
+            _, value = result.worst(row)
+            bound = row.guarded(self.guard)
+            if row.quantity == "dc_gain":
+                # The sense resistors bound the output resistance, so the gain follows gm1
+                scale = max(scale, 10 ** ((bound - value) / 20))
+            elif row.quantity in CURRENT_BOUND:
+                ratio = (bound / value) if row.low is not None else (value / bound)
+                scale = max(scale, ratio ** CURRENT_BOUND[row.quantity])
             else:
-                return None, drivers + [self._shortfall(result, failing[0])]
-            scale = 1.0
-            for row in wanting:
-                _, value = result.worst(row)
-                bound = row.guarded(self.guard)
-                if row.quantity == "dc_gain":
-                    # The sense resistors bound the output resistance, so the gain follows gm1
-                    scale = max(scale, 10 ** ((bound - value) / 20))
-                elif row.quantity in CURRENT_BOUND:
-                    ratio = (bound / value) if row.low is not None else (value / bound)
-                    scale = max(scale, ratio ** CURRENT_BOUND[row.quantity])
-                else:
-                    scale = max(scale, 1.25)
-            new = math.ceil(current * scale / UNIT_CURRENT - 1e-9) * UNIT_CURRENT
-            current = max(new, current + UNIT_CURRENT)
-            if currents(self.build(choice, current), self.bench.iref).supply > self.supply_cap:
-                return None, drivers
-        return None, drivers
+                scale = max(scale, 1.25)
+        new = math.ceil(current * scale / UNIT_CURRENT - 1e-9) * UNIT_CURRENT
+        return max(new, current + UNIT_CURRENT)
 
-    @staticmethod
-    def _shortfall(result, row):
-        corner, value = result.worst(row)
-        return row, corner, value
+    def fit(self, choice, start):
+        """The smallest pair current on the grid at which every hard row holds, or a Miss.
+
+        The search steps by the shortfall of the rows that current helps. Before it refuses, it
+        tries every grid current that those steps skipped, up to the supply_current row.
+        """
+        tried = {}
+
+        def over(result):
+            return result.supply() > self.supply_cap * 1e6
+
+        current = start
+        for _ in range(MAX_ATTEMPTS):
+            result = tried[current] = self.attempt(choice, current)
+            if over(result):
+                break
+            if result.holds():
+                return self._final(result)
+            if result.saturation()[0] < SATURATION_MARGIN and not result.failing():
+                return Miss(choice, result, None)
+            current = self.next_current(result, current)
+
+        # Every grid current from the first try up to the supply_current row
+        beyond = None
+        for step in range(round(self.supply_cap / UNIT_CURRENT) + 1):
+            current = start + step * UNIT_CURRENT
+            result = tried.get(current) or self.attempt(choice, current)
+            tried[current] = result
+            if over(result):
+                beyond = result
+                break
+            if result.holds():
+                return self._final(result)
+        inside = [result for result in tried.values() if not over(result)]
+        return Miss(choice, max(inside, key=Result.closeness, default=None), beyond)
+
+    def _final(self, result):
+        return Result(result.sizes, result.choice, self.evaluate(result.sizes), self.rows, self.guard)
 
     def run(self, choices=None, progress=None):
         choices = choices or [Choice(g, l, pg) for g in SINK_GMIDS for l, pg in SOURCE_CHOICES]
-        start = self._start_current()
-        found, misses = [], {}
+        start = self.start_current()
+        found, misses, errors = [], [], []
         for choice in choices:
             try:
-                result, reasons = self.fit(choice, start)
+                outcome = self.fit(choice, start)
             except FlowError as error:
-                result, reasons = None, [str(error)]
-            if result:
-                found.append(result)
-            else:
-                misses[str(choice)] = reasons
+                outcome = None
+                errors.append(f"{choice}: {error}")
+            if isinstance(outcome, Result):
+                found.append(outcome)
+            elif outcome is not None:
+                misses.append(outcome)
             if progress:
-                progress(choice, result)
+                progress(choice, outcome if isinstance(outcome, Result) else None)
         if not found:
-            raise FlowError(self._unreachable(misses))
+            raise FlowError(self._unreachable(misses, errors))
 
         return choose(found, self.rows)
 
-    def _start_current(self):
+    def start_current(self):
         """Pair current that the GBW row needs with gm/ID at the top of its range and 2.5 pF a side."""
         rows = [row for row in self.rows if row.quantity == "gbw" and row.low is not None]
         if not rows:
@@ -397,34 +473,57 @@ class Sizer:
         gm = 2 * math.pi * rows[0].low * 1e6 * (1 + self.guard) * (self.bench.cload + 0.5e-12)
         return max(UNIT_CURRENT, math.floor(gm / PAIR_GMID[1] / UNIT_CURRENT) * UNIT_CURRENT)
 
-    def _unreachable(self, misses):
-        """The error for a target that no load choice meets: each row's best try over all choices."""
-        best, errors = {}, []
-        for reasons in misses.values():
-            for reason in reasons:
-                if isinstance(reason, str):
-                    errors.append(reason)
-                    continue
-                row, corner, value = reason
-                if row.name not in best or row.margin(value) > row.margin(best[row.name][2]):
-                    best[row.name] = reason
-        parts = [f"{row.name} {value:.4g} {row.unit} at {corner} ({row.bound()} with a guard band of {self.guard:.0%})"
-                 for row, corner, value in best.values()]
-        text = "; ".join(parts) or "; ".join(sorted(set(errors))) or "no load choice could be sized"
-        return (f"no sizing holds every row within {self.supply_cap * 1e6:g} uA (the supply_current row with "
-                f"its guard band): the closest tries gave {text}")
+    def _unreachable(self, misses, errors):
+        """The error for a target that no load choice meets, from the one design inside the
+        supply_current row that came closest."""
+        bound = (f"{self.supply_cap * 1e6:.4g} uA (the supply_current row with its guard band of "
+                 f"{self.guard:.0%})")
+        inside = [miss for miss in misses if miss.closest is not None]
+        if not inside:
+            text = "; ".join(sorted(set(errors))) or "every load choice needs more than that at its first try"
+            return f"no sizing holds every row within {bound}: {text}"
+        miss = max(inside, key=lambda miss: miss.closest.closeness())
+        result = miss.closest
+        supply = result.supply()
+        lines = [f"no sizing holds every row within {bound}. The closest design inside that bound, "
+                 f"{result.choice} with {result.pair_current() * 1e6:.4g} uA in each input device "
+                 f"and {supply:.4g} uA from the supply, misses:"]
+        for row in result.failing():
+            corner, value = result.worst(row)
+            lines.append(f"  {row.name} {value:.4g} {row.unit} at {corner}, {row.bound()} "
+                         f"({row.guarded(self.guard):.4g} with the guard band), short by {-row.margin(value, self.guard):.1%}")
+        margin, group, corner = result.saturation()
+        if margin < SATURATION_MARGIN:
+            lines.append(f"  saturation: {SATURATED[group]} {margin:.3f} V above VDSAT at {corner}, "
+                         f"under {SATURATION_MARGIN:g} V")
+        helped = [row for row in result.failing() if row.quantity in CURRENT_BOUND or row.quantity == "dc_gain"]
+        if helped and miss.beyond is not None:
+            lines.append(f"supply_current stops the search: the next pair current on the grid, "
+                         f"{miss.beyond.pair_current() * 1e6:.4g} uA in each input device, takes the supply to "
+                         f"{miss.beyond.supply():.4g} uA, past {self.supply_cap * 1e6:.4g} uA")
+        return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Miss:
+    """A load choice that no pair current sizes: the closest design inside the supply_current row
+    and the design at the first grid current past it."""
+    choice: Choice
+    closest: "Result"
+    beyond: "Result"
 
 
 def choose(found, rows):
-    """Of the sized designs, the one within SUPPLY_TOLERANCE of the lowest supply current that stays
-    inside the area row, then has the widest swing (in steps of 0.1 V), then the lowest supply."""
+    """Of the sized designs, the one within SUPPLY_TOLERANCE of the lowest supply current that comes
+    nearest the area row (in steps of AREA_STEP of its limit), then has the widest swing (in steps
+    of 0.1 V), then the lowest supply."""
     area_rows = [row for row in rows if row.quantity == "area"]
 
     def supply(result):
         return max(p["figures"]["supply_current"] for p in result.predictions.values())
 
     def key(result):
-        over = sum(row.margin(result.worst(row)[1]) < 0 for row in area_rows)
+        over = sum(math.ceil(max(0.0, -row.margin(result.worst(row)[1])) / AREA_STEP - 1e-9) for row in area_rows)
         swing = min(p["figures"]["output_swing"] for p in result.predictions.values())
         return (over, -round(swing, 1), supply(result))
 
@@ -432,4 +531,3 @@ def choose(found, rows):
         raise FlowError("no sized design to choose from")
     lowest = min(supply(result) for result in found)
     return min((result for result in found if supply(result) <= lowest * (1 + SUPPLY_TOLERANCE)), key=key)
-

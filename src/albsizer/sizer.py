@@ -14,11 +14,12 @@ import tempfile
 import time
 from pathlib import Path
 
+from . import signoff_files
 from .footprint import on_grid
 from .lookup import Kit
 from .netlist import write_atomic
-from .predict import currents
-from .search import Sizer
+from .predict import SATURATED, currents
+from .search import SATURATION_MARGIN, Sizer
 from .spec import read_sizes
 from .target import read_target
 
@@ -85,10 +86,13 @@ def report(result, target, seconds, halved_predictions):
     first = result.predictions[corners[0]]["values"]
     lsb = 2 * currents(result.sizes, target.bench.iref).dac_half / (first["gm1_us"] * 1e-6)
     needs = "; ".join(f"{name} {need['gm1_us']:.0f} uS at {need['corner']}" for name, need in result.gm1_needed().items())
+    margin, group, corner = result.saturation()
     lines += ["", f"Binding row: {binding.name}, {value:.4g} {binding.unit} at {worst} "
               f"(guard band {target.guard_band:.0%}). gm1 needed by {needs}.",
               f"Offset sigma {first['offset_sigma_mv']:.2f} mV at {corners[0]}, DAC full scale "
               f"{first['dac_full_scale_mv']:.2f} mV, LSB {lsb * 1e3:.3f} mV.",
+              f"Least saturation margin {margin:.3f} V ({SATURATED[group]} at {corner}), "
+              f"the rule is {SATURATION_MARGIN:g} V.",
               f"Halved input pair: {halved_text(result, halved_predictions)}."]
     return "\n".join(lines) + "\n"
 
@@ -132,14 +136,16 @@ def design_json(result, target, seconds, halved_predictions):
         "offset_sigma_mv": {name: result.predictions[name]["values"]["offset_sigma_mv"] for name in corners},
         "halved_pair": halved_effect(result, halved_predictions),
         "values": {name: result.predictions[name]["values"] for name in corners},
+        "saturation_v": {name: result.predictions[name]["saturation_v"] for name in corners},
         "sizes": dataclasses.asdict(result.sizes),
     }
 
 
 def size(target_path, out="build/fc_ota", tables="build/tables", root="."):
-    """Size the target, write OUT/sizes.toml and OUT/design.json, and return the report text."""
+    """Size the target, write OUT/sizes.toml, OUT/design.json and its signoff files, and return the report text."""
     started = time.monotonic()
     target = read_target(target_path, root)
+    signoff_files.checked_limits(target, root)
     sizer = Sizer(target, Kit(target.corners, tables))
     result = sizer.run()
     sizes = result.sizes
@@ -152,6 +158,9 @@ def size(target_path, out="build/fc_ota", tables="build/tables", root="."):
         check = Path(folder) / "sizes.toml"
         check.write_text(text)
         read_sizes(check)
+    design = design_json(result, target, seconds, halved_predictions)
+    files = signoff_files.texts(target, design["values"], out, root)
     write_atomic(out / "sizes.toml", text)
-    write_atomic(out / "design.json", json.dumps(design_json(result, target, seconds, halved_predictions), indent=1) + "\n")
+    write_atomic(out / "design.json", json.dumps(design, indent=1) + "\n")
+    signoff_files.write(files, out)
     return report(result, target, seconds, halved_predictions)

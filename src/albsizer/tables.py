@@ -94,6 +94,24 @@ def model_library(kit=KIT):
     return library
 
 
+def _continuous(kit, name):
+    return kit_root(kit) / "libs.tech" / "combined" / "continuous" / name
+
+
+def _global_parameter(models, name):
+    if not models.is_file():
+        raise FlowError(f"no model parameter file {models}")
+    found = re.findall(rf"^\+?\s*{name}\s*=\s*(\S+)", models.read_text(errors="replace"), re.MULTILINE)
+    if not found:
+        raise FlowError(f"{models}: no entry {name}")
+    if len(found) > 1:
+        raise FlowError(f"{models}: {name} is given {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise FlowError(f"{models}: {name} = {found[0]!r} is not a number") from None
+
+
 def mismatch_coefficient(device, kit=KIT, models=None):
     """sw_mm_vth0 of the device from the kit's global model parameters, in V um.
 
@@ -101,22 +119,85 @@ def mismatch_coefficient(device, kit=KIT, models=None):
     sqrt(l w mult), with l and w in um.
     """
     _check_device(device)
-    models = Path(models) if models else kit_root(kit) / "libs.tech" / "combined" / "continuous" / "models_global.spice"
-    if not models.is_file():
-        raise FlowError(f"no model parameter file {models}")
+    models = Path(models) if models else _continuous(kit, "models_global.spice")
     name = f"sw_mm_vth0_sky130_fd_pr__{device}"
-    found = re.findall(rf"^\+?\s*{name}\s*=\s*(\S+)", models.read_text(errors="replace"), re.MULTILINE)
-    if not found:
-        raise FlowError(f"{models}: no entry {name}")
-    if len(found) > 1:
-        raise FlowError(f"{models}: {name} is given {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise FlowError(f"{models}: {name} = {found[0]!r} is not a number") from None
+    value = _global_parameter(models, name)
     if not 0 < value < 0.1:
         raise FlowError(f"{models}: {name} = {value:g} V um is out of any plausible range")
     return value
+
+
+@dataclasses.dataclass(frozen=True)
+class Mismatch:
+    """Sigmas of one device's mismatch, each over sqrt(l w mult) with l and w in um."""
+    vth: float          # threshold, V um
+    beta: float         # current factor, relative, um
+    terms: tuple        # (instance parameter, kit parameter) of every term found
+
+
+# Instance parameters that a mismatch term may move, and what each moves
+MISMATCH_PARAMETERS = {"delvto": "vth", "mulu0": "beta"}
+
+_MISMATCH_TERM = re.compile(r"(\w+)\s*\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(\s*0\s*,\s*1(?:\.0*)?\s*,"
+                            r"\s*1\s*\)\s*/\s*sqrt\(([^()]*)\)", re.IGNORECASE)
+
+
+def _subckt_text(path, cell):
+    """The live lines of one .subckt in a model file, continuation lines joined."""
+    if not path.is_file():
+        raise FlowError(f"no model file {path}")
+    lines, inside = [], False
+    for raw in path.read_text(errors="replace").splitlines():
+        line = raw.strip()
+        words = line.lower().split()
+        if not inside:
+            inside = len(words) > 1 and words[0] == ".subckt" and words[1] == cell.lower()
+            continue
+        if words[:1] == [".ends"]:
+            return lines
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    raise FlowError(f"{path}: no .subckt {cell}" if not inside else f"{path}: .subckt {cell} has no .ends")
+
+
+def device_mismatch(device, kit=KIT, model_file=None, parameter_file=None):
+    """Every mismatch term of the device's model in the kit, by what it moves.
+
+    A term must scale with 1/sqrt(l w mult) and move a parameter of MISMATCH_PARAMETERS; any
+    other draw under MC_MM_SWITCH is an error, because its effect on the drain current is not counted.
+    """
+    _check_device(device)
+    models = Path(model_file) if model_file else _continuous(kit, "models_fet.spice")
+    parameters = Path(parameter_file) if parameter_file else _continuous(kit, "models_global.spice")
+    cell = f"sky130_fd_pr__{device}"
+    sigmas, terms = {"vth": 0.0, "beta": 0.0}, []
+    for line in _subckt_text(models, cell):
+        draws = len(re.findall(r"MC_MM_SWITCH", line, re.IGNORECASE))
+        found = list(_MISMATCH_TERM.finditer(line))
+        if draws != len(found):
+            raise FlowError(f"{models}: {cell} has a mismatch draw of a form the sizer cannot read: {line[:160]}")
+        for match in found:
+            assigned = re.findall(r"(\w+)\s*=", line[:match.start()])
+            parameter = assigned[-1].lower() if assigned else "?"
+            if parameter not in MISMATCH_PARAMETERS:
+                raise FlowError(f"{models}: {cell} draws mismatch on {parameter}, which the offset model does not count")
+            if match[2].replace(" ", "").lower() not in ("l*w*mult", "w*l*mult"):
+                raise FlowError(f"{models}: {cell} scales its {parameter} mismatch with 1/sqrt({match[2]}), not 1/sqrt(l*w*mult)")
+            kind = MISMATCH_PARAMETERS[parameter]
+            if sigmas[kind]:
+                raise FlowError(f"{models}: {cell} draws {kind} mismatch twice")
+            value = _global_parameter(parameters, match[1])
+            if not 0 < value < 0.1:
+                raise FlowError(f"{parameters}: {match[1]} = {value:g} is out of any plausible range")
+            sigmas[kind] = value
+            terms.append((parameter, match[1]))
+    if not sigmas["vth"]:
+        raise FlowError(f"{models}: {cell} draws no threshold mismatch")
+    return Mismatch(sigmas["vth"], sigmas["beta"], tuple(terms))
 
 
 def _check_device(device):

@@ -45,20 +45,27 @@ class Row:
     def judged(self, corner):
         return not self.corners or corner in self.corners
 
+    def _linear(self, value):
+        """Rows in dB take their guard band on the linear value, so 60 dB with 10 % is 60.83 dB."""
+        return 10 ** (value / 20) if self.unit == "dB" else value
+
     def margin(self, value, guard=0.0):
         """Relative distance inside the bound with the guard band; negative when the row fails."""
         if value is None or not math.isfinite(value):
             return -math.inf
+        value = self._linear(value)
         margins = []
         if self.low is not None:
-            margins.append(value / (self.low * (1 + guard)) - 1)
+            margins.append(value / (self._linear(self.low) * (1 + guard)) - 1)
         if self.high is not None:
-            margins.append(1 - value / (self.high * (1 - guard)))
+            margins.append(1 - value / (self._linear(self.high) * (1 - guard)))
         return min(margins)
 
     def guarded(self, guard):
         """The bound moved inside by the guard band: the lower one for a min row, else the upper one."""
-        return self.low * (1 + guard) if self.low is not None else self.high * (1 - guard)
+        scale = 1 + guard if self.low is not None else 1 - guard
+        bound = self.low if self.low is not None else self.high
+        return bound + 20 * math.log10(scale) if self.unit == "dB" else bound * scale
 
     def worst(self, values):
         """Name of the judged corner whose value lies nearest the bound; the first of equals."""

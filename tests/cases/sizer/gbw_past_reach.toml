@@ -20,7 +20,7 @@ temp = 27
 [[spec]]
 name = "gbw"
 figure = "ac.gbw_mhz"
-min = 46
+min = 36
 unit = "MHz"
 
 [[spec]]

@@ -20,7 +20,7 @@ temp = 27
 [[spec]]
 name = "gbw"
 figure = "ac.gbw_mhz"
-min = 44
+min = 35
 unit = "MHz"
 
 [[spec]]

@@ -1,0 +1,72 @@
+# Low power: the first try at 2.5 uA a side misses gbw by a factor of about 2.3, the scaled step
+# lands at 7.5 uA past the supply_current row, and several load choices hold at 5 uA in between
+guard_band = 0.10
+
+[bench]
+cload_pf = 2.0
+vcmi_v = 1.2
+vocm = "vdd/2"
+iref_ua = 10.0
+
+[sensor]
+cs_ff = 100.0
+cp_ff = 50.0
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 125
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 3.6
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "sf_hot"
+process = "sf"
+vdd = 3.0
+temp = 125
+
+[[corner]]
+name = "fs_cold"
+process = "fs"
+vdd = 3.6
+temp = -40
+
+
+[[spec]]
+name = "dc_gain"
+figure = "ac.gain_db"
+min = 60
+unit = "dB"
+
+[[spec]]
+name = "gbw"
+figure = "ac.gbw_mhz"
+min = 1.5
+unit = "MHz"
+
+[[spec]]
+name = "input_noise"
+figure = "noise.vn_nv"
+max = 56
+unit = "nV/rtHz"
+
+[[spec]]
+name = "supply_current"
+figure = "op.idd_ua"
+max = 88
+unit = "uA"

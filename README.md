@@ -40,7 +40,7 @@ CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `
 | Step | Command | Output |
 |---|---|---|
 | Device tables | `make spec-tables` (`albsizer tables --spec`), part of `make`; `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at the specification's 5 corners, or with `make tables` at 5 process corners and 3 temperatures with charts in build/tables/plots/ |
-| Sizing | `make size` (`albsizer size`) | build/fc_ota/sizes.toml and build/fc_ota/design.json from the tables, for the target specs/fc_ota.toml, with the predicted figure of every row at every corner (doc/sizer.md) |
+| Sizing | `make size` (`albsizer size`) | build/fc_ota/sizes.toml and build/fc_ota/design.json from the tables, for the target specs/fc_ota.toml, with the predicted figure of every row at every corner (doc/sizer.md), and the target's signoff files target_fc_ota.toml and target_fc_ota.limits.toml beside them |
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
@@ -53,6 +53,22 @@ CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `
 `make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every port, device, model and net, and on w, l, nf and m (w, l and m of resistors and capacitors). If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
 
 The sizes of every device group come from build/fc_ota/sizes.toml, which the sizer writes; the earlier hand sizes are a test input (tests/cases/sizes/fc_ota_hand.toml). Paths inside a target are relative to the project's root.
+
+The benches take the load on each output (cload), the reference current (iref), the input common mode (vcmi), VOCM (vocm) and the trim range at the input (vin_max) as .params, whose defaults in the decks are the values of the default target. A corner's `params` in a limits file override them, because signoff places its own .param lines after the deck's, and our own bench runs place them the same way.
+
+### Another target
+
+A target other than the default is sized into a folder of its own. For the second target of the tests (3 pF loads, 20 uA reference, VCMI of 1.0 V, its own rows):
+
+    .venv/bin/albsizer size tests/cases/sizer/second_target.toml --out build/second
+    .venv/bin/albsizer netlist --sizes build/second/sizes.toml --out build/second
+    .venv/bin/albsizer size-check tests/cases/sizer/second_target.toml --sizes build/second/sizes.toml --netlist build/second/fc_ota.spice
+    signoff sim build/second/target_second_target.toml ac --schematic
+    signoff run build/second/target_second_target.toml
+
+Beside sizes.toml and design.json, `albsizer size` writes a limits file and a signoff configuration named after the target's file (target_second_target.limits.toml and target_second_target.toml here, target_fc_ota.* for the default target). The limits file holds the target's corners and rows. The configuration holds the three cells with their schematics in the same folder, and the benches and our own cm_tracking row of signoff/fc_ota.toml. Every corner carries the target's bench values in `params`, and vin_max is 1.2 times the largest DAC full scale at the input that the sizer predicts for the design. Layouts are drawn for the default target only, so every cell has `layout = ""`.
+
+signoff names a configuration's runs (build/signoff/target_second_target) and its rows in signoff/pending after its file, so the written one never touches the sign-off's folder and the default design's open items don't cover it. Its `signoff run` judges the target's own rows and ends in SIGNOFF FAIL while fc_ota has rows without a bench (pm_differential, pm_common_mode, trimmed_offset) and cells without a layout. `signoff sim` gives the figures of the benches that exist. Only the default target, through signoff/fc_ota.toml, is signed off.
 
 ## Specification and open items
 

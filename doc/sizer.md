@@ -20,7 +20,27 @@ Another target can give its own `[[corner]]` and `[[spec]]` entries in the forma
 
 ## How the devices are sized
 
-The sizer tries 50 load choices, with sinks at L = 8 um with gm/ID of 4, 5, 6, 8 or 10, and sources at L = 4 or 8 um with gm/ID of 4, 5, 6, 8 or 10. For each choice it looks for the lowest pair current, in steps of 2.5 uA, at which every hard row holds its guard band at every corner. Of the choices that fit, it keeps those within 15 % of the lowest supply current. Among those it prefers a design inside the area row, then the widest output swing in steps of 0.1 V, then the lower supply current. The swing stands for the headroom that the quiet loads leave, which our own cm_tracking row needs, because the outputs must reach -2 V and +2 V differential at 3.0 V.
+The sizer tries 50 load choices, with sinks at L = 8 um with gm/ID of 4, 5, 6, 8 or 10, and sources at L = 4 or 8 um with gm/ID of 4, 5, 6, 8 or 10. For each choice it looks for the lowest pair current, on a grid of 2.5 uA, at which every hard row holds its guard band at every corner and every saturated device keeps its margin. It starts from the current that the gbw row needs at the top of the pair's gm/ID range and steps up by the shortfall of the rows that more current helps (gbw in proportion, input_noise with its square, dc_gain in proportion to its linear shortfall). A step can jump over the current that would have held, so before a choice is given up, every grid current from the first try up to the supply_current row is tried in turn. Of the choices that fit, it keeps those within 15 % of the lowest supply current. Among those it prefers a design inside the area row, then the widest output swing in steps of 0.1 V, then the lower supply current. The swing stands for the headroom that the quiet loads leave, which our own cm_tracking row needs, because the outputs must reach -2 V and +2 V differential at 3.0 V.
+
+The guard band of 10 % is taken on each row in its own unit, and on the linear value of a row in dB. For the default target the sizer holds these bounds at the worst corner:
+
+| Row | Limit | Sized for |
+|---|---|---|
+| dc_gain | at least 60 dB | 60.83 dB (1100 V/V) |
+| gbw | at least 10 MHz | 11 MHz |
+| pm_differential, pm_common_mode | at least 60 deg | 66 deg |
+| input_noise | at most 25 nV/rtHz | 22.5 nV/rtHz |
+| supply_current | at most 400 uA | 360 uA |
+| trimmed_offset | at most 0.5 mV | 0.45 mV |
+| area (stretch) | at most 25000 um2 | 22500 um2, only for the length of the sense lines |
+
+Stretch rows are predicted and printed but bound nothing. Every device that must stay saturated (the pair, tail, both sinks, both cascodes, the sources, the bias mirrors MB1, MB5 and MB7, the error amplifier's pair and tail, the DAC units and its feed) must sit at least 0.1 V above its saturation voltage from the tables at every corner, with the outputs at VOCM. The cascode bias sets this for the sinks and sources. For the other devices it is a check, and a load choice that misses it is dropped (sources at gm/ID 4 or 5 leave the error amplifier's tail MC0 short at 3.0 V, for example).
+
+When no choice fits, the error names one design, the one inside the supply_current row that comes closest to holding every row. It lists every row that this design misses, with its figure, corner and shortfall. When more current would help those rows, it also names supply_current and the supply that the next grid current would take. For example, tests/cases/sizer/refused_by_supply.toml stops with
+
+    no sizing holds every row within 81 uA (the supply_current row with its guard band of 10%). The closest design inside that bound, sinks gm/ID 10 at L = 8 um, sources gm/ID 10 at L = 8 um with 5 uA in each input device and 71.35 uA from the supply, misses:
+      gbw 2.046 MHz at ss_hot, at least 2 MHz (2.2 with the guard band), short by 7.0%
+    supply_current stops the search: the next pair current on the grid, 7.5 uA in each input device, takes the supply to 86.01 uA, past 81 uA
 
 | Group | Rule |
 |---|---|
@@ -29,7 +49,7 @@ The sizer tries 50 load choices, with sinks at L = 8 um with gm/ID of 4, 5, 6, 8
 | bias_ref, bias_mirror_n, sink_cmfb, cmfb_load | one NMOS unit of 2.5 uA at the sinks' L and gm/ID, repeated with m |
 | sink | the fixed part of the sink current on the same units, trimmed on the kit's 5 nm grid so that at tt the error amplifier sits balanced |
 | cascode_n, cascode_p | L = 1 um at gm/ID 12 (NMOS) and 10 (PMOS) |
-| bias_casn, bias_casp | wide-swing bias: the longest single diode whose gate voltage holds each folding node and source drain at least 0.1 V above its device's saturation voltage at every corner |
+| bias_casn, bias_casp | wide-swing bias: the longest single diode whose gate voltage holds each folding node at least 0.1 V above the saturation voltage of both its sinks (M5A and M5B), and each source drain 0.1 V above its source's, at every corner. Where the settled node falls short on the layout grid, the gate is raised by the shortfall and the diode sized again |
 | cmfb_pair, cmfb_tail, cmfb_load | PMOS pair at L = 1 um and gm/ID 15. The tail current is set so that the common-mode crossover sits at a third of the mirror pole at tt, then lowered in steps until pm_common_mode holds its guard band |
 | sense_res | as long as the area row allows with its guard band, and never shorter than dc_gain needs |
 | sense_cap | the smallest square MIM that passes 85 % of the output common mode to VCMS above the sense poles at every corner |
@@ -42,7 +62,7 @@ The offset sigma comes from the kit's sw_mm_vth0 (read from its models) over the
 | Row | Prediction |
 |---|---|
 | dc_gain | gm1 times the cascoded sink and source resistances in parallel with the sense resistor, whose value at each corner comes from the kit's xhigh_po model (sheet resistance, temperature coefficients, heads) |
-| gbw | gm1 over 2 pi times the load, the MIM bridge, half the sense line's capacitance and the cascodes' drains |
+| gbw | gm1 over 2 pi times the load, the MIM bridge, half the sense line's capacitance with its sidewall term and the cascodes' drains |
 | pm_differential | crossover with the loop benches' 1 pF feedback, against the folding-node and source-node poles |
 | pm_common_mode | crossover of the error amplifier's gm through the mirror, against the mirror, folding-node and source-node poles |
 | input_noise | drain noise at 100 kHz of the pair, sinks, sources and cascodes from the tables, plus the DAC units and its bias line at full magnitude, over gm1 |
@@ -52,7 +72,7 @@ The offset sigma comes from the kit's sw_mm_vth0 (read from its models) over the
 | cm_error | the current the error amplifier must supply above its balance, from every mirror at its own drain voltage, over its transconductance |
 | area | an estimate: device footprints doubled for guard rings and spacing, the sense lines at 0.56 um pitch and the MIM squares, plus 15 % for routing |
 
-The kit's xhigh_po model carries the line's capacitance to the substrate as an area term only (about 0.1 fF/um2), half at each end, and Magic extracts no parasitics of resistor layers. The sizer counts that capacitance, so the schematic and the extracted netlist see the same line.
+The sense line's capacitance to the substrate is counted at the larger of the kit's two figures. The combined models that signoff simulates give the xhigh_po line an area term only (40.5 fF at each end of a 2600 um line at tt). The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c corner files of libs.tech/ngspice) adds a sidewall term and gives 179.5 fF at each end. Magic extracts no parasitics of resistor layers, so no signoff step sees the difference, and the sizer counts the larger figure in gbw, both loops and the size of the MIM bridge. `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines and prints gbw beside the sizer's figures (doc/design_review.rst).
 
 The halved-pair prediction sizes nothing anew. It halves the pair's width in the sized design and predicts gbw and input_noise again at every corner.
 
