@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from albsizer import FlowError
+from albsizer import benches
 from albsizer import crosscheck
 from albsizer import kit
 from albsizer import lookup
@@ -436,3 +437,34 @@ def test_sidewall_review_moves_gbw_as_the_sizer_predicts(sized_design, tmp_path)
     predicted = float(predicted_wall) / float(predicted_model)
     assert simulated < 0.99
     assert simulated == pytest.approx(predicted, abs=0.02)
+
+
+# Saturation margins against the schematic
+
+MARGIN_DEVICES = {"sink_cmfb": ("xm5b", "nfet"), "source": ("xm11", "pfet"), "cmfb_tail": ("xmc0", "pfet"),
+                  "cascode_n": ("xm7", "nfet"), "pair": ("xpair.xm1", "pfet")}
+
+
+@SIZED
+def test_saturation_margins_agree_with_the_op_bench_at_tt(sized_design, spec_tables):
+    need("ngspice")
+    with build_lock():
+        if not (ROOT / "build" / "fc_ota" / "fc_ota.spice").is_file():
+            subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
+        lines = []
+        for group, (path, kind) in MARGIN_DEVICES.items():
+            device = f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+            lines += benches.echo(f"margin_{group}", f"abs({device}[vds]) - abs({device}[vdsat])")
+        figures = benches.run(ROOT / "benches" / "op.sp", ROOT / "build" / "fc_ota" / "fc_ota.spice", extra=lines)
+        sizes = read_sizes(ROOT / "build" / "fc_ota" / "sizes.toml")
+    target = read_target(TARGET, root=ROOT)
+    tt = target.corners[0]
+    predicted = predict.predict(sizes, target.bench, lookup.Kit([tt], spec_tables), tt, with_swing=False)["saturation_v"]
+    for group in MARGIN_DEVICES:
+        assert predicted[group] == pytest.approx(figures[f"margin_{group}"], abs=0.02), group
+
+
+def test_signoff_ac_without_a_figure_fails(tmp_path):
+    need("signoff")
+    with pytest.raises(FlowError, match="printed no gbw_mhz"):
+        review.signoff_ac(tmp_path / "missing.toml", "tt")

@@ -152,7 +152,14 @@ def operating_point(sizes, flow, bench, kit_tables, corner):
     ops["dac_units"] = bias(p, dac.unit_l, dac.unit_w * 2 * (2 ** dac.bits - 1), flow.dac_full, vdd - v_fold)
     ops["dac_diode"] = diode(p, dac.unit_l, dac.unit_w * dac.bias_units, flow.dac_line)
     ops["dac_feed"] = bias(n, dac.bias_l, dac.bias_w, flow.dac_line, vdd - ops["dac_diode"].vgs)
-    return Point(corner, vocm, v_fold, vsd_source, tail_node, vcasn, vcasp, ctail, ops)
+    point = Point(corner, vocm, v_fold, vsd_source, tail_node, vcasn, vcasp, ctail, ops)
+
+    # The controlled sinks carry what the mirrors leave over at this corner, which can be well
+    # above their share at tt and takes their saturation margin with it
+    balanced, _ = _mirror_balance(sizes, kit_tables, corner, point)
+    if balanced > 0:
+        ops["sink_cmfb"] = bias(n, sizes.sink_cmfb.l, width(sizes.sink_cmfb), balanced, v_fold)
+    return point
 
 
 # Devices that must stay saturated, by their netlist names; diodes always are
@@ -364,7 +371,17 @@ def _cm_error(sizes, flow, bench, kit_tables, corner, point):
 
 
 def cm_imbalance(sizes, kit_tables, corner, point):
-    """Current that MC4 must carry above half the error amplifier's tail, and the error pair's gm.
+    """Current that MC4 must carry above half the error amplifier's tail, and the error pair's gm."""
+    controlled, error_tail = _mirror_balance(sizes, kit_tables, corner, point)
+    n = kit_tables(NFET, corner)
+    vgs_load = point.ops["cmfb_load"].vgs
+    ratio = (width(sizes.sink_cmfb) * density(n, sizes.sink_cmfb.l, vgs_load, point.fold)
+             / (width(sizes.cmfb_load) * density(n, sizes.cmfb_load.l, vgs_load, vgs_load)))
+    return controlled / ratio - error_tail / 2, point.ops["cmfb_pair"].gm
+
+
+def _mirror_balance(sizes, kit_tables, corner, point):
+    """Current that the controlled sinks must carry at a folding node, and the error amplifier's tail.
 
     Every mirrored current is taken from the tables at its own drain voltage, because the
     balance is a small difference of large currents that differ by their channel-length modulation.
@@ -383,9 +400,5 @@ def cm_imbalance(sizes, kit_tables, corner, point):
     vsg_dac = diode(p, dac.unit_l, dac.unit_w * dac.bias_units, line).vgs
     halves = 2 * (2 ** dac.bits - 1) * dac.unit_w
     dac_side = halves * density(p, dac.unit_l, vsg_dac, vdd - point.fold) / 2
-    controlled = pair + source + dac_side - fixed
-    vgs_load = point.ops["cmfb_load"].vgs
-    ratio = (width(sizes.sink_cmfb) * density(n, sizes.sink_cmfb.l, vgs_load, point.fold)
-             / (width(sizes.cmfb_load) * density(n, sizes.cmfb_load.l, vgs_load, vgs_load)))
-    return controlled / ratio - error_tail / 2, point.ops["cmfb_pair"].gm
+    return pair + source + dac_side - fixed, error_tail
 

@@ -29,6 +29,9 @@ CASCODE_L = 1.0
 CASCODE_GMID = {NFET: 18.0, PFET: 18.0}
 DIODE_LENGTHS = (8.0, 4.0, 2.0, 1.0)
 SATURATION_MARGIN = 0.1        # every saturated device above its VDSAT, worst corner
+# The op bench puts the sinks and sources up to 15 mV nearer saturation than the tables do, so the
+# cascode bias aims 10 mV above the rule. More would cost the swing that cm_tracking needs at 3.0 V.
+SATURATION_ALLOWANCE = 0.01
 CMFB_L = 1.0
 CMFB_GMID = 15.0
 CMFB_CROSSOVER = 1.0 / 3.0     # of the mirror pole
@@ -182,8 +185,8 @@ class Sizer:
                         f"gives the cascode gate voltage at {current * 1e6:.3g} uA")
 
     def _cascode_bias(self, sizes, flow, extra_n=None, extra_p=None):
-        """Wide-swing diodes: each folding node and source drain SATURATION_MARGIN above the
-        saturation voltage of every sink or source on it, at every corner, plus any extra asked."""
+        """Wide-swing diodes: each folding node and source drain SATURATION_MARGIN and the allowance
+        above the saturation voltage of every sink or source on it, at every corner, plus any extra asked."""
         needed_n, needed_p = {}, {}
         controlled = flow.sink_total - flow.sink_fixed
         for corner in self.corners:
@@ -192,10 +195,10 @@ class Sizer:
             vdsat = bias(n, sizes.sink.l, width(sizes.sink), flow.sink_fixed, 0.5).vdsat
             if controlled > 0:
                 vdsat = max(vdsat, bias(n, sizes.sink_cmfb.l, width(sizes.sink_cmfb), controlled, 0.5).vdsat)
-            fold = vdsat + SATURATION_MARGIN + (extra_n or {}).get(corner.name, 0.0)
+            fold = vdsat + SATURATION_MARGIN + SATURATION_ALLOWANCE + (extra_n or {}).get(corner.name, 0.0)
             cascode = bias(n, sizes.cascode_n.l, width(sizes.cascode_n), flow.source, vocm - fold, fold)
             needed_n[corner.name] = fold + cascode.vgs
-            drain = (bias(p, sizes.source.l, width(sizes.source), flow.source, 0.5).vdsat + SATURATION_MARGIN
+            drain = (bias(p, sizes.source.l, width(sizes.source), flow.source, 0.5).vdsat + SATURATION_MARGIN + SATURATION_ALLOWANCE
                      + (extra_p or {}).get(corner.name, 0.0))
             cascode = bias(p, sizes.cascode_p.l, width(sizes.cascode_p), flow.source, vdd - drain - vocm, drain)
             needed_p[corner.name] = drain + cascode.vgs
@@ -215,8 +218,8 @@ class Sizer:
             short = False
             for corner in self.corners:
                 margins = saturation_margins(operating_point(sizes, flow, self.bench, self.tables, corner))
-                fold = SATURATION_MARGIN + 0.002 - min(margins["sink"], margins["sink_cmfb"])
-                drain = SATURATION_MARGIN + 0.002 - margins["source"]
+                fold = SATURATION_MARGIN + SATURATION_ALLOWANCE + 0.002 - min(margins["sink"], margins["sink_cmfb"])
+                drain = SATURATION_MARGIN + SATURATION_ALLOWANCE + 0.002 - margins["source"]
                 if fold > 0.002:
                     extra_n[corner.name] += fold
                     short = True
