@@ -46,6 +46,11 @@ xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM
 cloadp OUTP 0 {cload}
 cloadn OUTN 0 {cload}
 
+* Start the outputs at VOCM. Under signoff's HSPICE compatibility mode, gmin stepping took one
+* mismatch sample in 100 to a spurious solution with VCMS near 1e15 V, where the sense lines'
+* voltage coefficient makes their resistance negative.
+.nodeset v(outp)={vocm} v(outn)={vocm}
+
 .control
 * densities in V/rtHz
 unset sqrnoise

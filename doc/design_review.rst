@@ -286,8 +286,7 @@ samples of a single device of each type.
 
 ``albsizer offset-check`` runs the op bench's mismatch samples at tt under signoff and fails when the
 simulated sigma of vos_mv lies outside 1 +/- 0.2 times the prediction, because 100 samples know a
-standard deviation to about 7 %. We ran it on commit 6ef45d9, with uncommitted changes in the working
-tree (among them the op bench's vos_mv), on the schematic of build/fc_ota with 100 samples:
+standard deviation to about 7 %. On the schematic of commit 67275cb with 100 samples it gave:
 
 .. list-table::
    :header-rows: 1
@@ -296,31 +295,81 @@ tree (among them the op bench's vos_mv), on the schematic of build/fc_ota with 1
    * - Group
      - Sigma (mV)
    * - pair
-     - 2.601
+     - 2.554
    * - sinks
-     - 0.377
+     - 0.367
    * - controlled sinks
-     - 0.148
+     - 0.136
    * - sources
-     - 0.506
+     - 0.500
    * - DAC unit halves
-     - 0.065
+     - 0.064
    * - NMOS cascodes
-     - 0.080
+     - 0.030
    * - PMOS cascodes
-     - 0.025
-   * - all (threshold of pair, sinks and sources alone: 2.681)
-     - 2.683
-   * - simulated, 100 samples (mean -0.238 mV)
-     - 3.120
+     - 0.007
+   * - all
+     - 2.632
+   * - simulated, 100 samples (mean -0.228 mV)
+     - 3.065
 
-The ratio is 1.163, inside the tolerance. In our own run of the same 100 sample decks, with the
-delvto of every device printed, a least-squares fit of vos_mv to each group's threshold difference
-leaves 0.004 mV unexplained. Its coefficients agree with the predicted gm ratios within 5 % for the
-pair, the sinks, the sources and the DAC (pair 1.02, sinks 0.65, sources 0.40), and those of the
-cascodes are 0.027 and 0.006 against 0.030 and 0.008 predicted. The excess therefore lies in the
-draws themselves. The pair's threshold difference has a sigma of 2.85 mV in these samples against
-2.60 mV from the kit. A further 400 samples (``signoff sim signoff/fc_ota.toml op --schematic
---corner tt --samples 400 --seed 1``, same tree) gave 2.651 mV on 399 of them, a ratio of 0.988. The
-sample with seed 10007 converged to both outputs at -0.76 V at every code and printed no figure, and
-offset-check fails on such a sample.
+The ratio is 1.164, inside the tolerance. The same 100 samples ran on the earlier sizing of commit
+6ef45d9 (with the changes of 67275cb in the working tree, cascodes at gm/ID 12 and 10) and gave
+3.120 mV against 2.683 mV predicted (2.681 mV from the threshold of the pair, sinks and sources
+alone). In our own run of those sample decks, with the delvto of every device printed, a
+least-squares fit of vos_mv to each group's threshold difference leaves 0.004 mV unexplained. Its
+coefficients agree with the predicted gm ratios within 5 % for the pair, the sinks, the sources and
+the DAC (pair 1.02, sinks 0.65, sources 0.40), and those of the cascodes are 0.027 and 0.006 against
+0.030 and 0.008 predicted. The excess therefore lies in the draws themselves. The pair's threshold
+difference has a sigma of 2.85 mV in these samples against 2.60 mV from the kit. A further 400
+samples of that sizing (``signoff sim signoff/fc_ota.toml op --schematic --corner tt --samples 400
+--seed 1``) gave 2.651 mV on 399 of them, a ratio of 0.988. The DAC full scale therefore stays at
+five predicted sigmas.
+
+Three samples first settled at a spurious operating point and printed no vos_mv: the sample with
+seed 10007 of the 400 above (both outputs at -0.76 V), sample 15 of a run on an intermediate sizing
+before commit 67275cb (output common mode 2.70 V from VOCM), and sample 26 of the first run on
+commit e53c0e8 (servo input 22.7 mV). signoff's summary printed "vos_mv=none" and exited 0, and
+offset-check failed on each, as it must. We reran sample 26's deck with ngspice alone. In its default
+mode it gave vos_mv = 5.10 mV. With ``set ngbehavior=hsa``, the compatibility mode that signoff's
+runs report, gmin stepping ended at both outputs near -0.68 V and VCMS at 1.0e15 V. At such a voltage
+the sense lines' voltage coefficient (vc1 of -1e-3 per volt in the kit's res_xhigh_po) makes their
+resistance negative, so the point solves the equations without being a state of the circuit. op, ac
+and noise now start the outputs at VOCM with a ``.nodeset``, and sample 26 then gives 5.10 mV under
+either mode. The bench's linear-operating-point check stays as it was and would still refuse such
+a point.
+
+Sense-line sidewall capacitance
+-------------------------------
+
+signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area
+capacitance, half at each end. The kit's reference model of the same device (res_xhigh_po__base in
+libs.ref, with the r+c corner files of libs.tech/ngspice) adds a sidewall term, about three times
+the area term for a 0.35 um line: 179.5 fF against 40.5 fF at each end of a 2600 um line at tt.
+Magic extracts no parasitics of resistor layers, so no signoff step sees the difference. The sizer
+counts the larger figure in gbw, both loops and the size of the MIM bridge, and
+``albsizer review --sidewall`` runs the ac bench through signoff with the difference added at both
+ends of both lines (one share at each output, two at VCMS). On the schematic of commit 67275cb at
+ss_hot (1000 um lines, 38.6 fF at each end in the combined models, 161.2 fF with the sidewall term):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 25
+
+   * - Lines
+     - gbw simulated (MHz)
+     - gbw predicted (MHz)
+     - pm_common_mode predicted (deg)
+   * - combined models
+     - 14.693
+     - 14.603
+     - 69.42
+   * - with the sidewall term
+     - 14.408
+     - 14.328
+     - 71.06
+
+pm_common_mode has no loop probe yet (the loop-probe issue), so it stands here as the sizer's
+prediction. More load at the outputs lowers the common-mode crossover, which is why its margin
+grows with the sidewall term. tests/test_sizer.py holds the simulated change of gbw against the
+predicted one within 2 %.

@@ -140,6 +140,13 @@ def test_op_noise_and_ac_share_the_bounds_and_their_check():
     assert shared_lines("ac") == op
 
 
+def test_servo_benches_start_the_outputs_at_vocm():
+    starts = {name: [line for line in (BENCHES / f"{name}.sp").read_text().splitlines() if line.startswith(".nodeset")]
+              for name in ("op", "noise", "ac")}
+    assert starts["op"] == [".nodeset v(outp)={vocm} v(outn)={vocm}"]
+    assert starts["noise"] == starts["op"] and starts["ac"] == starts["op"]
+
+
 def test_trim_range_bound_covers_the_sized_full_scale(sized_design):
     values = json.loads(sized_design.read_text())["values"]
     full_scale = max(corner["dac_full_scale_mv"] for corner in values.values()) * 1e-3

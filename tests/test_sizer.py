@@ -441,8 +441,8 @@ def test_sidewall_review_moves_gbw_as_the_sizer_predicts(sized_design, tmp_path)
 
 # Saturation margins against the schematic
 
-MARGIN_DEVICES = {"sink_cmfb": ("xm5b", "nfet"), "source": ("xm11", "pfet"), "cmfb_tail": ("xmc0", "pfet"),
-                  "cascode_n": ("xm7", "nfet"), "pair": ("xpair.xm1", "pfet")}
+# The devices nearest the rule, whose margins the sizer must predict within 20 mV
+NEAR_THE_RULE = ("sink", "sink_cmfb", "source", "cmfb_tail", "tail")
 
 
 @SIZED
@@ -451,17 +451,16 @@ def test_saturation_margins_agree_with_the_op_bench_at_tt(sized_design, spec_tab
     with build_lock():
         if not (ROOT / "build" / "fc_ota" / "fc_ota.spice").is_file():
             subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
-        lines = []
-        for group, (path, kind) in MARGIN_DEVICES.items():
-            device = f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
-            lines += benches.echo(f"margin_{group}", f"abs({device}[vds]) - abs({device}[vdsat])")
-        figures = benches.run(ROOT / "benches" / "op.sp", ROOT / "build" / "fc_ota" / "fc_ota.spice", extra=lines)
+        figures = benches.run(ROOT / "benches" / "op.sp", ROOT / "build" / "fc_ota" / "fc_ota.spice",
+                              extra=review.margin_probes())
         sizes = read_sizes(ROOT / "build" / "fc_ota" / "sizes.toml")
     target = read_target(TARGET, root=ROOT)
     tt = target.corners[0]
     predicted = predict.predict(sizes, target.bench, lookup.Kit([tt], spec_tables), tt, with_swing=False)["saturation_v"]
-    for group in MARGIN_DEVICES:
+    assert set(review.MARGIN_DEVICES) == set(predict.SATURATED)
+    for group in NEAR_THE_RULE:
         assert predicted[group] == pytest.approx(figures[f"margin_{group}"], abs=0.02), group
+        assert figures[f"margin_{group}"] >= 0.1, group
 
 
 def test_signoff_ac_without_a_figure_fails(tmp_path):

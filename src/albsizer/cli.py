@@ -100,6 +100,9 @@ def _review(args):
     if args.sidewall:
         print(review.sidewall(args.spec, args.sizes, corner_name=args.corner or "ss_hot", tables=args.tables), end="")
         return
+    if args.saturation:
+        print(review.saturation(args.spec, args.sizes, args.netlist, tables=args.tables), end="")
+        return
     print(review.report(args.netlist, read_spec(args.spec).limits, args.corner or "tt"), end="")
 
 
@@ -176,6 +179,8 @@ def main(argv=None):
     cases.add_argument("--corner", help="default tt, or ss_hot with --sidewall")
     cases.add_argument("--sidewall", action="store_true",
                        help="the ac bench with the sense lines' sidewall capacitance added, beside the sizer's figures")
+    cases.add_argument("--saturation", action="store_true",
+                       help="every saturated device's margin above VDSAT, predicted and from the op bench, at every corner")
     cases.add_argument("--sizes", default=SIZES)
     cases.add_argument("--tables", default="build/tables")
     cases.set_defaults(run=_review)

@@ -161,3 +161,62 @@ def sidewall(target_path, sizes_path, netlists="build/fc_ota", corner_name="ss_h
         lines.append(f"| {words} | {simulated[name]:.3f} | {predicted[name]['gbw']:.3f} | "
                      f"{predicted[name]['pm_common_mode']:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+# Saturation margins against the op bench
+
+MARGIN_DEVICES = {
+    "pair": ("xpair.xm1", "pfet"),
+    "tail": ("xmt", "pfet"),
+    "sink": ("xm5a", "nfet"),
+    "sink_cmfb": ("xm5b", "nfet"),
+    "cascode_n": ("xm7", "nfet"),
+    "cascode_p": ("xm9", "pfet"),
+    "source": ("xm11", "pfet"),
+    "mirror_vbp": ("xmb1", "nfet"),
+    "mirror_casn": ("xmb5", "pfet"),
+    "mirror_casp": ("xmb7", "nfet"),
+    "cmfb_tail": ("xmc0", "pfet"),
+    "cmfb_pair": ("xmc2", "pfet"),
+    "dac_units": ("xdac.xmn5", "pfet"),
+    "dac_feed": ("xdac.xmbn", "nfet"),
+}
+
+
+def margin_probes():
+    lines = []
+    for group, (path, kind) in MARGIN_DEVICES.items():
+        device = f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+        lines += benches.echo(f"margin_{group}", f"abs({device}[vds]) - abs({device}[vdsat])")
+    return lines
+
+
+def saturation(target_path, sizes_path, netlist, tables="build/tables"):
+    """Every saturated device's margin above VDSAT, predicted and from the op bench, at every corner."""
+    from .lookup import Kit
+    from .predict import SATURATED, predict
+    from .spec import read_sizes
+    from .target import read_target
+
+    target = read_target(target_path)
+    sizes = read_sizes(sizes_path)
+    kit_tables = Kit(target.corners, tables)
+    names = [corner.name for corner in target.corners]
+    lines = [f"{sizes_path}, {netlist}: predicted / op bench (V), MOS corners with nominal R and C",
+             "| Devices | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    rows = {group: [] for group in MARGIN_DEVICES}
+    least = None
+    for corner in target.corners:
+        where = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+        figures = benches.run(Path("benches") / "op.sp", netlist, where, extra=margin_probes())
+        predicted = predict(sizes, target.bench, kit_tables, corner, with_swing=False)["saturation_v"]
+        for group in MARGIN_DEVICES:
+            simulated = figures.get(f"margin_{group}")
+            if simulated is None:
+                raise FlowError(f"the op bench at {corner.name} printed no margin of {group}")
+            rows[group].append(f"{predicted[group]:.3f} / {simulated:.3f}")
+            if least is None or simulated < least[0]:
+                least = (simulated, group, corner.name)
+    lines += [f"| {SATURATED[group]} | " + " | ".join(cells) + " |" for group, cells in rows.items()]
+    lines.append(f"least in the op bench: {least[0]:.3f} V ({SATURATED[least[1]]} at {least[2]})")
+    return "\n".join(lines) + "\n"

@@ -47,7 +47,8 @@ CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `
 | Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches op, ac, noise and cm_sweep of benches/ on the schematic of fc_ota |
 | Schematic figure | `make schematic` (`albsizer schematic`) | doc/fc_ota_schematic.svg, drawn from build/fc_ota/fc_ota_core.spice |
 | Cross-checks | `make size-check`, `make gbw-check`, `make op-point` | the sizer's predictions at tt against the benches (part of `make`); the ac bench's GBW at tt against gm1 over the output capacitance; the operating point at tt as tables |
-| Review runs | `make cm-sweep`, `albsizer review [--corner NAME]` | the second review's cases on the schematic (doc/design_review.rst) |
+| Review runs | `make cm-sweep`, `albsizer review [--corner NAME]`, `albsizer review --sidewall` | the second review's cases on the schematic; gbw with the sense lines' sidewall capacitance added, beside the sizer's figures (doc/design_review.rst) |
+| Offset check | `albsizer offset-check [--samples N]` | the sizer's offset sigma against the spread of vos_mv over signoff's mismatch samples of the op bench at tt (100 by default) |
 | Figures by corner | `albsizer figures --source TEXT` | a table of a signoff run's spec/values.csv, one column a corner |
 
 `make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every port, device, model and net, and on w, l, nf and m (w, l and m of resistors and capacitors). If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.

@@ -20,24 +20,24 @@ The figure is drawn by `make schematic` (`albsizer schematic`) from build/fc_ota
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 V to 3.6 V; VSS is the substrate |
-| INP, INN | input | differential input, common mode 1.2 V in the benches |
+| INP, INN | input | differential input, common mode 1.2 V in the benches by default |
 | OUTP, OUTN | output | differential output; OUTP rises with INP |
-| VOCM | input | output common-mode reference, VDD/2 in every bench |
+| VOCM | input | output common-mode reference, VDD/2 in the benches by default |
 | IBIAS | input | 10 uA into the cell; the pin is the gate of every NMOS mirror |
 | TRIM6 to TRIM0 | input | trim code, TRIM6 the sign and TRIM5 to TRIM0 the magnitude, 3.3 V logic |
 | CMFB_OUT, CMFB_IN | inout | fc_ota_core only: error amplifier output and controlled-sink gates |
 
 ## How it works
 
-**Signal path.** The input pair M1, M2 (53.2/0.8 um a side, 25 uA each) folds into the NMOS sinks at FOLDN and FOLDP. NMOS cascodes M7, M8 carry the signal current to the outputs, where PMOS cascodes M9, M10 and PMOS sources M11, M12 load them from above. A rise of INP takes current from FOLDN, so more of the sink current flows through M7 and OUTN falls. The output resistance is the cascoded sinks and sources in parallel with the sense resistors, and the gain is gm1 times that, near 70 dB at tt.
+**Signal path.** The input pair M1, M2 (55.2/0.8 um a side, 27.5 uA each) folds into the NMOS sinks at FOLDN and FOLDP. NMOS cascodes M7, M8 carry the signal current to the outputs, where PMOS cascodes M9, M10 and PMOS sources M11, M12 load them from above. Both cascodes are wide-swing cascodes at gm/ID 18 (CASCODE_GMID in src/albsizer/search.py), so their saturation voltages stay under 80 mV at tt. The sizer keeps every saturated device at least 0.1 V above its VDSAT at every corner, and doc/sizer.md says how. A rise of INP takes current from FOLDN, so more of the sink current flows through M7 and OUTN falls. The output resistance is the cascoded sinks and sources in parallel with the sense resistors, and the gain is gm1 times that, near 66 dB at tt.
 
-**Sinks.** Each folding node has a fixed sink (M5A, 18 units of 2.97/8 um, gate on IBIAS) and a controlled sink (M5B, 3 units of 2.95/8 um, gate on CMFB_IN). The sinks carry the pair's 25 uA, the output branch's 25 uA and half the DAC current. They are long and run at gm/ID near 5, because their flicker noise is as large as the pair's at 100 kHz.
+**Sinks.** Each folding node has a fixed sink (M5A, 20 units of 2.98/8 um, gate on IBIAS, 50.5 uA) and a controlled sink (M5B, 3 units of 2.95/8 um, gate on CMFB_IN). The sinks carry the pair's 27.5 uA, the output branch's 27.5 uA and half the DAC current (2.37 uA), 57.4 uA in all. They are long and run at gm/ID near 5, because their flicker noise is as large as the pair's at 100 kHz.
 
-**Common-mode loop.** Two xhigh_po resistors of 0.35/2600 um (about 19 MOhm at tt) sum OUTP and OUTN into VCMS, and a MIM capacitor of 16 x 16 um bridges each of them so that the sense path stays fast. Because VCMS sits at the output common mode whatever the differential swing, the error amplifier never sees more than the common-mode error at its inputs. The error amplifier is a PMOS pair MC1, MC2 in its own well on CTAIL, fed by 15 uA from MC0 and loaded by the NMOS diodes MC3, MC4. MC4 is CMFB_OUT, and its current is mirrored 1:1 into M5B and M6B. When the output common mode rises, MC2 takes more current, M5B and M6B sink more and pull the outputs down. CMFB_OUT is a diode node, so the loop has only the output poles as dominant poles and no gain node at the controlled-sink gates.
+**Common-mode loop.** Two xhigh_po resistors of 0.35/1000 um (7.3 MOhm at tt) sum OUTP and OUTN into VCMS, and a MIM capacitor of 20 x 20 um bridges each of them so that the sense path stays fast. Because VCMS sits at the output common mode whatever the differential swing, the error amplifier never sees more than the common-mode error at its inputs. The error amplifier is a PMOS pair MC1, MC2 in its own well on CTAIL, fed by 15 uA from MC0 and loaded by the NMOS diodes MC3, MC4. MC4 is CMFB_OUT, and its current is mirrored 1:1 into M5B and M6B. When the output common mode rises, MC2 takes more current, M5B and M6B sink more and pull the outputs down. CMFB_OUT is a diode node, so the loop has only the output poles as dominant poles and no gain node at the controlled-sink gates.
 
-**Bias.** IBIAS flows into the diode MB0 (4 units of 2.95/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (3.25/8 um, fed 10 uA by MB5) sets VCASN and MB6 (9.45/8 um, fed 10 uA by MB7) sets VCASP. At tt they hold the folding nodes 0.15 V and the source drains 0.10 V above the saturation voltages of the sinks and sources (operating point below).
+**Bias.** IBIAS flows into the diode MB0 (4 units of 2.95/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (4.55/8 um, fed 10 uA by MB5) sets VCASN and MB6 (18.1/8 um in two fingers, fed 10 uA by MB7) sets VCASP. At tt the sizer places the folding nodes 0.145 V and the source drains 0.113 V above the saturation voltages of the sinks and sources (build/fc_ota/design.json). The op bench reads 0.142 V at M5A and 0.098 V at M11 (operating point below).
 
-**Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 2.2 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 35 nA, 4.4 uA.
+**Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 2.37 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 37.7 nA, 4.75 uA, which is 13.3 mV at the input at tt.
 
 ## Sizes
 
@@ -45,69 +45,69 @@ The sizes come from build/fc_ota/sizes.toml, which `make size` (`albsizer size`,
 
 | Group | Devices | W/L (um) | nf | m |
 |---|---|---|---|---|
-| pair | M1, M2 (units), dummies | 26.6/0.8 | 4 | 2 a side, 4 dummies |
-| tail | MT | 4/4 | 1 | 20 |
-| sink | M5A, M6A | 2.97/8 | 1 | 18 |
+| pair | M1, M2 (units), dummies | 27.6/0.8 | 4 | 2 a side, 4 dummies |
+| tail | MT | 5.4/4 | 1 | 22 |
+| sink | M5A, M6A | 2.98/8 | 1 | 20 |
 | sink_cmfb | M5B, M6B | 2.95/8 | 1 | 3 |
-| cascode_n | M7, M8 | 18.7/1 | 2 | 1 |
-| cascode_p | M9, M10 | 28.6/1 | 4 | 1 |
-| source | M11, M12 | 4/4 | 1 | 10 |
+| cascode_n | M7, M8 | 128.1/1 | 14 | 1 |
+| cascode_p | M9, M10 | 298.5/1 | 30 | 1 |
+| source | M11, M12 | 5.4/4 | 1 | 11 |
 | bias_ref | MB0 | 2.95/8 | 1 | 4 |
 | bias_mirror_n | MB1, MB7 | 2.95/8 | 1 | 4 |
-| bias_diode_p | MB2 | 4/4 | 1 | 4 |
-| bias_mirror_p | MB5 | 4/4 | 1 | 4 |
-| bias_casn | MB4 | 3.25/8 | 1 | 1 |
-| bias_casp | MB6 | 9.45/8 | 1 | 1 |
-| sense_res | RSP, RSN | 0.35/2600 | | 1 |
-| sense_cap | CSP, CSN | 16/16 | | 1 |
-| cmfb_tail | MC0 | 4/4 | 1 | 6 |
+| bias_diode_p | MB2 | 5.4/4 | 1 | 4 |
+| bias_mirror_p | MB5 | 5.4/4 | 1 | 4 |
+| bias_casn | MB4 | 4.55/8 | 1 | 1 |
+| bias_casp | MB6 | 18.1/8 | 2 | 1 |
+| sense_res | RSP, RSN | 0.35/1000 | | 1 |
+| sense_cap | CSP, CSN | 20/20 | | 1 |
+| cmfb_tail | MC0 | 5.4/4 | 1 | 6 |
 | cmfb_pair | MC1, MC2 | 28.4/1 | 4 | 1 |
 | cmfb_load | MC3, MC4 | 2.95/8 | 1 | 3 |
-| dac | unit halves, bias line | 1/8 units, 63-unit diode, 2.6/8 feed | | |
+| dac | unit halves, bias line | 1/8 units, 63-unit diode, 2.8/8 feed | | |
 
 The netlists are written twice, by the Hdl21 generators in hdl/ and by the Jinja2 templates in templates/, and `make netlist` compares them device by device. sky130-hdl21's resistor and MIM primitives take no w and no m, so hdl/fc_ota_core.py declares the two kit subcircuits itself. ngspice ignores m on the xhigh_po resistor, so the sizes file allows only one resistor a side.
 
 ## Operating point at tt
 
-Printed by `make op-point` (`albsizer op`) on the schematic of commit be805ad, from the op bench at code 0111111.
+Printed by `albsizer op` (`make op-point`) on the schematic in build/fc_ota of commit 67275cb, from the op bench at code 0000000.
 
 | Node | Voltage (V) |
 |---|---|
-| FOLDN | 0.452 |
-| TAIL | 2.279 |
-| VCASN | 1.540 |
-| SRCN | 2.871 |
-| VCASP | 1.555 |
-| VBP | 1.928 |
+| FOLDN | 0.444 |
+| TAIL | 2.284 |
+| VCASN | 1.411 |
+| SRCN | 2.918 |
+| VCASP | 1.770 |
+| VBP | 1.976 |
 | IBIAS | 1.174 |
-| VCMS | 1.657 |
-| CTAIL | 2.747 |
-| CMFB | 1.181 |
-| OUTP | 1.657 |
-| OUTN | 1.657 |
+| VCMS | 1.659 |
+| CTAIL | 2.748 |
+| CMFB | 1.184 |
+| OUTP | 1.659 |
+| OUTN | 1.659 |
 
 | Device | ID (uA) | gm/ID (1/V) | abs VDS (V) | Vdsat (V) |
 |---|---|---|---|---|
-| M1 input | 24.98 | 13.4 | 1.826 | 0.113 |
-| MT tail | 49.97 | 5.1 | 1.020 | 0.330 |
-| M5A sink | 44.20 | 4.9 | 0.452 | 0.302 |
-| M5B controlled sink | 7.58 | 4.8 | 0.452 | 0.307 |
-| M7 NMOS cascode | 24.43 | 12.4 | 1.204 | 0.136 |
-| M9 PMOS cascode | 24.43 | 10.2 | 1.214 | 0.184 |
-| M11 source | 24.43 | 5.0 | 0.428 | 0.330 |
-| MC0 CMFB tail | 14.78 | 5.0 | 0.552 | 0.330 |
-| MC2 error amplifier | 7.78 | 15.0 | 1.566 | 0.108 |
-| MC4 CMFB_OUT diode | 7.78 | 4.9 | 1.181 | 0.307 |
+| M1 input | 27.50 | 13.2 | 1.839 | 0.116 |
+| MT tail | 55.01 | 6.0 | 1.016 | 0.283 |
+| M5A sink | 49.22 | 4.9 | 0.444 | 0.302 |
+| M5B controlled sink | 7.66 | 4.7 | 0.444 | 0.309 |
+| M7 NMOS cascode | 26.82 | 19.0 | 1.214 | 0.072 |
+| M9 PMOS cascode | 26.82 | 18.9 | 1.260 | 0.078 |
+| M11 source | 26.82 | 6.0 | 0.381 | 0.283 |
+| MC0 CMFB tail | 14.80 | 6.0 | 0.552 | 0.283 |
+| MC2 error amplifier | 7.87 | 15.0 | 1.564 | 0.109 |
+| MC4 CMFB_OUT diode | 7.87 | 4.8 | 1.183 | 0.309 |
 
-The supply current is 160.8 uA, of which 10 uA is the reference.
+The supply current is 171.2 uA (the larger of the two full-scale codes), of which 10 uA is the reference.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut with 2 pF on each output, VOCM at VDD/2, the inputs at 1.2 V and 10 uA into IBIAS from VDD. signoff supplies the models, the corner and the cell netlists.
+Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut, with a load on each output and the reference current into IBIAS from VDD. The bench conditions are .params whose defaults are the default target's: the load cload (2 pF), the reference iref (10 uA), the input common mode vcmi (1.2 V) and VOCM vocm (VDD/2). op, ac and noise also take the trim range vin_max (20 mV, see the bounds below). A corner's params override the defaults, because signoff places its .param lines after the deck's, and the limits file that `albsizer size` writes for a target sets them at every corner. signoff supplies the models, the corner and the cell netlists.
 
 | Bench | Prints | How the DC point is held |
 |---|---|---|
-| op | idd_ua, vcm_error_mv: the larger of codes 0111111 and 1111111 | servo: an ideal source of gain 10^4 drives the differential input from the differential output |
+| op | idd_ua, vcm_error_mv: the larger of codes 0111111 and 1111111. vos_mv: the servo's differential input v(INP) - v(INN) at code 0000000, which op runs first, in mV with its sign. This is the untrimmed offset that `albsizer offset-check` reads | servo: an ideal source of gain 10^4 drives the differential input from the differential output |
 | ac | gain_db at 10 Hz, gbw_mhz where the differential gain crosses 0 dB, at code 0000000 | the same servo through a noiseless low-pass near 1e-10 Hz, open at every measured frequency |
 | noise | vn_nv, differential input noise at 100 kHz, the larger of codes 0111111 and 1111111 | as ac; the low-pass uses a G element as its resistor, which has no noise |
 | cm_sweep | cm_shift_max_mv, the largest change of the output common mode from its value at zero output while the differential output swings from -2 V to +2 V | open loop: a 15 ms input ramp from 0 to +10 mV and on to -10 mV, slow enough to be static |
@@ -116,18 +116,18 @@ cm_sweep was first written as a DC sweep, but ngspice returned a non-converged p
 
 ### A linear operating point
 
-op, ac and noise give their figures only from a linear operating point. After every operating point (both codes in op and noise) the deck reads four quantities and holds them against bounds that it sets as parameters. If one is out of bounds, the deck prints a single line that starts with "no figure" and names it, and prints no figure, so signoff fails the row.
+op, ac and noise give their figures only from a linear operating point. After every operating point (all three codes in op, both in noise) the deck reads four quantities and holds them against bounds that it sets as parameters. If one is out of bounds, the deck prints a single line that starts with "no figure" and names it, and prints no figure, so signoff fails the row.
 
 | Quantity | Bound (parameter) | Reason |
 |---|---|---|
 | differential output | at most 5 mV either way (vdiff_max) | the plan's check, kept although the servo alone always meets it |
-| servo's differential input, v(INP) - v(INN) | at most 20 mV either way (vin_max) | the trim range at the input, that is the DAC's full scale over gm1 at the default design's worst corner (16.3 mV at ss_hot) with about 20 % margin |
+| servo's differential input, v(INP) - v(INN) | at most 20 mV either way (vin_max) | the trim range at the input, that is the DAC's full scale over gm1 at the default design's worst corner (16.2 mV at ss_hot) with about 20 % margin |
 | output common mode minus VOCM | at most 0.1 V either way (vcm_max) | ten times the cm_error limit; past it the common-mode loop no longer holds the outputs |
 | each output | from 0.6 V (vout_min) to VDD - 0.5 V (vout_top) | the headroom of the output stack in the plan |
 
 The check runs in this order and reports the first bound that fails. The bounds, their sources and the check are the same lines in all three decks, and the trim bench will take them over. With the servo in place the outputs stay within the common-mode bound of VOCM, so the swing range only fails together with one of the other two.
 
-The differential output within 5 mV of zero was the only check before, and alone it could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The decks of commit c85417b print no figure there. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (52 to 77 mV across the inputs). A current of 95 % of the DAC's full magnitude (2.09 uA taken from FOLDP into FOLDN) makes the servo hold 12.5 mV at tt, and every figure is still printed. These runs are ours, on the schematic of the default design.
+The differential output within 5 mV of zero was the only check before, and alone it could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The decks of commit c85417b print no figure there. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (48 to 70 mV across the inputs in the signoff run on the schematic of commit 67275cb). A current of 95 % of the DAC's full magnitude (2.25 uA taken from FOLDP into FOLDN) makes the servo hold 12.5 mV at tt in our run on the schematic of commit 67275cb, and op, noise and ac still print every figure. Every run here is ours, on the schematic of the default design of its commit.
 
 A start-up bench can't carry this servo. In our run at tt with the decks of commit bc11da4, a 10 us supply ramp with the servo of op in place stopped at 5.9 us with "Timestep too small" (ngspice named a body node of the DAC's bias line), so the start-up bench will hold its inputs without it.
 
@@ -137,26 +137,31 @@ cm_sweep holds our own row cm_tracking (at most 10 mV) in signoff/fc_ota.toml. I
 
 Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
 
-Figures of the signoff run on the schematic of commit be805ad. The signoff run on commit c85417b, with the bounded benches, gave the same figures.
+Figures of the signoff run on the schematic of commit 67275cb.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | dB | 70.16 | 67.85 | 71.18 | 67.44 | 71.51 | schematic |
-| gbw | MHz | 19.93 | 15.7 | 24.42 | 16.24 | 23.49 | schematic |
-| input_noise | nV/rtHz | 17.32 | 21.16 | 14.85 | 21.26 | 14.78 | schematic |
-| supply_current | uA | 160.8 | 160.2 | 161.3 | 160.1 | 161.3 | schematic |
-| cm_error | mV | 7.132 | 1.877 | 12.62 | 5.562 | 18.4 | schematic |
-| cm_tracking | mV | 0.1891 | 6.945 | 0.03596 | 7.448 | 0.0713 | schematic |
+| dc_gain | dB | 65.95 | 64.81 | 66.33 | 64 | 67.13 | schematic |
+| gbw | MHz | 18.77 | 14.69 | 23.17 | 15.27 | 22.22 | schematic |
+| input_noise | nV/rtHz | 16.88 | 20.62 | 14.49 | 20.73 | 14.39 | schematic |
+| supply_current | uA | 171.3 | 170.8 | 171.8 | 170.7 | 171.8 | schematic |
+| cm_error | mV | 9.085 | 0.3081 | 14.64 | 4.788 | 22.12 | schematic |
+| cm_tracking | mV | 0.1531 | 7.075 | 0.04472 | 8.18 | 0.07578 | schematic |
 
-The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row but cm_error is met on the schematic at all five corners. cm_error misses at ff_cold and fs_cold. The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason.
+The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row but cm_error is met on the schematic at all five corners, and cm_tracking is at worst 8.2 mV at sf_hot. cm_error misses at ff_cold (14.6 mV) and fs_cold (22.1 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason.
 
-The kit's model of the sense resistor puts the line's capacitance to the substrate (its area term, about 81 fF for 2600 um at typical C) half at each end, so the schematic already carries it. Magic extracts no parasitics of resistor layers, so extraction adds only the wiring.
+signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area capacitance to the substrate, half at each end. For the 0.35/1000 um lines that is 31.2 fF a line at tt, 15.6 fF at each end (40.5 fF for a 2600 um line). The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c files of libs.tech/ngspice) adds a sidewall term and gives 138.5 fF a line at tt, 69.3 fF at each end (179.6 fF for a 2600 um line). Magic extracts no parasitics of resistor layers, so no signoff step sees the sidewall term. The sizer counts the larger figure (doc/sizer.md), and `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines. Our run on the schematic of commit 67275cb at ss_hot, where a line has 38.6 fF in the combined models and 161.2 fF with the sidewall term, gave:
 
-The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). With the pair at half width the worst input noise is 27.62 nV/rtHz at sf_hot, which the input_noise entry catches, and the worst GBW is 12.78 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
+| Sense lines | gbw simulated (MHz) | gbw predicted (MHz) | pm_common_mode predicted (deg) |
+|---|---|---|---|
+| combined models | 14.69 | 14.60 | 69.4 |
+| with the sidewall term | 14.41 | 14.33 | 71.1 |
+
+The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). In the signoff run on commit 67275cb the pair at half width gives a worst input noise of 27.05 nV/rtHz at sf_hot, which the input_noise entry catches, and a worst GBW of 11.87 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
 
 ## Cross-checks
 
-`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On commit be805ad it read gm1 = 335.7 uS, 2000 fF of load, 524.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 40.5 fF of sense line at the output end and 19.0 fF of M8 and M10 drains, which gives 20.68 MHz by hand against 19.91 MHz from the bench (ratio 0.963). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md).
+`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On the schematic of commit 67275cb it read gm1 = 363.9 uS, 2000 fF of load, 815.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 15.6 fF of sense line at the output end and 169.1 fF of M8 and M10 drains, which gives 19.31 MHz by hand against 18.77 MHz from the bench (ratio 0.972). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md). On commit 67275cb it gave gm1 358.1 against 363.9 uS, gbw 18.27 against 18.77 MHz, input_noise 17.29 against 16.88 nV/rtHz and supply_current 172.1 against 171.2 uA.
 
 ## Open items
 
