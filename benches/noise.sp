@@ -7,7 +7,7 @@
 
 * Bounds of a linear operating point. The differential output stays within vdiff_max of zero, as
 * the plan asks. vin_max is the trim range at the input: the DAC's full scale referred to the input
-* at the default design's worst corner (16.3 mV at ss_hot) with about 20 % margin. The swing range
+* at the default design's worst corner (16.2 mV at ss_hot) with about 20 % margin. The swing range
 * is the plan's headroom, 0.6 V up to VDD - 0.5 V. The limits file that albsizer size writes for
 * another target sets vin_max from the full scale of the design sized for it.
 .param vdiff_max = 5m vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5

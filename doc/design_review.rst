@@ -286,7 +286,7 @@ samples of a single device of each type.
 
 ``albsizer offset-check`` runs the op bench's mismatch samples at tt under signoff and fails when the
 simulated sigma of vos_mv lies outside 1 +/- 0.2 times the prediction, because 100 samples know a
-standard deviation to about 7 %. On the schematic of commit 67275cb with 100 samples it gave:
+standard deviation to about 7 %. On the schematic of commit 2323832 with 100 samples it gave:
 
 .. list-table::
    :header-rows: 1
@@ -297,23 +297,23 @@ standard deviation to about 7 %. On the schematic of commit 67275cb with 100 sam
    * - pair
      - 2.554
    * - sinks
-     - 0.367
+     - 0.369
    * - controlled sinks
-     - 0.136
+     - 0.139
    * - sources
-     - 0.500
+     - 0.501
    * - DAC unit halves
-     - 0.064
+     - 0.063
    * - NMOS cascodes
-     - 0.030
+     - 0.026
    * - PMOS cascodes
-     - 0.007
+     - 0.006
    * - all
-     - 2.632
-   * - simulated, 100 samples (mean -0.228 mV)
-     - 3.065
+     - 2.633
+   * - simulated, 100 samples (mean -0.227 mV)
+     - 3.067
 
-The ratio is 1.164, inside the tolerance. The same 100 samples ran on the earlier sizing of commit
+The ratio is 1.165, inside the tolerance. The same 100 samples ran on the earlier sizing of commit
 6ef45d9 (with the changes of 67275cb in the working tree, cascodes at gm/ID 12 and 10) and gave
 3.120 mV against 2.683 mV predicted (2.681 mV from the threshold of the pair, sinks and sources
 alone). In our own run of those sample decks, with the delvto of every device printed, a
@@ -345,12 +345,13 @@ Sense-line sidewall capacitance
 signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area
 capacitance, half at each end. The kit's reference model of the same device (res_xhigh_po__base in
 libs.ref, with the r+c corner files of libs.tech/ngspice) adds a sidewall term, about three times
-the area term for a 0.35 um line: 179.5 fF against 40.5 fF at each end of a 2600 um line at tt.
+the area term for a 0.35 um line: 179.6 fF against 40.5 fF at each end of a 2600 um line at tt.
 Magic extracts no parasitics of resistor layers, so no signoff step sees the difference. The sizer
 counts the larger figure in gbw, both loops and the size of the MIM bridge, and
 ``albsizer review --sidewall`` runs the ac bench through signoff with the difference added at both
-ends of both lines (one share at each output, two at VCMS). On the schematic of commit 67275cb at
-ss_hot (1000 um lines, 38.6 fF at each end in the combined models, 161.2 fF with the sidewall term):
+ends of both lines (one share at each output, two at VCMS). On the schematic of commit 2323832 at
+ss_hot (1000 um lines of 38.6 fF in the combined models and 161.2 fF with the sidewall term, half
+of it at each end):
 
 .. list-table::
    :header-rows: 1
@@ -361,13 +362,13 @@ ss_hot (1000 um lines, 38.6 fF at each end in the combined models, 161.2 fF with
      - gbw predicted (MHz)
      - pm_common_mode predicted (deg)
    * - combined models
-     - 14.693
-     - 14.603
-     - 69.42
+     - 14.737
+     - 14.602
+     - 69.70
    * - with the sidewall term
-     - 14.408
-     - 14.328
-     - 71.06
+     - 14.450
+     - 14.326
+     - 71.32
 
 pm_common_mode has no loop probe yet (the loop-probe issue), so it stands here as the sizer's
 prediction. More load at the outputs lowers the common-mode crossover, which is why its margin

@@ -423,14 +423,20 @@ def test_sidewall_deck_needs_the_instance():
     assert "csidewallp OUTP 0 1.5e-13" in text and "csidewallcm xdut.xcore.vcms 0 3e-13" in text
 
 
-@SIZED
-def test_sidewall_review_moves_gbw_as_the_sizer_predicts(sized_design, tmp_path):
-    need("signoff")
+@pytest.fixture(scope="module")
+def default_netlist(sized_design):
+    """build/fc_ota/fc_ota.spice of the default design, written with make when it is missing."""
+    netlist = sized_design.parent / "fc_ota.spice"
     with build_lock():
-        if not (ROOT / "build" / "fc_ota" / "fc_ota.spice").is_file():
+        if not netlist.is_file():
             subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
-        text = review.sidewall(TARGET, ROOT / "build" / "fc_ota" / "sizes.toml", tables=ROOT / "build" / "tables",
-                               out=tmp_path)
+    return netlist
+
+
+@SIZED
+def test_sidewall_review_moves_gbw_as_the_sizer_predicts(default_netlist, tmp_path):
+    need("signoff")
+    text = review.sidewall(TARGET, default_netlist.parent / "sizes.toml", tables=ROOT / "build" / "tables", out=tmp_path)
     rows = [line.split("|") for line in text.splitlines() if line.startswith("| signoff") or line.startswith("| with")]
     (_, _, simulated_model, predicted_model, _, _), (_, _, simulated_wall, predicted_wall, _, _) = rows
     simulated = float(simulated_wall) / float(simulated_model)
@@ -446,14 +452,10 @@ NEAR_THE_RULE = ("sink", "sink_cmfb", "source", "cmfb_tail", "tail")
 
 
 @SIZED
-def test_saturation_margins_agree_with_the_op_bench_at_tt(sized_design, spec_tables):
+def test_saturation_margins_agree_with_the_op_bench_at_tt(default_netlist, spec_tables):
     need("ngspice")
-    with build_lock():
-        if not (ROOT / "build" / "fc_ota" / "fc_ota.spice").is_file():
-            subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
-        figures = benches.run(ROOT / "benches" / "op.sp", ROOT / "build" / "fc_ota" / "fc_ota.spice",
-                              extra=review.margin_probes())
-        sizes = read_sizes(ROOT / "build" / "fc_ota" / "sizes.toml")
+    figures = benches.run(ROOT / "benches" / "op.sp", default_netlist, extra=review.margin_probes())
+    sizes = read_sizes(default_netlist.parent / "sizes.toml")
     target = read_target(TARGET, root=ROOT)
     tt = target.corners[0]
     predicted = predict.predict(sizes, target.bench, lookup.Kit([tt], spec_tables), tt, with_swing=False)["saturation_v"]

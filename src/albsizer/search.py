@@ -29,7 +29,7 @@ CASCODE_L = 1.0
 CASCODE_GMID = {NFET: 18.0, PFET: 18.0}
 DIODE_LENGTHS = (8.0, 4.0, 2.0, 1.0)
 SATURATION_MARGIN = 0.1        # every saturated device above its VDSAT, worst corner
-# The op bench puts the sinks and sources up to 15 mV nearer saturation than the tables do, so the
+# The op bench puts the sinks and sources up to 22 mV nearer saturation than the tables do, so the
 # cascode bias aims 10 mV above the rule. More would cost the swing that cm_tracking needs at 3.0 V.
 SATURATION_ALLOWANCE = 0.01
 CMFB_L = 1.0

@@ -31,11 +31,11 @@ The figure is drawn by `make schematic` (`albsizer schematic`) from build/fc_ota
 
 **Signal path.** The input pair M1, M2 (55.2/0.8 um a side, 27.5 uA each) folds into the NMOS sinks at FOLDN and FOLDP. NMOS cascodes M7, M8 carry the signal current to the outputs, where PMOS cascodes M9, M10 and PMOS sources M11, M12 load them from above. Both cascodes are wide-swing cascodes at gm/ID 18 (CASCODE_GMID in src/albsizer/search.py), so their saturation voltages stay under 80 mV at tt. The sizer keeps every saturated device at least 0.1 V above its VDSAT at every corner, and doc/sizer.md says how. A rise of INP takes current from FOLDN, so more of the sink current flows through M7 and OUTN falls. The output resistance is the cascoded sinks and sources in parallel with the sense resistors, and the gain is gm1 times that, near 66 dB at tt.
 
-**Sinks.** Each folding node has a fixed sink (M5A, 20 units of 2.98/8 um, gate on IBIAS, 50.5 uA) and a controlled sink (M5B, 3 units of 2.95/8 um, gate on CMFB_IN). The sinks carry the pair's 27.5 uA, the output branch's 27.5 uA and half the DAC current (2.37 uA), 57.4 uA in all. They are long and run at gm/ID near 5, because their flicker noise is as large as the pair's at 100 kHz.
+**Sinks.** Each folding node has a fixed sink (M5A, 20 units of 2.98/8 um, gate on IBIAS, 50.5 uA) and a controlled sink (M5B, 3 units of 2.95/8 um, gate on CMFB_IN). The sinks carry the pair's 27.5 uA, the output branch's 27.5 uA and half the DAC current (2.37 uA), 57.4 uA in all. M5B takes whatever the fixed sink leaves over (7.52 uA in the op bench at tt), and the sizer works out that remainder at each corner from the mirrors before it checks M5B's saturation margin. The sinks are long and run at gm/ID near 5, because their flicker noise is as large as the pair's at 100 kHz.
 
 **Common-mode loop.** Two xhigh_po resistors of 0.35/1000 um (7.3 MOhm at tt) sum OUTP and OUTN into VCMS, and a MIM capacitor of 20 x 20 um bridges each of them so that the sense path stays fast. Because VCMS sits at the output common mode whatever the differential swing, the error amplifier never sees more than the common-mode error at its inputs. The error amplifier is a PMOS pair MC1, MC2 in its own well on CTAIL, fed by 15 uA from MC0 and loaded by the NMOS diodes MC3, MC4. MC4 is CMFB_OUT, and its current is mirrored 1:1 into M5B and M6B. When the output common mode rises, MC2 takes more current, M5B and M6B sink more and pull the outputs down. CMFB_OUT is a diode node, so the loop has only the output poles as dominant poles and no gain node at the controlled-sink gates.
 
-**Bias.** IBIAS flows into the diode MB0 (4 units of 2.95/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (4.55/8 um, fed 10 uA by MB5) sets VCASN and MB6 (18.1/8 um in two fingers, fed 10 uA by MB7) sets VCASP. At tt the sizer places the folding nodes 0.145 V and the source drains 0.113 V above the saturation voltages of the sinks and sources (build/fc_ota/design.json). The op bench reads 0.142 V at M5A and 0.098 V at M11 (operating point below).
+**Bias.** IBIAS flows into the diode MB0 (4 units of 2.95/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (4.15/8 um, fed 10 uA by MB5) sets VCASN and MB6 (17.2/8 um in two fingers, fed 10 uA by MB7) sets VCASP. At tt the sizer places the folding nodes 0.167 V and the source drains 0.123 V above the saturation voltages of the sinks and sources (build/fc_ota/design.json). The op bench reads 0.167 V at M5A and 0.109 V at M11 (see the saturation margins below).
 
 **Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 2.37 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 37.7 nA, 4.75 uA, which is 13.3 mV at the input at tt.
 
@@ -56,8 +56,8 @@ The sizes come from build/fc_ota/sizes.toml, which `make size` (`albsizer size`,
 | bias_mirror_n | MB1, MB7 | 2.95/8 | 1 | 4 |
 | bias_diode_p | MB2 | 5.4/4 | 1 | 4 |
 | bias_mirror_p | MB5 | 5.4/4 | 1 | 4 |
-| bias_casn | MB4 | 4.55/8 | 1 | 1 |
-| bias_casp | MB6 | 18.1/8 | 2 | 1 |
+| bias_casn | MB4 | 4.15/8 | 1 | 1 |
+| bias_casp | MB6 | 17.2/8 | 2 | 1 |
 | sense_res | RSP, RSN | 0.35/1000 | | 1 |
 | sense_cap | CSP, CSN | 20/20 | | 1 |
 | cmfb_tail | MC0 | 5.4/4 | 1 | 6 |
@@ -69,37 +69,60 @@ The netlists are written twice, by the Hdl21 generators in hdl/ and by the Jinja
 
 ## Operating point at tt
 
-Printed by `albsizer op` (`make op-point`) on the schematic in build/fc_ota of commit 67275cb, from the op bench at code 0000000.
+Printed by `albsizer op` (`make op-point`) on the schematic in build/fc_ota of commit 2323832, from the op bench at code 0000000.
 
 | Node | Voltage (V) |
 |---|---|
-| FOLDN | 0.444 |
+| FOLDN | 0.469 |
 | TAIL | 2.284 |
-| VCASN | 1.411 |
-| SRCN | 2.918 |
-| VCASP | 1.770 |
+| VCASN | 1.443 |
+| SRCN | 2.907 |
+| VCASP | 1.756 |
 | VBP | 1.976 |
 | IBIAS | 1.174 |
-| VCMS | 1.659 |
-| CTAIL | 2.748 |
-| CMFB | 1.184 |
-| OUTP | 1.659 |
-| OUTN | 1.659 |
+| VCMS | 1.655 |
+| CTAIL | 2.746 |
+| CMFB | 1.179 |
+| OUTP | 1.655 |
+| OUTN | 1.655 |
 
 | Device | ID (uA) | gm/ID (1/V) | abs VDS (V) | Vdsat (V) |
 |---|---|---|---|---|
-| M1 input | 27.50 | 13.2 | 1.839 | 0.116 |
+| M1 input | 27.50 | 13.2 | 1.815 | 0.116 |
 | MT tail | 55.01 | 6.0 | 1.016 | 0.283 |
-| M5A sink | 49.22 | 4.9 | 0.444 | 0.302 |
-| M5B controlled sink | 7.66 | 4.7 | 0.444 | 0.309 |
-| M7 NMOS cascode | 26.82 | 19.0 | 1.214 | 0.072 |
-| M9 PMOS cascode | 26.82 | 18.9 | 1.260 | 0.078 |
-| M11 source | 26.82 | 6.0 | 0.381 | 0.283 |
-| MC0 CMFB tail | 14.80 | 6.0 | 0.552 | 0.283 |
-| MC2 error amplifier | 7.87 | 15.0 | 1.564 | 0.109 |
-| MC4 CMFB_OUT diode | 7.87 | 4.8 | 1.183 | 0.309 |
+| M5A sink | 49.39 | 4.9 | 0.469 | 0.302 |
+| M5B controlled sink | 7.52 | 4.8 | 0.469 | 0.306 |
+| M7 NMOS cascode | 26.86 | 19.1 | 1.186 | 0.072 |
+| M9 PMOS cascode | 26.86 | 18.9 | 1.252 | 0.078 |
+| M11 source | 26.86 | 6.0 | 0.392 | 0.283 |
+| MC0 CMFB tail | 14.80 | 6.0 | 0.553 | 0.283 |
+| MC2 error amplifier | 7.70 | 15.1 | 1.567 | 0.108 |
+| MC4 CMFB_OUT diode | 7.70 | 4.9 | 1.179 | 0.306 |
 
-The supply current is 171.2 uA (the larger of the two full-scale codes), of which 10 uA is the reference.
+The supply current in this run is 171.3 uA (the larger of the two full-scale codes), of which 10 uA is the reference.
+
+### Saturation margins
+
+`albsizer review --saturation` prints the margin above VDSAT of every saturated device at all five corners, once as the sizer predicts it and once as the op bench reads it. The corners are the MOS corners with nominal R and C. Our run on the schematic of commit 2323832 gave (predicted / op bench, in V):
+
+| Devices | tt | ss_hot | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| M1 M2 | 1.698 / 1.698 | 1.437 / 1.433 | 1.854 / 1.863 | 1.449 / 1.452 | 1.844 / 1.847 |
+| MT | 0.737 / 0.733 | 0.487 / 0.483 | 1.023 / 1.020 | 0.442 / 0.441 | 1.067 / 1.062 |
+| M5A M6A | 0.167 / 0.167 | 0.201 / 0.201 | 0.157 / 0.149 | 0.236 / 0.231 | 0.122 / 0.120 |
+| M5B M6B | 0.174 / 0.163 | 0.222 / 0.209 | 0.161 / 0.139 | 0.262 / 0.243 | 0.117 / 0.104 |
+| M7 M8 | 1.115 / 1.114 | 0.824 / 0.812 | 1.350 / 1.364 | 0.793 / 0.785 | 1.382 / 1.396 |
+| M9 M10 | 1.166 / 1.174 | 0.919 / 0.932 | 1.392 / 1.392 | 0.920 / 0.937 | 1.389 / 1.386 |
+| M11 M12 | 0.123 / 0.109 | 0.134 / 0.125 | 0.112 / 0.101 | 0.133 / 0.125 | 0.115 / 0.101 |
+| MB1 | 1.675 / 1.674 | 1.357 / 1.354 | 2.003 / 2.005 | 1.319 / 1.319 | 2.045 / 2.044 |
+| MB5 | 1.589 / 1.573 | 1.160 / 1.141 | 1.990 / 1.976 | 1.230 / 1.217 | 1.924 / 1.905 |
+| MB7 | 1.458 / 1.454 | 1.113 / 1.105 | 1.812 / 1.809 | 1.074 / 1.068 | 1.853 / 1.849 |
+| MC0 | 0.282 / 0.270 | 0.188 / 0.182 | 0.412 / 0.399 | 0.145 / 0.143 | 0.457 / 0.438 |
+| MC1 MC2 | 1.485 / 1.460 | 1.205 / 1.180 | 1.721 / 1.695 | 1.316 / 1.304 | 1.613 / 1.574 |
+| DAC units | 2.710 / 2.702 | 2.265 / 2.249 | 3.100 / 3.105 | 2.233 / 2.227 | 3.133 / 3.130 |
+| MBN | 1.867 / 1.937 | 1.589 / 1.650 | 2.165 / 2.240 | 1.552 / 1.619 | 2.205 / 2.275 |
+
+The least margin in the op bench is 0.101 V, at M11 and M12 at ff_cold, against the sizer's rule of 0.1 V. The sizer aims 10 mV above the rule (SATURATION_ALLOWANCE in src/albsizer/search.py), because the op bench puts the sinks and sources nearer saturation than the tables do. In this run M5A and M11 sit at most 14 mV nearer than predicted. M5B sits up to 22 mV nearer (at ff_cold), but its least margin is still 0.104 V.
 
 ## Benches
 
@@ -111,6 +134,8 @@ Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut
 | ac | gain_db at 10 Hz, gbw_mhz where the differential gain crosses 0 dB, at code 0000000 | the same servo through a noiseless low-pass near 1e-10 Hz, open at every measured frequency |
 | noise | vn_nv, differential input noise at 100 kHz, the larger of codes 0111111 and 1111111 | as ac; the low-pass uses a G element as its resistor, which has no noise |
 | cm_sweep | cm_shift_max_mv, the largest change of the output common mode from its value at zero output while the differential output swings from -2 V to +2 V | open loop: a 15 ms input ramp from 0 to +10 mV and on to -10 mV, slow enough to be static |
+
+op, ac and noise start the outputs at VOCM with a .nodeset, because under signoff's compatibility mode one mismatch sample in 100 settled at a spurious point with VCMS near 1e15 V (doc/design_review.rst has the run in its section "Offset sigma").
 
 cm_sweep was first written as a DC sweep, but ngspice returned a non-converged point (VCMS at 4e14 V) in the middle of it under signoff's compatibility mode, so the ramp replaced it.
 
@@ -127,7 +152,7 @@ op, ac and noise give their figures only from a linear operating point. After ev
 
 The check runs in this order and reports the first bound that fails. The bounds, their sources and the check are the same lines in all three decks, and the trim bench will take them over. With the servo in place the outputs stay within the common-mode bound of VOCM, so the swing range only fails together with one of the other two.
 
-The differential output within 5 mV of zero was the only check before, and alone it could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The decks of commit c85417b print no figure there. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (48 to 70 mV across the inputs in the signoff run on the schematic of commit 67275cb). A current of 95 % of the DAC's full magnitude (2.25 uA taken from FOLDP into FOLDN) makes the servo hold 12.5 mV at tt in our run on the schematic of commit 67275cb, and op, noise and ac still print every figure. Every run here is ours, on the schematic of the default design of its commit.
+The differential output within 5 mV of zero was the only check before, and alone it could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The decks of commit c85417b print no figure there. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (48 to 70 mV across the inputs in the signoff run on the schematic of commit 2323832). A current of 95 % of the DAC's full magnitude (2.25 uA taken from FOLDP into FOLDN) makes the servo hold 12.5 mV at tt in our run on the schematic of commit 67275cb, and op, noise and ac still print every figure. Every run here is ours, on the schematic of the default design of its commit.
 
 A start-up bench can't carry this servo. In our run at tt with the decks of commit bc11da4, a 10 us supply ramp with the servo of op in place stopped at 5.9 us with "Timestep too small" (ngspice named a body node of the DAC's bias line), so the start-up bench will hold its inputs without it.
 
@@ -137,31 +162,38 @@ cm_sweep holds our own row cm_tracking (at most 10 mV) in signoff/fc_ota.toml. I
 
 Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
 
-Figures of the signoff run on the schematic of commit 67275cb.
+Figures of the signoff run on the schematic of commit 2323832.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | dB | 65.95 | 64.81 | 66.33 | 64 | 67.13 | schematic |
-| gbw | MHz | 18.77 | 14.69 | 23.17 | 15.27 | 22.22 | schematic |
-| input_noise | nV/rtHz | 16.88 | 20.62 | 14.49 | 20.73 | 14.39 | schematic |
-| supply_current | uA | 171.3 | 170.8 | 171.8 | 170.7 | 171.8 | schematic |
-| cm_error | mV | 9.085 | 0.3081 | 14.64 | 4.788 | 22.12 | schematic |
-| cm_tracking | mV | 0.1531 | 7.075 | 0.04472 | 8.18 | 0.07578 | schematic |
+| dc_gain | dB | 66.21 | 65.07 | 66.57 | 64.19 | 67.48 | schematic |
+| gbw | MHz | 18.83 | 14.74 | 23.24 | 15.3 | 22.32 | schematic |
+| input_noise | nV/rtHz | 16.95 | 20.7 | 14.54 | 20.8 | 14.45 | schematic |
+| supply_current | uA | 171.3 | 170.8 | 171.8 | 170.8 | 171.9 | schematic |
+| cm_error | mV | 5.787 | 3.371 | 11.67 | 7.518 | 17.42 | schematic |
+| cm_tracking | mV | 0.1416 | 8.484 | 0.03575 | 9.377 | 0.05702 | schematic |
 
-The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row but cm_error is met on the schematic at all five corners, and cm_tracking is at worst 8.2 mV at sf_hot. cm_error misses at ff_cold (14.6 mV) and fs_cold (22.1 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason.
+The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row but cm_error is met on the schematic at all five corners. cm_error misses at ff_cold (11.7 mV) and fs_cold (17.4 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason. cm_tracking is met with 9.4 mV at sf_hot, which is a thin margin. At 3.0 V an output at VOCM plus or minus 1 V is past the linear swing (the sizer predicts 3.08 Vppd at sf_hot), and the common-mode loop has to absorb what the clipped branch loses.
 
-signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area capacitance to the substrate, half at each end. For the 0.35/1000 um lines that is 31.2 fF a line at tt, 15.6 fF at each end (40.5 fF for a 2600 um line). The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c files of libs.tech/ngspice) adds a sidewall term and gives 138.5 fF a line at tt, 69.3 fF at each end (179.6 fF for a 2600 um line). Magic extracts no parasitics of resistor layers, so no signoff step sees the sidewall term. The sizer counts the larger figure (doc/sizer.md), and `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines. Our run on the schematic of commit 67275cb at ss_hot, where a line has 38.6 fF in the combined models and 161.2 fF with the sidewall term, gave:
+signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area capacitance to the substrate, half at each end. For the 0.35/1000 um lines that is 31.2 fF a line at tt, or 15.6 fF at each end. The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c files of libs.tech/ngspice) adds a sidewall term and gives 138.5 fF a line at tt, or 69.3 fF at each end (c_sense_line_model_ff and c_sense_line_ff in build/fc_ota/design.json, both for a whole line). Magic extracts no parasitics of resistor layers, so no signoff step sees the sidewall term. The sizer counts the larger figure (doc/sizer.md), and `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines (one share at each output, two at VCMS). At ss_hot a line has 38.6 fF in the combined models and 161.2 fF with the sidewall term, that is 19.3 fF and 80.6 fF at each end, so the run adds 61.3 fF at each end. Our run on the schematic of commit 2323832 at ss_hot gave:
 
 | Sense lines | gbw simulated (MHz) | gbw predicted (MHz) | pm_common_mode predicted (deg) |
 |---|---|---|---|
-| combined models | 14.69 | 14.60 | 69.4 |
-| with the sidewall term | 14.41 | 14.33 | 71.1 |
+| combined models | 14.737 | 14.602 | 69.70 |
+| with the sidewall term | 14.450 | 14.326 | 71.32 |
 
-The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). In the signoff run on commit 67275cb the pair at half width gives a worst input noise of 27.05 nV/rtHz at sf_hot, which the input_noise entry catches, and a worst GBW of 11.87 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
+The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). In the signoff run on the schematic of commit 2323832 the pair at half width gives a worst input noise of 27.14 nV/rtHz at sf_hot, which the input_noise entry catches, and a worst GBW of 11.90 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
 
 ## Cross-checks
 
-`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On the schematic of commit 67275cb it read gm1 = 363.9 uS, 2000 fF of load, 815.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 15.6 fF of sense line at the output end and 169.1 fF of M8 and M10 drains, which gives 19.31 MHz by hand against 18.77 MHz from the bench (ratio 0.972). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md). On commit 67275cb it gave gm1 358.1 against 363.9 uS, gbw 18.27 against 18.77 MHz, input_noise 17.29 against 16.88 nV/rtHz and supply_current 172.1 against 171.2 uA.
+`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On the schematic of commit 2323832 it read gm1 = 363.9 uS, 2000 fF of load, 815.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 15.6 fF of sense line at the output end and 169.3 fF of M8 and M10 drains, which gives 19.30 MHz by hand against 18.83 MHz from the bench (ratio 0.976). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md). On the schematic of commit 2323832 it gave the following (predicted against simulated, with the DAC bias line left out of the predicted noise because the placeholder DAC makes it common mode):
+
+| Figure | Predicted | Simulated | Ratio |
+|---|---|---|---|
+| gm1 (uS) | 358.1 | 363.9 | 0.984 |
+| gbw (MHz) | 18.27 | 18.83 | 0.970 |
+| input_noise (nV/rtHz) | 17.35 | 16.94 | 1.024 |
+| supply_current (uA) | 172.1 | 171.3 | 1.005 |
 
 ## Open items
 

@@ -36,11 +36,11 @@ The guard band of 10 % is taken on each row in its own unit, and on the linear v
 
 Stretch rows are predicted and printed but bound nothing. Every device that must stay saturated (the pair, tail, both sinks, both cascodes, the sources, the bias mirrors MB1, MB5 and MB7, the error amplifier's pair and tail, the DAC units and its feed) must sit at least 0.1 V above its saturation voltage from the tables at every corner, with the outputs at VOCM. The cascode bias sets this for the sinks and sources. For the other devices it is a check, and a load choice that misses it is dropped (sources at gm/ID 4 or 5 leave the error amplifier's tail MC0 short at 3.0 V, for example).
 
-When no choice fits, the error names one design, the one inside the supply_current row that comes closest to holding every row. It lists every row that this design misses, with its figure, corner and shortfall. When more current would help those rows, it also names supply_current and the supply that the next grid current would take. For example, tests/cases/sizer/refused_by_supply.toml stops with this error on commit 67275cb:
+When no choice fits, the error names one design, the one inside the supply_current row that comes closest to holding every row. It lists every row that this design misses, with its figure, corner and shortfall. When more current would help those rows, it also names supply_current and the supply that the next grid current would take. For example, tests/cases/sizer/refused_by_supply.toml stops with this error on commit 2323832:
 
     no sizing holds every row within 81 uA (the supply_current row with its guard band of 10%). The closest design inside that bound, sinks gm/ID 10 at L = 8 um, sources gm/ID 8 at L = 8 um with 5 uA in each input device and 71.14 uA from the supply, misses:
-      gbw 1.666 MHz at ss_hot, at least 2 MHz (2.2 with the guard band), short by 24.3%
-      input_noise 55.19 nV/rtHz at sf_hot, at most 60 nV/rtHz (54 with the guard band), short by 2.2%
+      gbw 1.669 MHz at ss_hot, at least 2 MHz (2.2 with the guard band), short by 24.1%
+      input_noise 55.34 nV/rtHz at ss_hot, at most 60 nV/rtHz (54 with the guard band), short by 2.5%
     supply_current stops the search: the next pair current on the grid, 7.5 uA in each input device, takes the supply to 81.82 uA, past 81 uA
 
 | Group | Rule |
@@ -73,54 +73,56 @@ The offset sigma counts every matched group whose mismatch reaches the different
 | cm_error | the current the error amplifier must supply above its balance, from every mirror at its own drain voltage, over its transconductance |
 | area | an estimate: device footprints doubled for guard rings and spacing, the sense lines at 0.56 um pitch and the MIM squares, plus 15 % for routing |
 
-The sense line's capacitance to the substrate is counted at the larger of the kit's two figures. The combined models that signoff simulates give the xhigh_po line an area term only (40.5 fF at each end of a 2600 um line at tt). The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c corner files of libs.tech/ngspice) adds a sidewall term and gives 179.5 fF at each end. Magic extracts no parasitics of resistor layers, so no signoff step sees the difference, and the sizer counts the larger figure in gbw, both loops and the size of the MIM bridge. `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines and prints gbw beside the sizer's figures (doc/design_review.rst).
+The sense line's capacitance to the substrate is counted at the larger of the kit's two figures. The combined models that signoff simulates give the xhigh_po line an area term only (40.5 fF at each end of a 2600 um line at tt). The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c corner files of libs.tech/ngspice) adds a sidewall term and gives 179.6 fF at each end. Magic extracts no parasitics of resistor layers, so no signoff step sees the difference, and the sizer counts the larger figure in gbw, both loops and the size of the MIM bridge. `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines and prints gbw beside the sizer's figures (doc/design_review.rst).
 
 The halved-pair prediction sizes nothing anew. It halves the pair's width in the sized design and predicts gbw and input_noise again at every corner.
 
 ## The default target
 
-Sized by `make` on commit 67275cb in 49 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 6 and L = 4 um, and the pair is 55.2/0.8 um a side at 27.5 uA (gm/ID 13.0 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF). The cascodes run at gm/ID 18 and L = 1 um (128.1 um for M7 and M8, 298.5 um for M9 and M10), because at 3.0 V the output must reach VOCM plus and minus 1 V for our own cm_tracking row. With the cascodes at gm/ID 12 and 10, the design that the same search chose (pair at 30 uA, sources at gm/ID 6 and L = 4 um) read 12.0 mV at sf_hot in our signoff run on the working tree before commit 67275cb, past its 10 mV. At gm/ID 18 it reads 8.2 mV. The sense lines are 1000 um, the shortest length that holds dc_gain with its guard band, because the area estimate (26710 um2) is already past the area row.
+Sized by `make` on commit 2323832 in 35 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 6 and L = 4 um, and the pair is 55.2/0.8 um a side at 27.5 uA (gm/ID 13.0 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF). The cascodes run at gm/ID 18 and L = 1 um (128.1 um for M7 and M8, 298.5 um for M9 and M10), because at 3.0 V the outputs must get as near VOCM plus and minus 1 V as the stack allows for our own cm_tracking row. With the cascodes at gm/ID 12 and 10, the design that the same search chose (pair at 30 uA) read 12.0 mV at sf_hot in our signoff run on the working tree before commit 67275cb, past its 10 mV. At gm/ID 18 it reads 9.4 mV. The sense lines are 1000 um, the shortest length that holds dc_gain with its guard band, because the area estimate (26680 um2) is already past the area row.
 
-Predicted (sizer) and simulated (signoff run on the schematic of commit 67275cb) figures:
+Predicted (sizer) and simulated (signoff run on the schematic of commit 2323832) figures:
 
 | Row | | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| dc_gain (dB) | predicted | 65.71 | 62.65 | 67.36 | 62.24 | 67.72 |
-| | simulated | 65.95 | 64.81 | 66.33 | 64.00 | 67.13 |
-| gbw (MHz) | predicted | 18.27 | 14.33 | 22.76 | 14.94 | 21.92 |
-| | simulated | 18.77 | 14.69 | 23.17 | 15.27 | 22.22 |
-| input_noise (nV/rtHz) | predicted | 17.99 | 21.83 | 15.28 | 21.91 | 15.11 |
-| | simulated | 16.88 | 20.62 | 14.49 | 20.73 | 14.39 |
+| dc_gain (dB) | predicted | 66.00 | 62.96 | 67.74 | 62.46 | 68.10 |
+| | simulated | 66.21 | 65.07 | 66.57 | 64.19 | 67.48 |
+| gbw (MHz) | predicted | 18.27 | 14.33 | 22.76 | 14.94 | 21.91 |
+| | simulated | 18.83 | 14.74 | 23.24 | 15.30 | 22.32 |
+| input_noise (nV/rtHz) | predicted | 18.05 | 21.91 | 15.33 | 21.96 | 15.20 |
+| | simulated | 16.95 | 20.70 | 14.54 | 20.80 | 14.45 |
 | supply_current (uA) | predicted | 172.1 | 172.1 | 172.1 | 172.1 | 172.1 |
-| | simulated | 171.3 | 170.8 | 171.8 | 170.7 | 171.8 |
-| cm_error (mV, stretch) | predicted | 0.25 | 9.23 | 3.56 | 15.06 | 13.08 |
-| | simulated | 9.09 | 0.31 | 14.64 | 4.79 | 22.12 |
-| pm_differential (deg) | predicted | 81.4 | 82.2 | 80.9 | 82.2 | 80.7 |
-| pm_common_mode (deg) | predicted | 70.9 | 71.1 | 71.2 | 71.2 | 71.0 |
-| output_swing (Vppd, stretch) | predicted | 4.16 | 3.16 | 5.00 | 3.12 | 5.04 |
+| | simulated | 171.3 | 170.8 | 171.8 | 170.8 | 171.9 |
+| cm_error (mV, stretch) | predicted | 2.34 | 12.73 | 0.03 | 17.21 | 8.96 |
+| | simulated | 5.79 | 3.37 | 11.67 | 7.52 | 17.42 |
+| pm_differential (deg) | predicted | 81.7 | 82.5 | 81.2 | 82.5 | 81.0 |
+| pm_common_mode (deg) | predicted | 71.1 | 71.3 | 71.4 | 71.4 | 71.1 |
+| output_swing (Vppd, stretch) | predicted | 4.12 | 3.12 | 4.96 | 3.08 | 5.00 |
 | trimmed_offset (mV) | predicted | 0.210 | | | | |
-| area (um2, stretch) | predicted | 26710 | | | | |
+| area (um2, stretch) | predicted | 26680 | | | | |
 
-The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC bias line at full magnitude, and the placeholder DAC makes that noise common mode, so the schematic reads lower. Without the line the prediction at tt is 17.29 nV/rtHz against 16.88 simulated (`make size-check`). The phase margins, swing, trimmed offset and area have no bench or layout yet, so they stand as predictions.
+The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC bias line at full magnitude, and the placeholder DAC makes that noise common mode, so the schematic reads lower. Without the line the prediction at tt is 17.35 nV/rtHz against 16.94 simulated (`make size-check`). The phase margins, swing, trimmed offset and area have no bench or layout yet, so they stand as predictions.
 
-cm_error is a difference of currents near 55 uA each, and the prediction misses the simulated figure by up to 11 mV. The stretch row is missed on the schematic (22.1 mV at fs_cold). The hand sizes met it (7.7 mV) with branch currents of 20 uA, whose drift between corners is smaller. The common-mode loop's transconductance is bounded by its crossover, so a larger loop gain cannot buy the error down.
+cm_error is a difference of currents near 55 uA each, and the prediction misses the simulated figure by up to 11 mV. The stretch row is missed on the schematic (17.4 mV at fs_cold). The hand sizes met it (7.7 mV) with branch currents of 20 uA, whose drift between corners is smaller. The common-mode loop's transconductance is bounded by its crossover, so a larger loop gain cannot buy the error down.
 
-input_noise binds. At the worst corners gbw needs gm1 of 225 uS (ss_hot) and input_noise needs 278 uS (sf_hot). With the pair at the SNR optimum, the pair's own noise and the sinks' share the largest part (13.9 nV/rtHz each at sf_hot, sources 7.0, DAC at full magnitude 6.7). Quieter loads would not bring gm1 down to what GBW needs, so no degeneration was added. The sizer has no degeneration resistors to offer for a target that needs them.
+input_noise binds. At the worst corners gbw needs gm1 of 225 uS (ss_hot) and input_noise needs 280 uS (sf_hot). With the pair at the SNR optimum, the pair's own noise and the sinks' share the largest part (13.9 and 14.0 nV/rtHz at sf_hot, sources 7.0, DAC at full magnitude 6.7). Quieter loads would not bring gm1 down to what GBW needs, so no degeneration was added. The sizer has no degeneration resistors to offer for a target that needs them.
 
-The least saturation margin is 0.102 V (the fixed sinks at fs_cold and the sources at ff_cold). The predicted offset sigma is 2.63 mV at tt, of which the pair gives 2.55, the sources 0.50, the fixed sinks 0.37, the controlled sinks 0.14 and the DAC halves and cascodes less than 0.07 each. `albsizer offset-check` read 3.07 mV over 100 mismatch samples at tt on the schematic of commit 67275cb (ratio 1.16, doc/design_review.rst). The DAC full scale is 13.3 mV at tt and the LSB 0.210 mV.
+The least predicted saturation margin is 0.112 V (the sources at ff_cold). The cascode bias aims 10 mV above the rule, because the op bench puts the sinks and sources up to 22 mV nearer saturation than the tables do (the sources and fixed sinks up to 14 mV, the controlled sinks up to 22 mV). More would cost the swing that cm_tracking needs. `albsizer review --saturation` on commit 2323832 read 0.101 V at worst in the op bench (the sources at ff_cold and fs_cold), and 0.104 V for the controlled sinks at fs_cold, which had 0.080 V before the sizer counted their current at each corner.
+
+The predicted offset sigma is 2.63 mV at tt, of which the pair gives 2.55, the sources 0.50, the fixed sinks 0.37, the controlled sinks 0.14 and the DAC halves and cascodes less than 0.07 each. `albsizer offset-check` read 3.07 mV over 100 mismatch samples at tt on the schematic of commit 2323832 (ratio 1.165, doc/design_review.rst). The DAC full scale is 13.3 mV at tt and the LSB 0.210 mV.
 
 ## Halved input pair
 
 | Row | Clean, simulated | Halved, predicted | Halved, simulated (fault run) | Limit | Caught |
 |---|---|---|---|---|---|
-| gbw | 14.69 MHz at ss_hot | 11.72 MHz at ss_hot | 11.87 MHz at ss_hot | 10 MHz | no |
-| input_noise | 20.73 nV/rtHz at sf_hot | 28.20 nV/rtHz at sf_hot | 27.05 nV/rtHz at sf_hot | 25 nV/rtHz | yes |
+| gbw | 14.74 MHz at ss_hot | 11.72 MHz at ss_hot | 11.90 MHz at ss_hot | 10 MHz | no |
+| input_noise | 20.80 nV/rtHz at sf_hot | 28.25 nV/rtHz at sf_hot | 27.14 nV/rtHz at sf_hot | 25 nV/rtHz | yes |
 
-The fault runs are those of the signoff run of commit 67275cb. tests/faults/pair_halved.patch makes the sizer write the halved pair, and signoff's two fault entries build the netlists from it. The gbw entry stays a listed miss in signoff/pending, as the sizer predicted, because the design is not weakened to catch it.
+The fault runs are those of the signoff run of commit 2323832. tests/faults/pair_halved.patch makes the sizer write the halved pair, and signoff's two fault entries build the netlists from it. The gbw entry stays a listed miss in signoff/pending, as the sizer predicted, because the design is not weakened to catch it.
 
 ## Checks
 
-- `make size-check` (`albsizer size-check`), part of `make`, runs the op, ac and noise benches at tt on the sized schematic, with the target's bench values, and holds gm1, gbw, input_noise and supply_current against the predictions within 15 %. On commit 67275cb it read 358.1 against 363.9 uS, 18.27 against 18.77 MHz, 17.29 against 16.88 nV/rtHz and 172.1 against 171.2 uA.
+- `make size-check` (`albsizer size-check`), part of `make`, runs the op, ac and noise benches at tt on the sized schematic, with the target's bench values, and holds gm1, gbw, input_noise and supply_current against the predictions within 15 %. On commit 2323832 it read 358.1 against 363.9 uS, 18.27 against 18.83 MHz, 17.35 against 16.94 nV/rtHz and 172.1 against 171.3 uA.
 - tests/test_sizer.py repeats that check on a fresh sizing, holds the halved-pair prediction against benches on a halved netlist (each figure within 15 % and moving the same way), and shows that a prediction scaled by 2 or by 1/2 fails. It also checks the interpolation against pygmid's Lookup, the kit's sense line against ngspice runs (resistance and end capacitance in the combined models, and the end capacitance with the sidewall term in the reference models), the worst-corner, saturation and design choices in either order of their inputs, and the guard band of a gain row on either side of 10 % of the linear gain.
 - The search and its refusals run on targets of our own in tests/cases/sizer/: GBW at tt on either side of the reach of the tables within 360 uA (35 MHz is sized, 36 MHz stops with an error that names gbw, one design and supply_current, and writes nothing), a low-power target whose only fitting currents lie between the first try and the scaled step (skipped_current.toml, sized at 5 uA a side), one that the supply_current row stops (refused_by_supply.toml) and one that no current can help (refused_by_offset.toml, whose error does not name supply_current).
 - `albsizer review --sidewall` runs the ac bench through signoff with and without the sense lines' sidewall capacitance, and the test holds the simulated change of gbw against the predicted one within 2 %.
