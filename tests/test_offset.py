@@ -110,7 +110,7 @@ def sample_folder(tmp_path, logs):
     return out
 
 
-GOOD = ["sample_high.log", "sample_low.log", "sample_middle.log"]
+GOOD = ["sample_high.out", "sample_low.out", "sample_middle.out"]
 
 
 def test_three_samples(tmp_path):
@@ -121,9 +121,9 @@ def test_three_samples(tmp_path):
 
 
 @pytest.mark.parametrize("logs, asked, output, message", [
-    (GOOD[:2] + ["sample_no_figure.log"], 3, "signoff_output.txt", "no vos_mv printed .no figure: the servo holds"),
-    (GOOD[:2] + ["sample_garbled.log"], 3, "signoff_output.txt", "cannot read 'vos_mv = 0.34.6737'"),
-    (GOOD[:2] + ["sample_twice.log"], 3, "signoff_output.txt", "printed 2 times"),
+    (GOOD[:2] + ["sample_no_figure.out"], 3, "signoff_output.txt", "no vos_mv printed .no figure: the servo holds"),
+    (GOOD[:2] + ["sample_garbled.out"], 3, "signoff_output.txt", "cannot read 'vos_mv = 0.34.6737'"),
+    (GOOD[:2] + ["sample_twice.out"], 3, "signoff_output.txt", "printed 2 times"),
     (GOOD[:2] + [None], 3, "signoff_output.txt", "no log"),
     (GOOD, 4, "signoff_output.txt", "3 sample runs where 4 were asked, missing tt_sample_4"),
     (GOOD, 3, "signoff_output_other_sigma.txt", r"signoff's summary -0.5..1.5 \(sigma 1.2\)"),
