@@ -101,6 +101,11 @@ def run(bench, netlist, corner=TT, folder=None, extra=None):
     return run_text(text, folder, name=bench.stem)
 
 
+def core_device(path, kind):
+    """The ngspice name of a g5v0d10v5 device inside fc_ota_core under the benches' xdut, for @...[param]."""
+    return f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+
+
 def echo(name, expression):
     """Control lines that print an expression as a figure."""
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']

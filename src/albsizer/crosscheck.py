@@ -113,17 +113,13 @@ OP_DEVICES = {
 OP_VALUES = ("id", "gm", "vds", "vdsat")
 
 
-def _device(path, kind):
-    return f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
-
-
 def _op_probe_lines():
     lines = []
     for index, node in enumerate(OP_NODES):
         lines += benches.echo(f"probe_v{index}", f"v({node})")
     for index, (path, (kind, _)) in enumerate(OP_DEVICES.items()):
         for value in OP_VALUES:
-            lines += benches.echo(f"probe_d{index}_{value}", f"{_device(path, kind)}[{value}]")
+            lines += benches.echo(f"probe_d{index}_{value}", f"{benches.core_device(path, kind)}[{value}]")
     return lines
 
 

@@ -49,9 +49,3 @@ def offset_breakdown(sizes, kit_tables, ops):
         "cascode_p": side(p, width(sizes.cascode_p) * sizes.cascode_p.l, cas_p) / (1 + (cas_p.gm + cas_p.gmb) * r_src),
     }
     return {group: math.sqrt(2) * sides[group] for group in GROUPS}
-
-
-def offset_sigma(sizes, kit_tables, ops):
-    """Input-referred offset sigma (V) of every matched group together."""
-    return math.sqrt(sum(term ** 2 for term in offset_breakdown(sizes, kit_tables, ops).values()))
-

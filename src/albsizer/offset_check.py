@@ -62,8 +62,8 @@ class Verdict:
 def predict_offset(target_path, sizes_path, tables="build/tables"):
     """predict.predict's offset sigma at tt for a sizes file, with the share of every group."""
     from .lookup import Kit
-    from .mismatch import offset_breakdown
-    from .predict import currents, operating_point, predict
+    from .mismatch import GROUPS
+    from .predict import predict
     from .spec import read_sizes
     from .target import read_target
 
@@ -73,9 +73,9 @@ def predict_offset(target_path, sizes_path, tables="build/tables"):
         raise FlowError(f"{target_path} has no corner {CORNER}")
     sizes = read_sizes(sizes_path)
     kit_tables = Kit([corner], tables)
-    sigma_mv = predict(sizes, target.bench, kit_tables, corner, with_swing=False)["values"]["offset_sigma_mv"]
-    point = operating_point(sizes, currents(sizes, target.bench.iref), target.bench, kit_tables, corner)
-    groups = {name: value * 1e3 for name, value in offset_breakdown(sizes, kit_tables, point.ops).items()}
+    values = predict(sizes, target.bench, kit_tables, corner, with_swing=False)["values"]
+    sigma_mv = values["offset_sigma_mv"]
+    groups = {name: values[f"offset_{name}_mv"] for name in GROUPS}
 
     # predict must use the same model as the breakdown, or the printed groups would explain another number
     together = math.sqrt(sum(value ** 2 for value in groups.values()))

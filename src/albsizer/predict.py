@@ -79,6 +79,7 @@ class Point:
     vcasp: float
     ctail: float
     ops: dict
+    balance: tuple = None    # _mirror_balance(): the controlled sinks' current and the error amplifier's tail
 
 
 def _settle(function, start, steps=6):
@@ -156,7 +157,8 @@ def operating_point(sizes, flow, bench, kit_tables, corner):
 
     # The controlled sinks carry what the mirrors leave over at this corner, which can be well
     # above their share at tt and takes their saturation margin with it
-    balanced, _ = _mirror_balance(sizes, kit_tables, corner, point)
+    point.balance = _mirror_balance(sizes, kit_tables, corner, point)
+    balanced = point.balance[0]
     if balanced > 0:
         ops["sink_cmfb"] = bias(n, sizes.sink_cmfb.l, width(sizes.sink_cmfb), balanced, v_fold)
     return point
@@ -372,7 +374,7 @@ def _cm_error(sizes, flow, bench, kit_tables, corner, point):
 
 def cm_imbalance(sizes, kit_tables, corner, point):
     """Current that MC4 must carry above half the error amplifier's tail, and the error pair's gm."""
-    controlled, error_tail = _mirror_balance(sizes, kit_tables, corner, point)
+    controlled, error_tail = point.balance
     n = kit_tables(NFET, corner)
     vgs_load = point.ops["cmfb_load"].vgs
     ratio = (width(sizes.sink_cmfb) * density(n, sizes.sink_cmfb.l, vgs_load, point.fold)

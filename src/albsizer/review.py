@@ -186,7 +186,7 @@ MARGIN_DEVICES = {
 def margin_probes():
     lines = []
     for group, (path, kind) in MARGIN_DEVICES.items():
-        device = f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+        device = benches.core_device(path, kind)
         lines += benches.echo(f"margin_{group}", f"abs({device}[vds]) - abs({device}[vdsat])")
     return lines
 

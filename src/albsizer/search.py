@@ -211,6 +211,7 @@ class Sizer:
         The diodes are sized from saturation voltages estimated before the nodes settle and are
         then put on the layout grid, which can leave a few millivolts short at one corner.
         """
+        aim = SATURATION_MARGIN + SATURATION_ALLOWANCE
         flow = currents(sizes, self.bench.iref)
         extra_n = {corner.name: 0.0 for corner in self.corners}
         extra_p = dict(extra_n)
@@ -218,14 +219,11 @@ class Sizer:
             short = False
             for corner in self.corners:
                 margins = saturation_margins(operating_point(sizes, flow, self.bench, self.tables, corner))
-                fold = SATURATION_MARGIN + SATURATION_ALLOWANCE + 0.002 - min(margins["sink"], margins["sink_cmfb"])
-                drain = SATURATION_MARGIN + SATURATION_ALLOWANCE + 0.002 - margins["source"]
-                if fold > 0.002:
-                    extra_n[corner.name] += fold
-                    short = True
-                if drain > 0.002:
-                    extra_p[corner.name] += drain
-                    short = True
+                for extra, margin in ((extra_n, min(margins["sink"], margins["sink_cmfb"])), (extra_p, margins["source"])):
+                    # 2 mV past the aim, so that the diode on its grid lands above it
+                    if margin < aim:
+                        extra[corner.name] += aim - margin + 0.002
+                        short = True
             if not short:
                 break
             casn, casp = self._cascode_bias(sizes, flow, extra_n, extra_p)
