@@ -3,12 +3,11 @@
 import json
 import math
 import re
-import tomllib
 from pathlib import Path
 
 from . import FlowError
 from .netlist import write_atomic
-from .spec import read_spec
+from .spec import read_spec, read_toml
 
 PROJECT_CONFIG = "signoff/fc_ota.toml"
 CELLS = ("fc_ota_pair", "fc_ota_core", "fc_ota")
@@ -98,12 +97,7 @@ def limits_text(target, values, root="."):
 
 def _project_config(root):
     path = Path(root) / PROJECT_CONFIG
-    if not path.is_file():
-        raise FlowError(f"{path}: no such file")
-    try:
-        config = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FlowError(f"{path}: not valid TOML ({error})") from None
+    config = read_toml(path)
     ports = {cell.get("name"): cell.get("ports") for cell in config.get("cell", [])}
     missing = [cell for cell in CELLS if not ports.get(cell)]
     if missing:

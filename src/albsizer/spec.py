@@ -45,7 +45,7 @@ SENSE_RES_W = 0.35
 DAC_BITS = 6
 
 
-def _read_toml(path):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path}: no such file")
@@ -155,7 +155,7 @@ def _check_finger(path, where, w, nf, l):
 def read_sizes(path):
     """Every group of the sizes file, each with exactly its keys, checked before any netlist is written."""
     path = Path(path)
-    data = _read_toml(path)
+    data = read_toml(path)
 
     # Groups and keys
     for group in data:
@@ -209,7 +209,7 @@ def read_spec(path, root="."):
     """Paths inside a target are relative to the project's root, as in signoff's files."""
     path = Path(path)
     root = Path(root)
-    data = _read_toml(path)
+    data = read_toml(path)
     own = {key: data.pop(key) for key in list(data) if key in OWN_LIMITS}
     limits_name = data.pop("limits", None)
     _check(path, data, SPEC_KEYS)
@@ -221,7 +221,7 @@ def read_spec(path, root="."):
         if not isinstance(limits_name, str):
             raise FlowError(f"{path}: limits must be a str, not {limits_name!r}")
         limits_path = root / limits_name
-        limits = _read_toml(limits_path)
+        limits = read_toml(limits_path)
     else:
         limits_path, limits = path, own
     for key, kind in OWN_LIMITS.items():
