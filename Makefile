@@ -76,12 +76,15 @@ $(SCHEMATIC): build/fc_ota/fc_ota_core.spice src/albsizer/schematic.py | venv
 	$(ALBSIZER) schematic build/fc_ota/fc_ota_core.spice --out $@
 
 # Cross-checks and design-review runs on the schematic
-.PHONY: size-check gbw-check op-point cm-sweep
+.PHONY: size-check gbw-check loop-check op-point cm-sweep
 size-check: netlist
 	$(ALBSIZER) size-check $(SPEC) --sizes $(SIZES)
 
 gbw-check: netlist
 	$(ALBSIZER) gbw-check $(SPEC) --sizes $(SIZES)
+
+loop-check: netlist
+	$(ALBSIZER) loop-check
 
 op-point: netlist
 	$(ALBSIZER) op

@@ -72,6 +72,16 @@ def sized_design(spec_tables):
 
 
 @pytest.fixture(scope="session")
+def default_netlist(sized_design):
+    """build/fc_ota/fc_ota.spice of the default design, written with make when it is missing."""
+    netlist = sized_design.parent / "fc_ota.spice"
+    with build_lock():
+        if not netlist.is_file():
+            subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
+    return netlist
+
+
+@pytest.fixture(scope="session")
 def second_design(spec_tables):
     """build/second: the second target sized, with its signoff files and netlists, made again when a source is newer."""
     folder = ROOT / "build" / "second"

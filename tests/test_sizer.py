@@ -423,16 +423,6 @@ def test_sidewall_deck_needs_the_instance():
     assert "csidewallp OUTP 0 1.5e-13" in text and "csidewallcm xdut.xcore.vcms 0 3e-13" in text
 
 
-@pytest.fixture(scope="module")
-def default_netlist(sized_design):
-    """build/fc_ota/fc_ota.spice of the default design, written with make when it is missing."""
-    netlist = sized_design.parent / "fc_ota.spice"
-    with build_lock():
-        if not netlist.is_file():
-            subprocess.run(["make", "netlist"], cwd=ROOT, check=True)
-    return netlist
-
-
 @SIZED
 def test_sidewall_review_moves_gbw_as_the_sizer_predicts(default_netlist, tmp_path):
     need("signoff")

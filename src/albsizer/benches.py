@@ -101,9 +101,12 @@ def run(bench, netlist, corner=TT, folder=None, extra=None):
     return run_text(text, folder, name=bench.stem)
 
 
-def core_device(path, kind):
-    """The ngspice name of a g5v0d10v5 device inside fc_ota_core under the benches' xdut, for @...[param]."""
-    return f"@m.xdut.xcore.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+def core_device(path, kind, within="xdut.xcore"):
+    """The ngspice name of a g5v0d10v5 device inside fc_ota_core, for @...[param].
+
+    The benches place fc_ota as xdut; loop_cm places fc_ota_core itself, within="xdut".
+    """
+    return f"@m.{within}.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
 
 
 def echo(name, expression):

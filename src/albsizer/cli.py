@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import FlowError
 from . import benchmark
@@ -79,6 +80,21 @@ def _gbw_check(args):
     if not check.passed():
         raise FlowError("the ac bench's GBW differs from the hand calculation by more than "
                         f"{crosscheck.GBW_TOLERANCE:.0%}")
+
+
+def _loop_check(args):
+    from . import loops
+
+    netlists = Path(args.netlists)
+    differential = loops.check_differential(netlists / "fc_ota.spice")
+    common_mode = loops.check_common_mode(netlists / "fc_ota_core.spice")
+    print(f"Loop probes at tt ({netlists})")
+    print(differential.report())
+    print(common_mode.report())
+    failed = [name for name, check in (("pm_differential", differential), ("common-mode loop gain", common_mode))
+              if not check.passed()]
+    if failed:
+        raise FlowError(f"{', '.join(failed)} disagree with the second simulation or the hand calculation")
 
 
 def _op(args):
@@ -161,6 +177,10 @@ def main(argv=None):
     gbw.add_argument("--sizes", default=SIZES)
     gbw.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")
     gbw.set_defaults(run=_gbw_check)
+
+    probes = commands.add_parser("loop-check", help="hold the loop probes at tt against the open loop and a hand calculation")
+    probes.add_argument("--netlists", default="build/fc_ota")
+    probes.set_defaults(run=_loop_check)
 
     point = commands.add_parser("op", help="print the operating point of the op bench at tt as Markdown tables")
     point.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")

@@ -11,8 +11,9 @@ from .mismatch import offset_breakdown
 from .target import Corner
 
 
-# Loop benches: 1 pF from each output to the opposite input
+# Loop benches: 1 pF with 1 GOhm across it from each output to the opposite input, 1 GOhm to VCMI
 LOOP_CF = 1e-12
+LOOP_RF = 1e9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -266,7 +267,10 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
     pole_mirror = load.gm / (2 * math.pi * (load.cgg + load.cdd + 2 * controlled.cgg + error.cdd))
     pm_cm = (90 - _degrees(crossover_cm / pole_mirror) - _degrees(crossover_cm / pole_fold)
              - _degrees(crossover_cm / pole_source))
-    loop_gain_cm = k * error.gm / 2 * _parallel(1 / r_down, 1 / r_up)
+    # The loop benches' resistors move the inputs by half the output common mode and the tail
+    # follows, so the tail's gds/4 loads each output and sets most of its common-mode resistance
+    r_cm = _parallel(1 / r_down, 1 / r_up, 1 / (2 * LOOP_RF) + into_cascode * ops["tail"].gds / 4)
+    loop_gain_cm = k * error.gm / 2 * into_cascode * r_cm
 
     # Swing: the differential output range over which the incremental gain stays within 6 dB of its peak
     swing = output_swing(sizes, flow, kit_tables, corner, point, gm1, (r_fold, r_src, r_sense)) if with_swing else math.nan
