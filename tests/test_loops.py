@@ -107,8 +107,8 @@ def test_hand_common_mode_reads_every_value():
 
 
 @pytest.mark.parametrize("name, value, message", [
-    ("probe_diode_gds", None, "no gds of diode"),
-    ("probe_controlled_gm", 0.0, "controlled"),
+    ("probe_cmfb_load_gds", None, "no gds of cmfb_load"),
+    ("probe_sink_cmfb_gm", 0.0, "sink_cmfb"),
     ("loop_gain_db", None, "no loop_gain_db"),
 ])
 def test_hand_common_mode_missing_or_bad_value_fails(name, value, message):

@@ -101,12 +101,39 @@ def run(bench, netlist, corner=TT, folder=None, extra=None):
     return run_text(text, folder, name=bench.stem)
 
 
+# One device of each group of fc_ota_core, on the OUTN side where the group has two, by the
+# sizer's group names
+CORE_DEVICES = {
+    "pair": ("xpair.xm1", "pfet"),
+    "tail": ("xmt", "pfet"),
+    "sink": ("xm5a", "nfet"),
+    "sink_cmfb": ("xm5b", "nfet"),
+    "cascode_n": ("xm7", "nfet"),
+    "cascode_p": ("xm9", "pfet"),
+    "source": ("xm11", "pfet"),
+    "mirror_vbp": ("xmb1", "nfet"),
+    "mirror_casn": ("xmb5", "pfet"),
+    "mirror_casp": ("xmb7", "nfet"),
+    "cmfb_tail": ("xmc0", "pfet"),
+    "cmfb_pair": ("xmc2", "pfet"),
+    "cmfb_sense": ("xmc1", "pfet"),
+    "cmfb_load": ("xmc4", "nfet"),
+    "dac_units": ("xdac.xmn5", "pfet"),
+    "dac_feed": ("xdac.xmbn", "nfet"),
+}
+
+
 def core_device(path, kind, within="xdut.xcore"):
     """The ngspice name of a g5v0d10v5 device inside fc_ota_core, for @...[param].
 
     The benches place fc_ota as xdut; loop_cm places fc_ota_core itself, within="xdut".
     """
     return f"@m.{within}.{path}.msky130_fd_pr__{kind}_g5v0d10v5"
+
+
+def group_device(group, within="xdut.xcore"):
+    """core_device of a group's device in CORE_DEVICES."""
+    return core_device(*CORE_DEVICES[group], within=within)
 
 
 def echo(name, expression):

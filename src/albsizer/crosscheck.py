@@ -99,16 +99,16 @@ def check_gbw(netlist, sizes, cload=2e-12, root="."):
 OP_NODES = ("xdut.xcore.foldn", "xdut.xcore.tail", "xdut.xcore.vcasn", "xdut.xcore.srcn", "xdut.xcore.vcasp",
             "xdut.xcore.vbp", "ibias", "xdut.xcore.vcms", "xdut.xcore.ctail", "xdut.cmfb", "outp", "outn")
 OP_DEVICES = {
-    "xpair.xm1": ("pfet", "M1 input"),
-    "xmt": ("pfet", "MT tail"),
-    "xm5a": ("nfet", "M5A sink"),
-    "xm5b": ("nfet", "M5B controlled sink"),
-    "xm7": ("nfet", "M7 NMOS cascode"),
-    "xm9": ("pfet", "M9 PMOS cascode"),
-    "xm11": ("pfet", "M11 source"),
-    "xmc0": ("pfet", "MC0 CMFB tail"),
-    "xmc2": ("pfet", "MC2 error amplifier"),
-    "xmc4": ("nfet", "MC4 CMFB_OUT diode"),
+    "pair": "M1 input",
+    "tail": "MT tail",
+    "sink": "M5A sink",
+    "sink_cmfb": "M5B controlled sink",
+    "cascode_n": "M7 NMOS cascode",
+    "cascode_p": "M9 PMOS cascode",
+    "source": "M11 source",
+    "cmfb_tail": "MC0 CMFB tail",
+    "cmfb_pair": "MC2 error amplifier",
+    "cmfb_load": "MC4 CMFB_OUT diode",
 }
 OP_VALUES = ("id", "gm", "vds", "vdsat")
 
@@ -117,9 +117,9 @@ def _op_probe_lines():
     lines = []
     for index, node in enumerate(OP_NODES):
         lines += benches.echo(f"probe_v{index}", f"v({node})")
-    for index, (path, (kind, _)) in enumerate(OP_DEVICES.items()):
+    for group in OP_DEVICES:
         for value in OP_VALUES:
-            lines += benches.echo(f"probe_d{index}_{value}", f"{benches.core_device(path, kind)}[{value}]")
+            lines += benches.echo(f"probe_{group}_{value}", f"{benches.group_device(group)}[{value}]")
     return lines
 
 
@@ -135,10 +135,10 @@ def operating_point(netlist, root="."):
     for index, node in enumerate(OP_NODES):
         lines.append(f"| {node.split('.')[-1].upper()} | {figures[f'probe_v{index}']:.3f} |")
     lines += ["", "| Device | ID (uA) | gm/ID (1/V) | abs VDS (V) | Vdsat (V) |", "|---|---|---|---|---|"]
-    for index, (path, (_, label)) in enumerate(OP_DEVICES.items()):
-        values = {value: figures.get(f"probe_d{index}_{value}") for value in OP_VALUES}
+    for group, label in OP_DEVICES.items():
+        values = {value: figures.get(f"probe_{group}_{value}") for value in OP_VALUES}
         if None in values.values():
-            raise FlowError(f"op probe gave no values of {path}")
+            raise FlowError(f"op probe gave no values of {label}")
         current = abs(values["id"])
         lines.append(f"| {label} | {current * 1e6:.2f} | {values['gm'] / current:.1f} | "
                      f"{abs(values['vds']):.3f} | {abs(values['vdsat']):.3f} |")

@@ -60,27 +60,17 @@ def check_differential(netlist, corner=benches.TT, root=".", bench=None):
 
 # Common-mode loop gain by hand
 
-# The loop_cm bench places fc_ota_core itself as xdut
-CM_DEVICES = {
-    "error_sense": ("xmc1", "pfet"),
-    "error_reference": ("xmc2", "pfet"),
-    "diode": ("xmc4", "nfet"),
-    "controlled": ("xm5b", "nfet"),
-    "sink": ("xm5a", "nfet"),
-    "pair": ("xpair.xm1", "pfet"),
-    "tail": ("xmt", "pfet"),
-    "cascode_n": ("xm7", "nfet"),
-    "cascode_p": ("xm9", "pfet"),
-    "source": ("xm11", "pfet"),
-}
+CM_DEVICES = ("cmfb_sense", "cmfb_pair", "cmfb_load", "sink_cmfb", "sink", "pair", "tail", "cascode_n", "cascode_p",
+              "source")
 CM_VALUES = ("gm", "gds", "gmbs")
 FEEDBACK_RESISTANCE = 1e9
 
 
 def cm_probe_lines():
     lines = []
-    for group, (path, kind) in CM_DEVICES.items():
-        device = benches.core_device(path, kind, within="xdut")
+    for group in CM_DEVICES:
+        # loop_cm places fc_ota_core itself as xdut
+        device = benches.group_device(group, within="xdut")
         for value in CM_VALUES:
             lines += benches.echo(f"probe_{group}_{value}", f"{device}[{value}]")
     return lines
@@ -152,11 +142,11 @@ def hand_common_mode(figures):
     if "loop_gain_db" not in figures:
         raise FlowError("the loop_cm bench printed no loop_gain_db")
 
-    error_gm = (device["error_sense"]["gm"] + device["error_reference"]["gm"]) / 2
-    diode = device["diode"]
-    cmc = _parallel(diode["gm"], diode["gds"], device["error_reference"]["gds"])
+    error_gm = (device["cmfb_sense"]["gm"] + device["cmfb_pair"]["gm"]) / 2
+    diode = device["cmfb_load"]
+    cmc = _parallel(diode["gm"], diode["gds"], device["cmfb_pair"]["gds"])
 
-    fold = _parallel(device["sink"]["gds"], device["controlled"]["gds"], device["pair"]["gds"])
+    fold = _parallel(device["sink"]["gds"], device["sink_cmfb"]["gds"], device["pair"]["gds"])
     cas_n, cas_p = device["cascode_n"], device["cascode_p"]
     gm7, gm9 = cas_n["gm"] + cas_n["gmbs"], cas_p["gm"] + cas_p["gmbs"]
     down = (1 + gm7 * fold) / cas_n["gds"] + fold
@@ -166,7 +156,7 @@ def hand_common_mode(figures):
     network = 1 / (2 * FEEDBACK_RESISTANCE) + into_cascode * device["tail"]["gds"] / 4
     output = _parallel(1 / down, 1 / up, network)
 
-    return CommonModeCheck(error_gm=error_gm, cmc_resistance=cmc, controlled_gm=device["controlled"]["gm"],
+    return CommonModeCheck(error_gm=error_gm, cmc_resistance=cmc, controlled_gm=device["sink_cmfb"]["gm"],
                            into_cascode=into_cascode, output_resistance=output, probe_db=figures["loop_gain_db"])
 
 

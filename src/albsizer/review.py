@@ -165,28 +165,14 @@ def sidewall(target_path, sizes_path, netlists="build/fc_ota", corner_name="ss_h
 
 # Saturation margins against the op bench
 
-MARGIN_DEVICES = {
-    "pair": ("xpair.xm1", "pfet"),
-    "tail": ("xmt", "pfet"),
-    "sink": ("xm5a", "nfet"),
-    "sink_cmfb": ("xm5b", "nfet"),
-    "cascode_n": ("xm7", "nfet"),
-    "cascode_p": ("xm9", "pfet"),
-    "source": ("xm11", "pfet"),
-    "mirror_vbp": ("xmb1", "nfet"),
-    "mirror_casn": ("xmb5", "pfet"),
-    "mirror_casp": ("xmb7", "nfet"),
-    "cmfb_tail": ("xmc0", "pfet"),
-    "cmfb_pair": ("xmc2", "pfet"),
-    "dac_units": ("xdac.xmn5", "pfet"),
-    "dac_feed": ("xdac.xmbn", "nfet"),
-}
+MARGIN_DEVICES = ("pair", "tail", "sink", "sink_cmfb", "cascode_n", "cascode_p", "source", "mirror_vbp", "mirror_casn",
+                  "mirror_casp", "cmfb_tail", "cmfb_pair", "dac_units", "dac_feed")
 
 
 def margin_probes():
     lines = []
-    for group, (path, kind) in MARGIN_DEVICES.items():
-        device = benches.core_device(path, kind)
+    for group in MARGIN_DEVICES:
+        device = benches.group_device(group)
         lines += benches.echo(f"margin_{group}", f"abs({device}[vds]) - abs({device}[vdsat])")
     return lines
 
