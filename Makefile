@@ -51,7 +51,7 @@ $(SPEC_TABLES): $(TABLE_SOURCES) $(SPEC) signoff/fc_ota.limits.toml | venv
 # with its build folder never starts a table build here; without them the sizer stops and
 # names the missing table.
 SIZES := build/fc_ota/sizes.toml
-SIZER_SOURCES := $(SPEC) signoff/fc_ota.limits.toml $(patsubst %,src/albsizer/%.py,__init__ sizer target lookup predict mismatch footprint search kit spec tables netlist signoff_files)
+SIZER_SOURCES := $(SPEC) signoff/fc_ota.limits.toml signoff/fc_ota.toml $(patsubst %,src/albsizer/%.py,__init__ sizer target lookup predict mismatch footprint search kit spec tables netlist signoff_files)
 
 size: $(SIZES)
 

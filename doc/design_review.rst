@@ -71,7 +71,7 @@ above 60 dB), the folding-node and CMC poles (both phase margins well above 60 d
 0.9), the input headroom at VCMI of 1.2 V and at the 1.425 V of the loop benches, start-up of the CMFB from
 either rail, the absence of a zero-current state in the bias, m and mult written alike, and the CI time
 (about 120 signoff runs of 10 to 12 s of model loading each, about 13 minutes on 2 cores), and reported
-them sound. The start-up bench of the loop and swing issue repeats the start-up check by simulation.
+them sound. The start-up bench repeats the start-up check by simulation (section "Start-up" below).
 
 Second review
 -------------
@@ -193,8 +193,8 @@ at commit be805ad, by ``make`` and by signoff on the schematic.
 - Second review, row 3. The sizer's noise budget holds the DAC units and their bias line at full
   magnitude: 5.6 nV/rtHz at tt and 7.0 nV/rtHz at sf_hot, with the bias line at half the full scale.
 - Second review, row 4. The error amplifier's current is set so that the predicted common-mode
-  crossover (3.8 MHz at tt) sits at a third of the mirror pole (11.0 MHz). The loop probe comes with
-  the loop issue.
+  crossover (3.8 MHz at tt) sits at a third of the mirror pole (11.0 MHz). The loop probe of a later
+  commit (section "Loop probes" below) measures the loop.
 - Second review, row 6. The sizer counts the bridging capacitor and the line's own capacitance in gbw
   and in the halved-pair prediction. Its GBW at tt is 20.26 MHz against 19.91 MHz from the ac bench.
   The kit's xhigh_po model carries the line's capacitance as an area term only, half at each end
@@ -370,7 +370,116 @@ of it at each end):
      - 14.326
      - 71.32
 
-pm_common_mode has no loop probe yet (the loop-probe issue), so it stands here as the sizer's
-prediction. More load at the outputs lowers the common-mode crossover, which is why its margin
-grows with the sidewall term. tests/test_sizer.py holds the simulated change of gbw against the
+The pm_common_mode column is the sizer's prediction. More load at the outputs lowers the
+common-mode crossover, which is why its margin grows with the sidewall term. The loop_cm probe of
+commit a76d5b7 reads 74.47 deg at ss_hot with the combined models. tests/test_sizer.py holds the simulated change of gbw against the
 predicted one within 2 %.
+
+Loop probes
+-----------
+
+Row 4 of the second review is covered by loop_cm, Tian's probe between CMFB_OUT and CMFB_IN, at
+all five corners and with a second copy of the bench whose outputs are held apart until the lower one
+is 50 mV above 0.6 V. The signoff run on the schematic of commit a76d5b7 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - pm_common_mode (deg)
+     - 73.33
+     - 74.47
+     - 73.09
+     - 75.12
+     - 72.71
+   * - crossover (MHz)
+     - 3.22
+     - 2.57
+     - 3.84
+     - 2.58
+     - 3.75
+   * - loop gain at 10 Hz (dB)
+     - 42.28
+     - 37.58
+     - 44.62
+     - 36.82
+     - 44.58
+   * - pm_common_mode_swing (deg)
+     - 73.64
+     - 77.04
+     - 73.16
+     - 78.24
+     - 72.80
+   * - loop gain at swing, 10 Hz (dB)
+     - 40.60
+     - 29.58
+     - 43.49
+     - 28.04
+     - 43.35
+
+The loop has a single dominant pole at the outputs, as the fix intended, and the margin is 72.7 deg
+at worst. With the outputs apart the loop gain falls by up to 9 dB at the 3.0 V corners and the
+margin grows, because the crossover falls with it. The loop gain at 10 Hz agrees with a hand
+calculation from the operating point within 3 % at tt (doc/fc_ota.md, "Loop probes"). That
+calculation showed the loop benches' own share of it: their 1 GOhm resistors carry the output common
+mode to the inputs, and the tail's gds turns that into a conductance at each output of a quarter of
+its own. It sets the common-mode output resistance to 2.47 MOhm at tt.
+
+Start-up
+--------
+
+The first review found the CMFB's start-up from either rail and the bias without a zero-current
+state sound by reasoning. benches/startup.sp repeats the check by simulation. Four copies of the OTA
+in one transient start with OUTP and OUTN each at 0 V or at VDD, with the supply on from t = 0 and
+the bias network at 0 V. Each copy closes the differential loop with 1 pF and 2 MOhm from each
+output to the opposite input and from each input to VCMI. A start has settled when the output common
+mode is within 25 mV of VOCM and the differential output within 25 mV of zero to the end of the run
+(80 us). The bench gives no figure when a start settles after 40 us, and our own row startup in
+signoff/fc_ota.toml holds the same bound at every corner. The signoff run on the schematic of commit
+a76d5b7 gave these settle times (us):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Start (OUTP, OUTN)
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - low, low
+     - 1.11
+     - 1.05
+     - 1.14
+     - 1.61
+     - 1.14
+   * - high, high
+     - 13.22
+     - 18.60
+     - 10.07
+     - 16.89
+     - 11.58
+   * - high, low and low, high
+     - 8.39
+     - 11.96
+     - 6.57
+     - 11.98
+     - 6.71
+
+Every start settles at every corner. The slowest start is both outputs high. After the loop has
+pulled them down, VCMS lags the output common mode by about 0.17 V and recovers with one sense line
+and one bridging capacitor, 7.34 MOhm and 0.815 pF, 6.0 us at tt. tests/test_startup.py holds the
+settle time of that start against this time constant within 30 %. In a copy of the bench that also
+printed VCMS, IBIAS and the supply current, run under signoff at all corners on the same schematic,
+VCMS stayed between 0.36 V and 4.22 V, so the spurious point near
+1e15 V that the op bench once found under the compatibility mode did not appear. IBIAS rose from
+0.04 V to its final 1.17 V in about 0.5 us, and after 2 us the supply current stayed between 162 and
+179 uA in every start, ringing about the same mean. At the step of the supply the outputs rise about 0.55 V above VDD for about 0.4 us, held
+there by the junctions, before the loop takes them down.

@@ -51,6 +51,15 @@ def test_bench_conditions_are_parameters(name):
         assert line in lines, line
 
 
+# The loop, swing and start-up benches place their loads and references on nets of their own
+@pytest.mark.parametrize("name", ["loop_dm", "loop_cm", "swing", "startup", "checks/loop_dm_open"])
+def test_other_benches_take_the_same_conditions(name):
+    text = (BENCHES / f"{name}.sp").read_text()
+    assert text.splitlines().count(CONDITIONS) == 1
+    for value in ("{vocm}", "{iref}", "{vcmi}", "{cload}"):
+        assert value in text, value
+
+
 def test_bench_defaults_are_the_default_target():
     bench = read_target(ROOT / "specs" / "fc_ota.toml", root=ROOT).bench
     values = dict(part.split("=") for part in CONDITIONS.removeprefix(".param ").replace(" = ", "=").split())

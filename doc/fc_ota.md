@@ -134,6 +134,10 @@ Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut
 | ac | gain_db at 10 Hz, gbw_mhz where the differential gain crosses 0 dB, at code 0000000 | the same servo through a noiseless low-pass near 1e-10 Hz, open at every measured frequency |
 | noise | vn_nv, differential input noise at 100 kHz, the larger of codes 0111111 and 1111111 | as ac; the low-pass uses a G element as its resistor, which has no noise |
 | cm_sweep | cm_shift_max_mv, the largest change of the output common mode from its value at zero output while the differential output swings from -2 V to +2 V | open loop: a 15 ms input ramp from 0 to +10 mV and on to -10 mV, slow enough to be static |
+| loop_dm | pm_deg and crossover_mhz of the differential loop, at code 0000000 | the loop benches' feedback network: 1 pF with 1 GOhm across it from each output to the opposite input, and 1 GOhm from each input to VCMI, which hold the inputs at (VOCM + VCMI)/2 |
+| loop_cm | pm_deg, crossover_mhz and loop_gain_db (at 10 Hz) of the common-mode loop, on fc_ota_core. pm_swing_deg and loop_gain_swing_db of a second copy whose outputs are held apart | the same network; in the second copy the input resistors return to references vd_swing apart |
+| swing | vout_ppd_v, the differential output range within 6 dB of the peak incremental gain, and its ends swing_low_v and swing_high_v | open loop: a 4 s input ramp from -20 mV to +20 mV |
+| startup | settle_us, the latest of the four starts, and each start's | four copies with a flat feedback factor of 1/2 (1 pF with 2 MOhm across it), started from rest by a transient with uic |
 
 op, ac and noise start the outputs at VOCM with a .nodeset, because under signoff's compatibility mode one mismatch sample in 100 settled at a spurious point with VCMS near 1e15 V (doc/design_review.rst has the run in its section "Offset sigma").
 
@@ -154,26 +158,58 @@ The check runs in this order and reports the first bound that fails. The bounds,
 
 The differential output within 5 mV of zero was the only check before, and alone it could not fail. The servo's gain of 10^4 keeps the differential output at its correction over 10^4 whatever the input has to absorb, and it says nothing of the common mode. We added 20 uA from VDD into FOLDN of the default design, as a broken DAC could, and ran the decks of commit 92e1ec4 at tt. Both outputs sat at 3.03 V and the servo held 62.3 mV across the inputs, yet the decks printed 173.9 uA, 21.7 nV/rtHz and 16.2 MHz, each a passing figure. The decks of commit c85417b print no figure there. tests/faults/folding_current.patch plants that current in every netlist, tests/test_benches.py checks that op, noise and ac then give no figure, and the signoff fault entry folding_current_noise shows the noise row failing at all five corners (48 to 70 mV across the inputs in the signoff run on the schematic of commit 2323832). A current of 95 % of the DAC's full magnitude (2.25 uA taken from FOLDP into FOLDN) makes the servo hold 12.5 mV at tt in our run on the schematic of commit 67275cb, and op, noise and ac still print every figure. Every run here is ours, on the schematic of the default design of its commit.
 
-A start-up bench can't carry this servo. In our run at tt with the decks of commit bc11da4, a 10 us supply ramp with the servo of op in place stopped at 5.9 us with "Timestep too small" (ngspice named a body node of the DAC's bias line), so the start-up bench will hold its inputs without it.
+A start-up bench can't carry this servo. In our run at tt with the decks of commit bc11da4, a 10 us supply ramp with the servo of op in place stopped at 5.9 us with "Timestep too small" (ngspice named a body node of the DAC's bias line), so the start-up bench closes the loop with resistors and capacitors instead.
 
 cm_sweep holds our own row cm_tracking (at most 10 mV) in signoff/fc_ota.toml. It keeps the second review's first case in CI: sensing that can't follow the upper half of the swing lets the common mode walk up by hundreds of millivolts.
+
+### Loop probes
+
+loop_dm and loop_cm use Tian's probe: a voltage source in series with the loop and a current source into the node on its load side, driven in two AC runs, one injection at a time. From the first run we take Tv, minus the ratio of the voltages on the two sides of the series source, and from the second Ti, minus the ratio of the currents out of the driving side and into the load side. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which is exact for a single loop with bilateral elements on either side of the break. The phase margin is 180 deg plus the phase of T where |T| falls through 1.
+
+In loop_dm the break is at both outputs, between the pin and its load and feedback network, and the two sides are driven in antiphase, so the probe sees the differential loop alone. The differential current into the loads under current injection is the injected 2 less what the pins draw, and that factor of 2 is where a single-ended formula would go wrong. In loop_cm the break is between CMFB_OUT, the diode of the error amplifier, and CMFB_IN, the gates of M5B and M6B. Both benches check the operating point as op does (without the servo's input bound), and give no figure unless the loop gain at 10 Hz lies within 45 deg of zero phase. A probe of the wrong sense or a misplaced factor turns the loop gain at 10 Hz by about 180 deg, so the check refuses it rather than print a margin.
+
+The second copy in loop_cm holds its outputs apart until the lower one is 50 mV above vout_min (vd_swing of 1.7 V at 3.0 V, 2.0 V at 3.3 V, 2.3 V at 3.6 V), the case of the second review's row 4. Each copy has its own reference current. Our own row pm_common_mode_swing (at least 60 deg) reads it. At 3.0 V the lower output's NMOS cascode is nearly in triode there, and the common-mode loop gain falls from 37 dB to 28 dB at sf_hot while its crossover drops and the margin grows.
+
+`make loop-check` (`albsizer loop-check`) holds both probes at tt against a second computation. The differential margin is compared with the open-loop response times the feedback factor from benches/checks/loop_dm_open.sp, which drives the inputs with the servo of ac and ends each feedback network in a capacitor equal to the input capacitance that a first AC run reads from the input current. The low-frequency common-mode loop gain is compared with a hand calculation from the devices' gm and gds at the operating point: half the error pair's gm into the diode at CMC, M5B's gm, the share of M5B's current that the NMOS cascode passes to the output, and the common-mode output resistance. On the schematic of commit a76d5b7:
+
+| Check | Probe | Second computation | Tolerance |
+|---|---|---|---|
+| pm_differential at tt | 84.30 deg at 16.751 MHz | 84.27 deg at 16.751 MHz (input capacitance 90.9 fF a side, feedback factor 0.917 at the crossover) | 2 deg |
+| common-mode loop gain at 10 Hz, tt | 133.3 (42.50 dB) | 129.5 (error pair 112.6 uS, 26.3 kOhm at CMC, M5B 36.0 uS, share 0.983, 2.47 MOhm) | 20 % |
+
+tests/test_loops.py runs both. It also plants the two faults of tests/faults/ in a copy of loop_dm: the voltage loop gain of the wrong sign (the loop gain at 10 Hz then reads -178 deg and no crossing is found) and the differential injected current counted as 1 (179.999 deg at 10 Hz). Both give no figure, so the comparison fails.
+
+The common-mode output resistance of the loop benches is 2.47 MOhm at tt, not the 30 MOhm of the two cascoded branches. The 1 GOhm resistors move the inputs by half the output common mode and the tail node follows them. The tail's gds (1.5 uS) then changes the pair's current, and each folding node passes a quarter of that change to its output. The loop gain at 10 Hz is therefore 37 to 45 dB over the corners, and the sizer, which counted the branches alone, predicted 60 to 64 dB. It now counts the tail's share (doc/sizer.md). The crossover and the margin depend on the error amplifier's gm over the output capacitance and are not affected.
+
+### Swing and start-up
+
+swing sweeps the differential input open loop and takes the gain over each 2 uV step of the sweep. It uses a slow transient ramp in place of a DC sweep, because under signoff's compatibility mode every point of a DC sweep of this OTA fell back to gmin stepping (about 25 points a second). Our own runner, where DC sweeps converge, gave the same vout_ppd_v from both to within 10 uV at the five corners. The deck gives no figure if the gain stays above half its peak up to an end of the sweep or if fewer than 50 steps lie inside the range.
+
+startup is our own check of the design review's start-up finding. Four copies start with OUTP and OUTN each at 0 V or at VDD, every other node at 0 V except the inputs and VCMS, which start where the resistors would hold them for outputs at the rails. Left at 0 V, they would put up to VDD across the feedback and sense capacitors, a charge that only the resistors bleed off. A start has settled when the output common mode lies within 25 mV of VOCM and the differential output within 25 mV of zero, to the end of the run (80 us). The band allows for the static common-mode error. The bench prints no figure if any start settles after 40 us, and our own row startup holds the same bound. The 2 MOhm feedback resistors load the output common mode by about 2 mV. With 10 MOhm the differential error that the pair's gate capacitance leaves after a mixed start decayed in about 10 us instead of 2 us.
 
 ## Figures at each corner
 
 Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
 
-Figures of the signoff run on the schematic of commit 2323832.
+Figures of the signoff run on the schematic of commit a76d5b7.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
 |---|---|---|---|---|---|---|---|
 | dc_gain | dB | 66.21 | 65.07 | 66.57 | 64.19 | 67.48 | schematic |
 | gbw | MHz | 18.83 | 14.74 | 23.24 | 15.3 | 22.32 | schematic |
+| pm_differential | deg | 84.29 | 84.94 | 83.77 | 85.11 | 83.44 | schematic |
+| pm_common_mode | deg | 73.33 | 74.47 | 73.09 | 75.12 | 72.71 | schematic |
 | input_noise | nV/rtHz | 16.95 | 20.7 | 14.54 | 20.8 | 14.45 | schematic |
 | supply_current | uA | 171.3 | 170.8 | 171.8 | 170.8 | 171.9 | schematic |
+| output_swing | Vppd | 4.098 | 2.928 | 5.073 | 2.87 | 5.092 | schematic |
 | cm_error | mV | 5.787 | 3.371 | 11.67 | 7.518 | 17.42 | schematic |
 | cm_tracking | mV | 0.1416 | 8.484 | 0.03575 | 9.377 | 0.05702 | schematic |
+| pm_common_mode_swing | deg | 73.64 | 77.04 | 73.16 | 78.24 | 72.8 | schematic |
+| startup | us | 13.22 | 18.6 | 10.07 | 16.89 | 11.58 | schematic |
 
-The limits are at least 60 dB, at least 10 MHz, at most 25 nV/rtHz and at most 400 uA, with cm_error a stretch row of at most 10 mV and cm_tracking our own row of at most 10 mV. Every row but cm_error is met on the schematic at all five corners. cm_error misses at ff_cold (11.7 mV) and fs_cold (17.4 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason. cm_tracking is met with 9.4 mV at sf_hot, which is a thin margin. At 3.0 V an output at VOCM plus or minus 1 V is past the linear swing (the sizer predicts 3.08 Vppd at sf_hot), and the common-mode loop has to absorb what the clipped branch loses.
+The limits are at least 60 dB, at least 10 MHz, at least 60 deg for both margins, at most 25 nV/rtHz and at most 400 uA. output_swing (at least 4.0 Vppd) and cm_error (at most 10 mV) are stretch rows. cm_tracking (at most 10 mV), pm_common_mode_swing (at least 60 deg) and startup (at most 40 us) are our own rows. Every row but the two stretch rows is met on the schematic at all five corners.
+
+output_swing misses at the 3.0 V corners (2.93 Vppd at ss_hot, 2.87 Vppd at sf_hot), as the plan's headroom budget expected. At sf_hot the gain halves with the outputs at about 0.78 V and 2.22 V (swing_low_v and swing_high_v of -1.435 V and +1.435 V), where the cascodes run out of room. The sizer predicted 3.12 and 3.08 Vppd, about 0.2 V more than the bench. cm_error misses at ff_cold (11.7 mV) and fs_cold (17.4 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason. cm_tracking is met with 9.4 mV at sf_hot, which is a thin margin. At 3.0 V an output at VOCM plus or minus 1 V is past the linear swing, and the common-mode loop has to absorb what the clipped branch loses.
 
 signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area capacitance to the substrate, half at each end. For the 0.35/1000 um lines that is 31.2 fF a line at tt, or 15.6 fF at each end. The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c files of libs.tech/ngspice) adds a sidewall term and gives 138.5 fF a line at tt, or 69.3 fF at each end (c_sense_line_model_ff and c_sense_line_ff in build/fc_ota/design.json, both for a whole line). Magic extracts no parasitics of resistor layers, so no signoff step sees the sidewall term. The sizer counts the larger figure (doc/sizer.md), and `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines (one share at each output, two at VCMS). At ss_hot a line has 38.6 fF in the combined models and 161.2 fF with the sidewall term, that is 19.3 fF and 80.6 fF at each end, so the run adds 61.3 fF at each end. Our run on the schematic of commit 2323832 at ss_hot gave:
 
@@ -181,6 +217,8 @@ signoff simulates the kit's combined models, whose res_xhigh_po gives each line 
 |---|---|---|---|
 | combined models | 14.737 | 14.602 | 69.70 |
 | with the sidewall term | 14.450 | 14.326 | 71.32 |
+
+The loop_cm probe gives 74.47 deg at ss_hot with the combined models (run above), 4.8 deg more than the sizer's 69.70.
 
 The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). In the signoff run on the schematic of commit 2323832 the pair at half width gives a worst input noise of 27.14 nV/rtHz at sf_hot, which the input_noise entry catches, and a worst GBW of 11.90 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
 
@@ -197,4 +235,4 @@ The halved-pair faults run on the schematic (fails = input_noise/schematic and g
 
 ## Open items
 
-The layout of fc_ota_core and fc_ota, the loop probes (pm_differential, pm_common_mode), the swing bench, the start-up bench and the DAC switches with the calibration search are the next issues. signoff/pending lists every open row with its figure.
+The DAC switches with the trim bench and the calibration search, and the layout of the sense network, the DAC, fc_ota_core and fc_ota, are the next issues. signoff/pending lists every open row with its figure.

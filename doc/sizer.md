@@ -96,12 +96,17 @@ Predicted (sizer) and simulated (signoff run on the schematic of commit 2323832)
 | cm_error (mV, stretch) | predicted | 2.34 | 12.73 | 0.03 | 17.21 | 8.96 |
 | | simulated | 5.79 | 3.37 | 11.67 | 7.52 | 17.42 |
 | pm_differential (deg) | predicted | 81.7 | 82.5 | 81.2 | 82.5 | 81.0 |
+| | simulated | 84.29 | 84.94 | 83.77 | 85.11 | 83.44 |
 | pm_common_mode (deg) | predicted | 71.1 | 71.3 | 71.4 | 71.4 | 71.1 |
+| | simulated | 73.33 | 74.47 | 73.09 | 75.12 | 72.71 |
 | output_swing (Vppd, stretch) | predicted | 4.12 | 3.12 | 4.96 | 3.08 | 5.00 |
+| | simulated | 4.10 | 2.93 | 5.07 | 2.87 | 5.09 |
 | trimmed_offset (mV) | predicted | 0.210 | | | | |
 | area (um2, stretch) | predicted | 26680 | | | | |
 
-The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC bias line at full magnitude, and the placeholder DAC makes that noise common mode, so the schematic reads lower. Without the line the prediction at tt is 17.35 nV/rtHz against 16.94 simulated (`make size-check`). The phase margins, swing, trimmed offset and area have no bench or layout yet, so they stand as predictions.
+The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC bias line at full magnitude, and the placeholder DAC makes that noise common mode, so the schematic reads lower. Without the line the prediction at tt is 17.35 nV/rtHz against 16.94 simulated (`make size-check`). The phase margins are predicted from the crossover against the folding-node, source-node and mirror poles, and read 2 to 3 deg under the probes. The swing is overestimated by about 0.2 V at the 3.0 V corners, where the cascodes enter triode sooner than the tables along their operating point suggest. The trimmed offset and area have no bench or layout yet, so they stand as predictions. The simulated figures are from the signoff run on the schematic of commit a76d5b7.
+
+The common-mode loop gain (loop_gain_cm_db in design.json) counts the output resistance that the loop benches leave. Their 1 GOhm resistors move the inputs by half the output common mode, the tail node follows, and the tail's gds changes each folding node's current by a quarter of that. This conductance sets most of the common-mode output resistance (2.5 MOhm against 30 MOhm of the cascoded branches at tt). Without it the sizer predicted 60 to 64 dB where loop_cm reads 37 to 45 dB. With it the prediction is 43.9 dB at tt against 42.3 dB from the probe.
 
 cm_error is a difference of currents near 55 uA each, and the prediction misses the simulated figure by up to 11 mV. The stretch row is missed on the schematic (17.4 mV at fs_cold). The hand sizes met it (7.7 mV) with branch currents of 20 uA, whose drift between corners is smaller. The common-mode loop's transconductance is bounded by its crossover, so a larger loop gain cannot buy the error down.
 
