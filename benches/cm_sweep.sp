@@ -28,6 +28,10 @@ xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM
 cloadp OUTP 0 {cload}
 cloadn OUTN 0 {cload}
 
+* Outputs start at VOCM, as in op. With the DAC's switches in place the hand sizes' netlist
+* otherwise stopped at the first time step with "Timestep too small".
+.nodeset v(outp)={vocm} v(outn)={vocm}
+
 .control
 tran 2u 15m 0 5u
 let vout = v(outp) - v(outn)

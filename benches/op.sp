@@ -6,11 +6,12 @@
 .param t6 = 0 t5 = 0 t4 = 0 t3 = 0 t2 = 0 t1 = 0 t0 = 0
 
 * Bounds of a linear operating point. The differential output stays within vdiff_max of zero, as
-* the plan asks. vin_max is the trim range at the input: the DAC's full scale referred to the input
-* at the default design's worst corner (16.2 mV at ss_hot) with about 20 % margin. The swing range
+* the plan asks. vin_max bounds the servo's input at every code: the DAC trims offsets up to its
+* full scale and its full-scale codes add their own, so it is twice the full scale at the input at
+* the default design's worst corner (16.2 mV at ss_hot) with about 20 % margin. The swing range
 * is the plan's headroom, 0.6 V up to VDD - 0.5 V. The limits file that albsizer size writes for
 * another target sets vin_max from the full scale of the design sized for it.
-.param vdiff_max = 5m vin_max = 20m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
+.param vdiff_max = 5m vin_max = 40m vcm_max = 0.1 vout_min = 0.6 vout_top = 0.5
 
 vdd VDD 0 {vdd}
 vocm VOCM 0 {vocm}
@@ -110,7 +111,7 @@ if vdiff_worst > vdiff_limit
   echo "no figure: the differential output lies $&vdiff_worst V from zero, past $&vdiff_limit V"
 else
   if vservo_worst > vservo_limit
-    echo "no figure: the servo holds $&vservo_worst V across the inputs, past the trim range of $&vservo_limit V"
+    echo "no figure: the servo holds $&vservo_worst V across the inputs, past $&vservo_limit V"
   else
     if vcm_worst > vcm_limit
       echo "no figure: the output common mode lies $&vcm_worst V from VOCM, past $&vcm_limit V"

@@ -7,6 +7,7 @@ import hdl21 as h
 from fc_ota_pair import main, mos
 
 NMOS, PMOS = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+SIGN = 6
 
 
 def fc_ota_dac(sizes):
@@ -15,21 +16,40 @@ def fc_ota_dac(sizes):
         VDD, VSS, VBN = h.Ports(3)
         FOLDN, FOLDP = h.Outputs(2)
         TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 = h.Inputs(7)
-        VBD = h.Signal()
+        VBD, COMMON = h.Signals(2)
 
     dac = sizes["dac"]
     unit = dict(w=dac["unit_w"], l=dac["unit_l"], nf=1, m=1)
     feed = dict(w=dac["bias_w"], l=dac["bias_l"], nf=1, m=1)
+    switch = dict(w=dac["switch_w"], l=dac["switch_l"], nf=1, m=1)
     cell = fc_ota_dac
+    VDD, VSS = cell.VDD, cell.VSS
 
     # Bias line
-    cell.mbn = mos(NMOS, feed, cell.VBD, cell.VBN, cell.VSS, cell.VSS)
-    cell.mbp = mos(PMOS, unit, cell.VBD, cell.VBD, cell.VDD, cell.VDD, m=dac["bias_units"])
+    cell.mbn = mos(NMOS, feed, cell.VBD, cell.VBN, VSS, VSS)
+    cell.mbp = mos(PMOS, unit, cell.VBD, cell.VBD, VDD, VDD, m=dac["bias_units"])
 
-    # Binary halves, one on each folding node, without their switches for now
+    # Complements of the code
+    bars = {}
+    for bit in range(dac["bits"] + 1):
+        code = getattr(cell, f"TRIM{bit}")
+        bars[bit] = cell.add(h.Signal(name=f"TRIM{bit}B"))
+        setattr(cell, f"mip{bit}", mos(PMOS, switch, bars[bit], code, VDD, VDD))
+        setattr(cell, f"min{bit}", mos(NMOS, switch, bars[bit], code, VSS, VSS))
+
+    # Unit halves: with the bit low each half feeds its own folding node, with it high both feed
+    # COMMON, which the sign steers to one folding node
     for bit in range(dac["bits"]):
-        setattr(cell, f"mn{bit}", mos(PMOS, unit, cell.FOLDN, cell.VBD, cell.VDD, cell.VDD, m=2**bit))
-        setattr(cell, f"mp{bit}", mos(PMOS, unit, cell.FOLDP, cell.VBD, cell.VDD, cell.VDD, m=2**bit))
+        code, bar = getattr(cell, f"TRIM{bit}"), bars[bit]
+        for side, fold in (("n", cell.FOLDN), ("p", cell.FOLDP)):
+            half = cell.add(h.Signal(name=f"H{side.upper()}{bit}"))
+            setattr(cell, f"m{side}{bit}", mos(PMOS, unit, half, cell.VBD, VDD, VDD, m=2**bit))
+            setattr(cell, f"s{side}{bit}", mos(PMOS, switch, fold, code, half, VDD))
+            setattr(cell, f"c{side}{bit}", mos(PMOS, switch, cell.COMMON, bar, half, VDD))
+
+    # Sign: TRIM6 high steers COMMON into FOLDN
+    cell.gn = mos(PMOS, switch, cell.FOLDN, bars[SIGN], cell.COMMON, VDD)
+    cell.gp = mos(PMOS, switch, cell.FOLDP, cell.TRIM6, cell.COMMON, VDD)
     return cell
 
 

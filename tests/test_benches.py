@@ -151,7 +151,7 @@ def test_trim_range_bound_covers_the_sized_full_scale(sized_design):
     values = json.loads(sized_design.read_text())["values"]
     full_scale = max(corner["dac_full_scale_mv"] for corner in values.values()) * 1e-3
     ratio = bounds()["vin_max"] / full_scale
-    assert 1.1 <= ratio <= 1.5, f"vin_max is {ratio:.2f} times the largest DAC full scale at the input"
+    assert 2.2 <= ratio <= 3.0, f"vin_max is {ratio:.2f} times the largest DAC full scale at the input"
 
 
 @pytest.mark.parametrize("first, second, printed", [(0.98, 1.02, False), (-1.02, -0.98, False), (0.98, 0.9, True)])
@@ -160,11 +160,32 @@ def test_op_differential_output_at_its_bound(tmp_path, netlist, first, second, p
     op_verdict(tmp_path, netlist, output_offset(by_code(first * limit, second * limit)), printed, "differential output")
 
 
+@pytest.fixture(scope="module")
+def dac_shift(netlist, tmp_path_factory):
+    """The servo's input (V) at codes 0111111 and 1111111 of the op bench, which the DAC alone sets."""
+    check = "* a figure only from a linear operating point\n"
+    printed = check + "".join(f'let shift{index} = vservo[{index}]\necho "shift{index} = $&shift{index}"\n' for index in (1, 2))
+    figures = benches.run(changed_bench(tmp_path_factory.mktemp("shift"), "op", (check, printed)), netlist)
+    return figures["shift1"], figures["shift2"]
+
+
+def held(first, second, shift):
+    """An input offset with which the servo holds first at codes 0000000 and 0111111 and second at 1111111."""
+    return f"{first:.6g} - t5*(1 - t6)*({shift[0]:.6g}) + t6*({second - first - shift[1]:.6g})"
+
+
+def test_dac_shift_is_the_full_scale_either_way(dac_shift):
+    low, high = dac_shift
+    assert low < 0 < high and low == pytest.approx(-high, rel=0.01)
+    assert high < bounds()["vin_max"] / 2
+
+
 @pytest.mark.parametrize("first, second, printed", [
     (0.98, 1.02, False), (-1.02, -0.98, False), (0.98, 0.95, True), (-0.95, -0.98, True)])
-def test_op_servo_input_at_the_trim_range(tmp_path, netlist, first, second, printed):
+def test_op_servo_input_at_its_bound(tmp_path, netlist, dac_shift, first, second, printed):
     limit = bounds()["vin_max"]
-    op_verdict(tmp_path, netlist, input_offset(by_code(first * limit, second * limit)), printed, "across the inputs")
+    op_verdict(tmp_path, netlist, input_offset(held(first * limit, second * limit, dac_shift)), printed,
+               "across the inputs")
 
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
@@ -175,10 +196,11 @@ def test_op_prints_the_signed_offset_of_code_zero(tmp_path, netlist, offset):
 
 
 @pytest.mark.parametrize("first, printed", [(1.02, False), (-1.02, False), (0.98, True)])
-def test_op_code_zero_at_the_trim_range(tmp_path, netlist, first, printed):
+def test_op_code_zero_at_its_bound(tmp_path, netlist, dac_shift, first, printed):
     # code zero at first times the bound, both full-scale codes well inside it
     limit = bounds()["vin_max"]
-    expression = f"{first * limit:.6g} + {(0.5 - first) * limit:.6g}*t5"
+    expression = (f"{first * limit:.6g} + {(0.5 - first) * limit:.6g}*t5"
+                  f" - t5*((1 - t6)*({dac_shift[0]:.6g}) + t6*({dac_shift[1]:.6g}))")
     figures, refused = run_bench(changed_bench(tmp_path, "op", *input_offset(expression)), netlist, tmp_path / "run")
     assert ("vos_mv" in figures) == printed and ("idd_ua" in figures) == printed
     assert printed or (len(refused) == 1 and "across the inputs" in refused[0]), refused
@@ -249,7 +271,7 @@ def test_current_into_a_folding_node_leaves_no_figure(tmp_path, folding_current,
 
 
 @pytest.mark.parametrize("name, figure", [("op", "idd_ua"), ("noise", "vn_nv"), ("ac", "gbw_mhz")])
-def test_current_just_inside_the_trim_range_prints(tmp_path, netlist, name, figure):
+def test_current_just_inside_the_bound_prints(tmp_path, netlist, name, figure):
     # 95 % of the DAC's full magnitude, as a current taken from FOLDP into FOLDN
     current = 0.95 * predict.currents(SIZES, 10e-6).dac_full / 2
     line = f"itrim xdut.xcore.foldp xdut.xcore.foldn {current:.4g}\n"
@@ -353,21 +375,23 @@ def test_bench_without_title_fails(tmp_path, netlist):
 
 # the review's cases 2 and 3
 
-def test_full_magnitude_of_the_jinja_netlist(netlist, spec):
-    moved, count = review.full_magnitude(netlist.read_text())
-    assert count == SIZES.dac.bits
-    assert "FOLDP VBD" not in moved
+def test_zero_magnitude_sets_the_magnitude_bits_low():
+    text = (BENCHES / "noise.sp").read_text()
+    zero = review.zero_magnitude(text)
+    assert all(f"vt{bit} TRIM{bit} 0 0" in zero.splitlines() for bit in range(6))
+    assert "vt6 TRIM6 0 {t6*vdd}" in zero.splitlines()
+    assert zero.count("\n") == text.count("\n")
 
 
-def test_full_magnitude_of_the_hdl21_netlist(tmp_path, spec):
-    write_netlists(HAND, tmp_path)
-    moved, count = review.full_magnitude((tmp_path / "fc_ota.spice").read_text())
-    assert count == SIZES.dac.bits
+def test_zero_magnitude_without_the_code_lines_fails():
+    with pytest.raises(FlowError, match="vt1 TRIM1"):
+        review.zero_magnitude("* noise\nvt0 TRIM0 0 {vdd}\n.end\n")
 
 
-def test_full_magnitude_without_a_dac_fails():
-    with pytest.raises(FlowError, match="no DAC half"):
-        review.full_magnitude("* no dac\n.subckt fc_ota A B\n.ends\n")
+def test_dac_adds_noise_at_full_magnitude(netlist):
+    zero, full = review.dac_noise(netlist, ROOT)
+    assert full > zero
+    assert (full ** 2 - zero ** 2) ** 0.5 < 0.6 * full
 
 
 def test_unknown_corner_fails(spec):
@@ -376,5 +400,6 @@ def test_unknown_corner_fails(spec):
 
 
 def test_unsplit_dac_moves_the_common_mode(netlist):
-    split, unsplit = review.unsplit_dac(netlist, ROOT)
-    assert unsplit > split + 10
+    zero, full, unsplit = review.unsplit_dac(netlist, ROOT)
+    assert abs(full - zero) < 5
+    assert unsplit > max(zero, full) + 10

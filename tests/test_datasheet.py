@@ -22,6 +22,13 @@ def test_several_runs_at_a_corner_show_their_range_in_either_order(order):
     assert "| trimmed_offset | mV | 1.5 to 2.5 (2 runs) |" in corner_table(values, ["tt"], "a run")
 
 
+def test_mismatch_samples_count_at_their_corner():
+    values = [("trimmed_offset", f"tt sample {number}", value, "mV", "schematic")
+              for number, value in ((1, 0.2), (2, 0.05), (3, 0.31))]
+    table = corner_table(values, ["tt", "ss_hot"], "a run")
+    assert "| trimmed_offset | mV | 0.05 to 0.31 (3 runs) | not run |" in table
+
+
 @pytest.mark.parametrize("case, message", [
     ("none.csv", "no such file"),
     ("wrong_header.csv", "the header must be"),

@@ -82,10 +82,22 @@ def test_core_devices_and_nets(built):
     assert "VBN" not in {net for device in devices.values() for net in device.nets}
 
     dac = cells["fc_ota_dac"].devices
-    assert sorted(dac) == sorted(["xmbn", "xmbp"] + [f"xm{half}{bit}" for half in "np" for bit in range(6)])
-    assert dac["xmn5"].nets == ("FOLDN", "VBD", "VDD", "VDD")
-    assert dac["xmp5"].nets == ("FOLDP", "VBD", "VDD", "VDD")
+    halves = [f"x{kind}{half}{bit}" for kind in ("m", "s", "c") for half in "np" for bit in range(6)]
+    inverters = [f"xmi{kind}{bit}" for kind in "np" for bit in range(7)]
+    assert sorted(dac) == sorted(["xmbn", "xmbp", "xgn", "xgp"] + halves + inverters)
+    assert dac["xmn5"].nets == ("HN5", "VBD", "VDD", "VDD")
+    assert dac["xmp5"].nets == ("HP5", "VBD", "VDD", "VDD")
     assert dac["xmn5"].params["m"] == dac["xmn5"].params["mult"] == 32
+    # a low bit sends each half to its own side, a high bit both to COMMON, which TRIM6 steers
+    assert dac["xsn5"].nets == ("FOLDN", "TRIM5", "HN5", "VDD")
+    assert dac["xsp5"].nets == ("FOLDP", "TRIM5", "HP5", "VDD")
+    assert dac["xcn5"].nets == ("COMMON", "TRIM5B", "HN5", "VDD")
+    assert dac["xcp5"].nets == ("COMMON", "TRIM5B", "HP5", "VDD")
+    assert dac["xgn"].nets == ("FOLDN", "TRIM6B", "COMMON", "VDD")
+    assert dac["xgp"].nets == ("FOLDP", "TRIM6", "COMMON", "VDD")
+    assert dac["xmin6"].nets == ("TRIM6B", "TRIM6", "VSS", "VSS")
+    switches = [device for device in dac.values() if device.nets[1].startswith("TRIM") and device.nets[3] == "VDD"]
+    assert {device.model for device in switches} == {"sky130_fd_pr__pfet_g5v0d10v5"}
     assert dac["xmbp"].params["m"] == 32
 
 

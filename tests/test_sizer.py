@@ -378,7 +378,7 @@ def predicted(sized, spec_tables):
     tt = target.corners[0]
     tables = lookup.Kit([tt], spec_tables)
     sizes = read_sizes(sized[0] / "sizes.toml")
-    return {name: predict.predict(value, target.bench, tables, tt, dac_line_noise=False)
+    return {name: predict.predict(value, target.bench, tables, tt)
             for name, value in (("clean", sizes), ("halved", sizer.halved(sizes)))}
 
 

@@ -24,6 +24,7 @@ BAD_SIZES = [
     ("sizes_wide_resistor.toml", "sense_res.w must be 0.35 um"),
     ("sizes_resistor_copies.toml", "sense_res.m must be 1"),
     ("sizes_dac_bits.toml", "dac.bits must be 6, one for each of the pins TRIM5 to TRIM0, not 9"),
+    ("sizes_short_switch.toml", "dac switch has a finger of 0.4/0.5 um, under the device's minimum of 0.42/0.5 um"),
     ("wrong_device.toml", "pair.device 'nokit_pfet' is none of"),
 ]
 

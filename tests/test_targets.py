@@ -139,7 +139,7 @@ def test_limits_file_carries_the_target(second_design):
         assert corner == own
         assert {key: params[key] for key in ("cload", "iref", "vcmi", "vocm")} == \
             {"cload": "3p", "iref": "20u", "vcmi": 1.0, "vocm": "{0.5*vdd}"}
-        assert spice_number(params["vin_max"], "vin_max") == pytest.approx(1.2 * full_scale * 1e-3, rel=1e-3)
+        assert spice_number(params["vin_max"], "vin_max") == pytest.approx(2.4 * full_scale * 1e-3, rel=1e-3)
 
 
 @SECOND
@@ -187,8 +187,7 @@ def test_second_target_predictions_agree_at_tt(second_design, spec_tables, capsy
 def test_second_target_under_the_default_conditions_disagrees(second_design, spec_tables):
     target = read_target(SECOND_TARGET, root=ROOT)
     tt = target.corners[0]
-    prediction = predict(read_sizes(second_design / "sizes.toml"), target.bench, Kit([tt], spec_tables), tt,
-                         dac_line_noise=False)
+    prediction = predict(read_sizes(second_design / "sizes.toml"), target.bench, Kit([tt], spec_tables), tt)
     simulated = crosscheck.simulated_figures(second_design / "fc_ota.spice", root=ROOT)
     outside = [item.name for item in crosscheck.sizer_agreement(prediction, simulated) if not item.passed()]
     assert {"gbw", "supply_current"} <= set(outside)

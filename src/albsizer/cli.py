@@ -59,14 +59,12 @@ def _size_check(args):
 
     target = read_target(args.target)
     corner = next(corner for corner in target.corners if corner.name == "tt")
-    prediction = predict(read_sizes(args.sizes), target.bench, Kit([corner], args.tables), corner,
-                               dac_line_noise=False)
+    prediction = predict(read_sizes(args.sizes), target.bench, Kit([corner], args.tables), corner)
     where = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
              "params": signoff_files.bench_params(target.bench)}
     simulated = crosscheck.simulated_figures(args.netlist, where)
     agreements = crosscheck.sizer_agreement(prediction, simulated)
-    print(f"Predicted against simulated at tt ({args.sizes}, {args.netlist}); the DAC bias line is left out of the "
-          "predicted noise, as the placeholder DAC makes it common mode")
+    print(f"Predicted against simulated at tt ({args.sizes}, {args.netlist})")
     print(crosscheck.agreement_report(agreements), end="")
     outside = [item.name for item in agreements if not item.passed()]
     if outside:
@@ -136,6 +134,23 @@ def _offset_check(args):
 
     print(offset_check.offset_check(args.target, args.sizes, args.config, tables=args.tables, samples=args.samples,
                                     out=args.out, cores=args.cores), end="")
+
+
+def _trim(args):
+    from . import trim
+    from .offset_check import CORNER, predict_offset
+
+    # the sizer's sigma is for tt alone
+    predicted = predict_offset(args.target, args.sizes, args.tables).sigma_mv if args.corner == CORNER else None
+    text, _ = trim.study(args.config, args.samples, args.corner, args.out, args.cores, predicted)
+    print(text, end="")
+
+
+def _replay(args):
+    from . import replay
+
+    offsets = replay.read_offsets(args.offsets)
+    print(replay.report(offsets, args.lsb_mv, tuple(args.swap) if args.swap else None, args.limit_mv), end="")
 
 
 def main(argv=None):
@@ -223,6 +238,24 @@ def main(argv=None):
     offset.add_argument("--cores", type=int, default=2, help="signoff's -j")
     offset.add_argument("--out", default="build/offset_check", help="signoff's run folder, emptied first")
     offset.set_defaults(run=_offset_check)
+
+    study = commands.add_parser("trim", help="run the trim bench's calibration search over signoff's mismatch samples")
+    study.add_argument("target", nargs="?", default="specs/fc_ota.toml")
+    study.add_argument("--samples", type=int, default=40)
+    study.add_argument("--corner", default="tt")
+    study.add_argument("--sizes", default=SIZES)
+    study.add_argument("--tables", default="build/tables")
+    study.add_argument("--config", default="signoff/fc_ota.toml")
+    study.add_argument("--cores", type=int, default=2, help="signoff's -j")
+    study.add_argument("--out", default="build/trim", help="offsets.csv, histograms.png and signoff's run folder")
+    study.set_defaults(run=_trim)
+
+    swap = commands.add_parser("replay", help="replay the trim search with two DAC bit weights swapped")
+    swap.add_argument("offsets", help="offsets.csv of a trim study")
+    swap.add_argument("--lsb-mv", type=float, required=True, help="the DAC's LSB at the input")
+    swap.add_argument("--swap", type=int, nargs=2, metavar=("J", "K"), help="default: the pair failing most samples")
+    swap.add_argument("--limit-mv", type=float, default=0.5)
+    swap.set_defaults(run=_replay)
 
     args = parser.parse_args(argv)
     try:

@@ -41,7 +41,9 @@ def corner_table(values, corners, source):
             rows.append(row)
         units[row] = unit
         netlists.setdefault(row, set()).add(netlist)
-        cells.setdefault(row, {}).setdefault(where, []).append(value)
+        # a mismatch sample counts at its corner ("tt sample 5")
+        corner = where.split(" sample ", 1)[0]
+        cells.setdefault(row, {}).setdefault(corner, []).append(value)
     lines = [f"Figures of {source}.", "",
              "| Row | Unit | " + " | ".join(corners) + " | Netlist |",
              "|---|---|" + "---|" * len(corners) + "---|"]

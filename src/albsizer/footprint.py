@@ -56,6 +56,9 @@ def area(sizes):
     units = 2 * (2 ** dac.bits - 1) + dac.bias_units
     devices += units * (dac.unit_w + MOS_MARGIN[0]) * (dac.unit_l + MOS_MARGIN[1])
     devices += (dac.bias_w + MOS_MARGIN[0]) * (dac.bias_l + MOS_MARGIN[1])
+    # four steering switches a bit, two for the sign, and an inverter of two devices for each pin
+    switches = 4 * dac.bits + 2 + 2 * (dac.bits + 1)
+    devices += switches * (dac.switch_w + MOS_MARGIN[0]) * (dac.switch_l + MOS_MARGIN[1])
     sense = 2 * (sizes.sense_res.l * RES_PITCH
                  + (sizes.sense_cap.w + MIM_MARGIN) * (sizes.sense_cap.l + MIM_MARGIN) * sizes.sense_cap.m)
     return ROUTING_FACTOR * (GROUP_FACTOR * devices + sense)

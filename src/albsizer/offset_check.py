@@ -86,20 +86,20 @@ def predict_offset(target_path, sizes_path, tables="build/tables"):
 
 # Samples
 
-def signoff_command(config, samples, out, cores=2):
-    return ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", CORNER, "--samples", str(samples),
+def signoff_command(config, samples, out, cores=2, bench=BENCH, corner=CORNER):
+    return ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--samples", str(samples),
             "-j", str(cores), "--out", str(out)]
 
 
-def run_samples(config, samples, out, cores=2):
-    """Run the op bench's mismatch samples under signoff; returns signoff's printed output."""
+def run_samples(config, samples, out, cores=2, bench=BENCH, corner=CORNER):
+    """Run a bench's mismatch samples under signoff; returns signoff's printed output."""
     if samples < 2:
         raise FlowError("a standard deviation needs at least 2 samples")
     if not shutil.which("signoff"):
         raise FlowError("signoff is not on the PATH")
     if not Path(config).is_file():
         raise FlowError(f"no signoff configuration {config}")
-    done = subprocess.run(signoff_command(config, samples, out, cores), capture_output=True, text=True)
+    done = subprocess.run(signoff_command(config, samples, out, cores, bench, corner), capture_output=True, text=True)
     output = done.stdout + done.stderr
     if done.returncode:
         tail = " | ".join(output.strip().splitlines()[-4:]) or "no output"
@@ -107,52 +107,56 @@ def run_samples(config, samples, out, cores=2):
     return output
 
 
-def read_sample(log):
-    """vos_mv of one sample's ngspice log, which must print it exactly once."""
+def read_sample(log, figure=FIGURE):
+    """One figure of one sample's ngspice log, which must print it exactly once."""
     log = Path(log)
     if not log.is_file():
         raise FlowError(f"{log}: no log")
     text = log.read_text(errors="replace")
-    lines = [line.strip() for line in text.splitlines() if re.match(rf"\s*{FIGURE}\s*=", line)]
+    lines = [line.strip() for line in text.splitlines() if re.match(rf"\s*{figure}\s*=", line)]
     if not lines:
         refused = [line.strip() for line in text.splitlines() if line.strip().startswith("no figure")]
-        raise FlowError(f"{log}: no {FIGURE} printed" + (f" ({refused[0]})" if refused else ""))
+        raise FlowError(f"{log}: no {figure} printed" + (f" ({refused[0]})" if refused else ""))
     if len(lines) > 1:
-        raise FlowError(f"{log}: {FIGURE} printed {len(lines)} times")
-    match = re.fullmatch(rf"{FIGURE}\s*=\s*({_NUMBER})", lines[0])
+        raise FlowError(f"{log}: {figure} printed {len(lines)} times")
+    match = re.fullmatch(rf"{figure}\s*=\s*({_NUMBER})", lines[0])
     if not match or not math.isfinite(float(match[1])):
         raise FlowError(f"{log}: cannot read {lines[0]!r}")
     return float(match[1])
 
 
-def read_samples(out, samples, output):
-    """Every sample's vos_mv from a signoff sim folder, held against signoff's own summary line."""
-    folder = Path(out) / "spec" / BENCH
-    found = {path.name for path in folder.glob(f"{CORNER}_sample_*")} if folder.is_dir() else set()
-    expected = {f"{CORNER}_sample_{index}" for index in range(1, samples + 1)}
+def sample_logs(out, samples, bench=BENCH, corner=CORNER):
+    """The run.log of every sample 1 to N of a signoff sim folder, which must hold exactly those."""
+    folder = Path(out) / "spec" / bench
+    found = {path.name for path in folder.glob(f"{corner}_sample_*")} if folder.is_dir() else set()
+    expected = {f"{corner}_sample_{index}" for index in range(1, samples + 1)}
     if found != expected:
         missing, extra = sorted(expected - found), sorted(found - expected)
         raise FlowError(f"{folder}: {len(found)} sample runs where {samples} were asked"
                         + (f", missing {', '.join(missing[:5])}" if missing else "")
                         + (f", unexpected {', '.join(extra[:5])}" if extra else ""))
-    spread = Spread(tuple(read_sample(folder / f"{CORNER}_sample_{index}" / "run.log")
-                          for index in range(1, samples + 1)))
-    _check_summary(output, spread)
+    return [folder / f"{corner}_sample_{index}" / "run.log" for index in range(1, samples + 1)]
+
+
+def read_samples(out, samples, output, bench=BENCH, figure=FIGURE, corner=CORNER):
+    """Every sample's figure from a signoff sim folder, held against signoff's own summary line."""
+    spread = Spread(tuple(read_sample(log, figure) for log in sample_logs(out, samples, bench, corner)))
+    check_summary(output, spread, bench, figure, corner)
     return spread
 
 
-def _check_summary(output, spread):
+def check_summary(output, spread, bench=BENCH, figure=FIGURE, corner=CORNER):
     """signoff prints the smallest, largest and sigma of each figure; ours must agree."""
-    label = f"{BENCH} {CORNER} mismatch:"
+    label = f"{bench} {corner} mismatch:"
     lines = [line for line in output.splitlines() if line.startswith(label)]
     if len(lines) != 1:
         raise FlowError(f"signoff printed {len(lines)} lines starting '{label}', expected one")
-    match = re.search(rf"\b{FIGURE}=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)", lines[0])
+    match = re.search(rf"\b{figure}=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)", lines[0])
     if not match:
-        raise FlowError(f"signoff's summary gives no spread of {FIGURE}: {lines[0][:200]}")
+        raise FlowError(f"signoff's summary gives no spread of {figure}: {lines[0][:200]}")
     ours = (f"{min(spread.values):.5g}", f"{max(spread.values):.5g}", f"{spread.sigma_mv:.3g}")
     if tuple(match.groups()) != ours:
-        raise FlowError(f"the sample logs give {FIGURE} {ours[0]}..{ours[1]} (sigma {ours[2]}), "
+        raise FlowError(f"the sample logs give {figure} {ours[0]}..{ours[1]} (sigma {ours[2]}), "
                         f"signoff's summary {match[1]}..{match[2]} (sigma {match[3]})")
 
 

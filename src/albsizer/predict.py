@@ -207,11 +207,10 @@ def _degrees(ratio):
     return math.degrees(math.atan(ratio))
 
 
-def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=True, sidewall=True):
+def predict(sizes, bench, kit_tables, corner, with_swing=True, sidewall=True):
     """Every figure at one corner, with the values it came from.
 
-    dac_line_noise counts the DAC bias line's noise at full magnitude; the placeholder DAC
-    without switches feeds half its units to each side, which makes that noise common mode.
+    The noise counts the DAC and its bias line at full magnitude, as the noise bench runs it.
     sidewall=False counts the sense lines as signoff's models have them, for the review run.
     """
     flow = currents(sizes, bench.iref)
@@ -242,10 +241,9 @@ def predict(sizes, bench, kit_tables, corner, dac_line_noise=True, with_swing=Tr
     # signal current does, referred to the differential input
     side = (pair.sid + ops["sink"].sid + ops["sink_cmfb"].sid + ops["source"].sid
             + cas_n.sid / (1 + gm7 * r_fold) ** 2 + cas_p.sid / (1 + gm9 * r_src) ** 2)
-    dac = ops["dac_units"].sid
-    if dac_line_noise:
-        ratio = flow.dac_full / flow.dac_line
-        dac += ratio ** 2 * (ops["dac_diode"].sid + ops["dac_feed"].sid + (flow.dac_line / flow.ref) ** 2 * ops["ref"].sid)
+    ratio = flow.dac_full / flow.dac_line
+    dac = ops["dac_units"].sid + ratio ** 2 * (ops["dac_diode"].sid + ops["dac_feed"].sid
+                                               + (flow.dac_line / flow.ref) ** 2 * ops["ref"].sid)
     noise = math.sqrt(2 * side + dac) / gm1
 
     # Differential loop: unity capacitive feedback through LOOP_CF

@@ -11,8 +11,8 @@ from . import benches
 # The plan's full scale, all of it into FOLDN as a DAC with unsplit units would put it
 UNSPLIT_SOURCE = "iunsplit VDD xdut.xcore.foldn 4u"
 
-# The half of every DAC unit that the placeholder wires to FOLDP
-FOLDP_HALF = re.compile(r"^(xmp\d+\s*\n?\+?\s*)FOLDP(\s+VBD\s)", re.MULTILINE | re.IGNORECASE)
+# The noise bench's magnitude bits, all high
+FULL_MAGNITUDE = [f"vt{bit} TRIM{bit} 0 {{vdd}}" for bit in range(6)]
 
 
 def corner(limits, name):
@@ -22,17 +22,23 @@ def corner(limits, name):
     raise FlowError(f"the specification has no corner {name}")
 
 
-def full_magnitude(netlist_text):
-    """The netlist with every DAC unit sending both halves to FOLDN, as at code 1111111."""
-    moved, count = FOLDP_HALF.subn(r"\1FOLDN\2", netlist_text)
-    if not count:
-        raise FlowError("the netlist has no DAC half on FOLDP to move")
-    return moved, count
+def zero_magnitude(bench_text):
+    """The noise bench with every magnitude bit low, where the DAC adds no differential noise."""
+    missing = [line for line in FULL_MAGNITUDE if line not in bench_text.splitlines()]
+    if missing:
+        raise FlowError(f"the noise bench has no line {missing[0]!r} to set low")
+    for line in FULL_MAGNITUDE:
+        bench_text = bench_text.replace(line, line.replace("{vdd}", "0"))
+    return bench_text
 
 
 def unsplit_dac(netlist, root=".", where=benches.TT):
+    """Output common-mode error (mV) of op at code zero and at the full-scale codes, and at code zero
+    with the unsplit DAC's current added. The full-scale codes then take the servo past its bound,
+    so the added case is read at code zero alone."""
     bench = Path(root) / "benches" / "op.sp"
-    base = benches.run(bench, netlist, where)
+    probe = benches.echo("probe_cm_zero", "1e3*abs((v(outp) + v(outn))/2 - v(vocm))")
+    base = benches.run(bench, netlist, where, extra=probe)
     load = "cloadp OUTP 0 {cload}\n"
     text = bench.read_text().replace(load, f"{load}{UNSPLIT_SOURCE}\n", 1)
     if UNSPLIT_SOURCE not in text:
@@ -40,31 +46,35 @@ def unsplit_dac(netlist, root=".", where=benches.TT):
     with tempfile.TemporaryDirectory() as folder:
         changed = Path(folder) / "op.sp"
         changed.write_text(text)
-        unsplit = benches.run(changed, netlist, where)
-    return base["vcm_error_mv"], unsplit["vcm_error_mv"]
+        unsplit = benches.run(changed, netlist, where, extra=probe)
+    missing = [name for name, figures in (("probe_cm_zero", base), ("vcm_error_mv", base), ("probe_cm_zero", unsplit))
+               if name not in figures]
+    if missing:
+        raise FlowError(f"op printed no {missing[0]}")
+    return base["probe_cm_zero"], base["vcm_error_mv"], unsplit["probe_cm_zero"]
 
 
 def dac_noise(netlist, root=".", where=benches.TT):
     bench = Path(root) / "benches" / "noise.sp"
-    base = benches.run(bench, netlist, where)
-    text, _ = full_magnitude(Path(netlist).read_text())
+    full = benches.run(bench, netlist, where)
     with tempfile.TemporaryDirectory() as folder:
-        changed = Path(folder) / "fc_ota.spice"
-        changed.write_text(text)
-        full = benches.run(bench, changed, where)
-    return base["vn_nv"], full["vn_nv"]
+        changed = Path(folder) / "noise.sp"
+        changed.write_text(zero_magnitude(bench.read_text()))
+        zero = benches.run(changed, netlist, where)
+    return zero["vn_nv"], full["vn_nv"]
 
 
 def report(netlist, limits, corner_name="tt", root="."):
     where = corner(limits, corner_name)
-    cm_split, cm_unsplit = unsplit_dac(netlist, root, where)
-    vn_split, vn_full = dac_noise(netlist, root, where)
-    added = max(vn_full ** 2 - vn_split ** 2, 0.0) ** 0.5
+    cm_zero, cm_full, cm_unsplit = unsplit_dac(netlist, root, where)
+    vn_zero, vn_full = dac_noise(netlist, root, where)
+    added = max(vn_full ** 2 - vn_zero ** 2, 0.0) ** 0.5
     return "\n".join([
         f"at {corner_name} ({where['process']}, {where['vdd']:g} V, {where['temp']:g} C; typical R and C)",
-        f"case 2: cm_error {cm_split:.2f} mV with split units, {cm_unsplit:.2f} mV with 4 uA more into FOLDN",
-        f"case 3: input noise {vn_split:.2f} nV/rtHz with the DAC split evenly, {vn_full:.2f} nV/rtHz with "
-        f"every unit into FOLDN ({added:.2f} nV/rtHz from the DAC)",
+        f"case 2: output common-mode error {cm_zero:.2f} mV at code 0000000 and {cm_full:.2f} mV at the full-scale "
+        f"codes, {cm_unsplit:.2f} mV at code 0000000 with 4 uA more into FOLDN",
+        f"case 3: input noise {vn_zero:.2f} nV/rtHz at zero magnitude, {vn_full:.2f} nV/rtHz at full magnitude "
+        f"({added:.2f} nV/rtHz from the DAC)",
     ]) + "\n"
 
 

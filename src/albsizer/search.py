@@ -41,6 +41,7 @@ SENSE_RES_W = 0.35
 SENSE_RES_MIN_L = 1000.0
 DAC_BITS = 6
 DAC_UNIT = (1.0, 8.0)
+DAC_SWITCH = (1.0, 0.5)
 DAC_BIAS_RATIO = 2             # full scale over the bias line current
 DAC_SIGMAS = 5.0
 DAC_LSB_MAX = 0.25e-3
@@ -249,7 +250,7 @@ class Sizer:
         feed = on_grid(width(ref) * line / iref)
         half = dac_full / (2 * (2 ** DAC_BITS - 1))
         dac = Dac(bits=DAC_BITS, unit_w=DAC_UNIT[0], unit_l=DAC_UNIT[1], bias_units=max(1, round(line / half)),
-                  bias_w=max(MIN_W, feed), bias_l=SINK_LENGTH)
+                  bias_w=max(MIN_W, feed), bias_l=SINK_LENGTH, switch_w=DAC_SWITCH[0], switch_l=DAC_SWITCH[1])
         sizes = Sizes(
             pair=pair,
             tail=mos(unit_p * count(2 * pair_current), choice.source_l, count(2 * pair_current)),

@@ -17,7 +17,8 @@ CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap", "hbt", "lib", "pa
 ROW_KEYS = ("name", "figure", "min", "max", "unit", "stretch", "samples", "statistic", "corners", "reason", "at",
             "out_of_reach", "cell", "about")
 
-# The trim range at the input is the largest DAC full scale with 20 % margin, as for the default design
+# The servo's input bound is twice the largest DAC full scale at the input with 20 % margin, as for
+# the default design: an offset the DAC can trim and the shift of a full-scale code
 VIN_MARGIN = 1.2
 
 
@@ -51,8 +52,8 @@ def bench_params(bench):
 
 
 def trim_range(values):
-    """vin_max in volts from design.json's values: the largest DAC full scale at the input, with its margin."""
-    return VIN_MARGIN * max(corner["dac_full_scale_mv"] for corner in values.values()) * 1e-3
+    """vin_max in volts from design.json's values: twice the largest DAC full scale at the input, with its margin."""
+    return 2 * VIN_MARGIN * max(corner["dac_full_scale_mv"] for corner in values.values()) * 1e-3
 
 
 def checked_limits(target, root="."):

@@ -35,7 +35,8 @@ SIZE_GROUPS = {
     "cmfb_tail": MOS_KEYS,
     "cmfb_pair": MOS_KEYS,
     "cmfb_load": MOS_KEYS,
-    "dac": {"bits": int, "unit_w": float, "unit_l": float, "bias_units": int, "bias_w": float, "bias_l": float},
+    "dac": {"bits": int, "unit_w": float, "unit_l": float, "bias_units": int, "bias_w": float, "bias_l": float,
+            "switch_w": float, "switch_l": float},
 }
 
 DEVICES = ("pfet_g5v0d10v5", "nfet_g5v0d10v5")
@@ -111,6 +112,8 @@ class Dac:
     bias_units: int
     bias_w: float
     bias_l: float
+    switch_w: float
+    switch_l: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -190,6 +193,7 @@ def read_sizes(path):
     dac = data["dac"]
     _check_finger(path, "dac unit", dac["unit_w"], 1, dac["unit_l"])
     _check_finger(path, "dac bias", dac["bias_w"], 1, dac["bias_l"])
+    _check_finger(path, "dac switch", dac["switch_w"], 1, dac["switch_l"])
     if abs(data["sense_res"]["w"] - SENSE_RES_W) > 1e-9:
         raise FlowError(f"{path}: sense_res.w must be {SENSE_RES_W:g} um, the width of the kit's "
                         f"res_xhigh_po_0p35 model, not {data['sense_res']['w']:g}")

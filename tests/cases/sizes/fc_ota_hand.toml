@@ -109,10 +109,12 @@ l = 8.0
 nf = 1
 m = 1
 
-[dac]               # placeholder: split unit halves, each bit 2**i halves a side
+[dac]               # split unit halves, each bit 2**i halves a side
 bits = 6
 unit_w = 1.0
 unit_l = 8.0
 bias_units = 32     # PMOS diode of the DAC line, in units
 bias_w = 1.0        # NMOS mirror feeding it from VBN
 bias_l = 8.0
+switch_w = 1.0      # PMOS steering switches and the code's inverters
+switch_l = 0.5

@@ -44,18 +44,20 @@ CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
 | Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
 | Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ |
-| Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches of benches/ (op, ac, noise, cm_sweep, loop_dm, loop_cm, swing, startup) on the schematic |
+| Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches of benches/ (op, ac, noise, cm_sweep, loop_dm, loop_cm, swing, startup, trim) on the schematic |
 | Schematic figure | `make schematic` (`albsizer schematic`) | doc/fc_ota_schematic.svg, drawn from build/fc_ota/fc_ota_core.spice |
 | Cross-checks | `make size-check`, `make gbw-check`, `make loop-check`, `make op-point` | the sizer's predictions at tt against the benches (part of `make`); the ac bench's GBW at tt against gm1 over the output capacitance; the loop probes at tt against the open-loop response times the feedback factor and a hand calculation of the common-mode loop gain; the operating point at tt as tables |
 | Review runs | `make cm-sweep`, `albsizer review [--corner NAME]`, `albsizer review --sidewall` | the second review's cases on the schematic; gbw with the sense lines' sidewall capacitance added, beside the sizer's figures (doc/design_review.rst) |
 | Offset check | `albsizer offset-check [--samples N]` | the sizer's offset sigma against the spread of vos_mv over signoff's mismatch samples of the op bench at tt (100 by default) |
+| Trim study | `albsizer trim [--samples N] [--corner NAME]` | the calibration search of benches/trim.sp over signoff's mismatch samples (40 at tt by default): build/trim/offsets.csv, histograms of the code and of the offset before and after, and the untrimmed sigma against the sizer's |
+| Swap replay | `albsizer replay build/trim/offsets.csv --lsb-mv X [--swap J K]` | the search replayed on an ideal DAC with two bit weights swapped, the pair that fails most samples or the given one, for the dac_swapped fault |
 | Figures by corner | `albsizer figures --source TEXT` | a table of a signoff run's spec/values.csv, one column a corner |
 
 `make netlist` stops unless the Hdl21 and Jinja2 netlists agree on every port, device, model and net, and on w, l, nf and m (w, l and m of resistors and capacitors). If Hdl21 fails to install or run, `albsizer netlist --backend jinja` writes the Jinja2 netlists alone.
 
 The sizes of every device group come from build/fc_ota/sizes.toml, which the sizer writes; the earlier hand sizes are a test input (tests/cases/sizes/fc_ota_hand.toml). Paths inside a target are relative to the project's root.
 
-The benches take the load on each output (cload), the reference current (iref), the input common mode (vcmi), VOCM (vocm) and the trim range at the input (vin_max) as .params, whose defaults in the decks are the values of the default target. A corner's `params` in a limits file override them, because signoff places its own .param lines after the deck's, and our own bench runs place them the same way.
+The benches take the load on each output (cload), the reference current (iref), the input common mode (vcmi), VOCM (vocm) and the bound of the servo's input (vin_max) as .params, whose defaults in the decks are the values of the default target. A corner's `params` in a limits file override them, because signoff places its own .param lines after the deck's, and our own bench runs place them the same way.
 
 ### Another target
 
@@ -67,9 +69,9 @@ A target other than the default is sized into a folder of its own. For the secon
     signoff sim build/second/target_second_target.toml ac --schematic
     signoff run build/second/target_second_target.toml
 
-Beside sizes.toml and design.json, `albsizer size` writes a limits file and a signoff configuration named after the target's file (target_second_target.limits.toml and target_second_target.toml here, target_fc_ota.* for the default target). The limits file holds the target's corners and rows. The configuration holds the three cells with their schematics in the same folder, and the benches and our own rows (cm_tracking, pm_common_mode_swing, startup) of signoff/fc_ota.toml. Every corner carries the target's bench values in `params`, and vin_max is 1.2 times the largest DAC full scale at the input that the sizer predicts for the design. Layouts are drawn for the default target only, so every cell has `layout = ""`.
+Beside sizes.toml and design.json, `albsizer size` writes a limits file and a signoff configuration named after the target's file (target_second_target.limits.toml and target_second_target.toml here, target_fc_ota.* for the default target). The limits file holds the target's corners and rows. The configuration holds the three cells with their schematics in the same folder, and the benches and our own rows (cm_tracking, pm_common_mode_swing, startup) of signoff/fc_ota.toml. Every corner carries the target's bench values in `params`, and vin_max is 2.4 times the largest DAC full scale at the input that the sizer predicts for the design (an offset the DAC can trim and the shift of a full-scale code, with 20 % margin). Layouts are drawn for the default target only, so every cell has `layout = ""`.
 
-signoff names a configuration's runs (build/signoff/target_second_target) and its rows in signoff/pending after its file, so the written one never touches the sign-off's folder and the default design's open items don't cover it. Its `signoff run` judges the target's own rows and ends in SIGNOFF FAIL while fc_ota has a row without a bench (trimmed_offset) and cells without a layout. `signoff sim` gives the figures of the benches that exist. Only the default target, through signoff/fc_ota.toml, is signed off.
+signoff names a configuration's runs (build/signoff/target_second_target) and its rows in signoff/pending after its file, so the written one never touches the sign-off's folder and the default design's open items don't cover it. Its `signoff run` judges the target's own rows and ends in SIGNOFF FAIL while fc_ota has cells without a layout. `signoff sim` gives the figures of the benches that exist. Only the default target, through signoff/fc_ota.toml, is signed off.
 
 ## Specification and open items
 
