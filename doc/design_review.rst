@@ -483,3 +483,33 @@ VCMS stayed between 0.36 V and 4.22 V, so the spurious point near
 0.04 V to its final 1.17 V in about 0.5 us, and after 2 us the supply current stayed between 162 and
 179 uA in every start, ringing about the same mean. At the step of the supply the outputs rise about 0.55 V above VDD for about 0.4 us, held
 there by the junctions, before the loop takes them down.
+
+Trim path
+---------
+
+The DAC's switches and the calibration search answer the first review's offset findings and rows 2
+and 3 of the second review. These runs are on the schematic of commit 99d367f.
+
+- Row 2, constant sum. The op bench's supply current is the same at codes 0000000, 0111111 and
+  1111111 within 0.05 uA (tests/test_trim.py). ``albsizer review`` at tt reads an output common-mode
+  error of 3.84 mV at code 0000000 and 3.44 mV at the full-scale codes, and 42.81 mV at code 0000000
+  with the plan's unsplit 4 uA added into FOLDN.
+- Row 3, noise at full magnitude. ``albsizer review`` at tt reads 16.94 nV/rtHz at zero magnitude and
+  17.68 nV/rtHz at full magnitude, so the DAC and its bias line add 5.06 nV/rtHz. The sizer predicts
+  18.05 nV/rtHz with them (``make size-check``).
+- Redrawn mismatch. Under signoff, two more resets at the same code after the search give the same
+  offset as the search's own run to 1e-6 mV (tests/test_trim.py, two samples). The trim deck sets
+  no seed.
+- Offset budget. Over signoff's first 40 samples at tt the untrimmed offset has a sigma of 3.349 mV
+  against the sizer's 2.633 mV. Every sample trims to 0.228 mV or less, and in every sample the offset
+  changes sign between the codes one LSB either side of the found one.
+- Swapped weights. ``albsizer replay`` on those 40 offsets, with the LSB of 0.2152 mV that the codes
+  either side give, ranks the swap of TRIM0 and TRIM3 (weights 1 and 8) first: it leaves 9 samples
+  above 0.5 mV (5, 10, 19, 20, 21, 23, 31, 32 and 33). tests/faults/dac_swapped.patch plants it, and
+  the fault run of signoff failed exactly those 9 samples, worst 1.675 mV at sample 31. In the 9 the
+  simulated residual lies within 0.11 mV of the replay's.
+
+The plan says that a swap of two low bits can never exceed 0.5 mV. The bound of 2^k - 2^j + 1 LSB
+holds, but at an LSB of 0.215 mV only the swap of weights 1 and 2 stays under 0.5 mV (2 LSB). A swap
+of weights 2 and 4 can leave 3 LSB, 0.65 mV. tests/test_replay.py keeps that case as a listed miss.
+

@@ -7,7 +7,7 @@ The cell hierarchy is:
 | Cell | Contents |
 |---|---|
 | fc_ota_pair | PMOS input pair M1, M2 with its dummies, in its own n-well on TAIL (see doc/fc_ota_pair.md) |
-| fc_ota_dac | trim DAC, a placeholder for now (see below) |
+| fc_ota_dac | trim DAC of split unit halves with PMOS steering switches (see below) |
 | fc_ota_core | the OTA with its bias, common-mode sense and error amplifier; the CMFB loop is open between CMFB_OUT and CMFB_IN |
 | fc_ota | fc_ota_core with CMFB_OUT and CMFB_IN joined, the cell that every bench uses except the common-mode loop probe |
 
@@ -37,7 +37,9 @@ The figure is drawn by `make schematic` (`albsizer schematic`) from build/fc_ota
 
 **Bias.** IBIAS flows into the diode MB0 (4 units of 2.95/8 um), whose gate voltage drives the fixed sinks and the NMOS mirrors MB1 and MB7. MB1 sets the PMOS gate line VBP through the diode MB2, which biases the tail, the sources, the error amplifier's tail and MB5. The cascode gates come from one long diode each (wide-swing bias): MB4 (4.15/8 um, fed 10 uA by MB5) sets VCASN and MB6 (17.2/8 um in two fingers, fed 10 uA by MB7) sets VCASP. At tt the sizer places the folding nodes 0.167 V and the source drains 0.123 V above the saturation voltages of the sinks and sources (build/fc_ota/design.json). The op bench reads 0.167 V at M5A and 0.109 V at M11 (see the saturation margins below).
 
-**Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves. A unit that is off sends one half to each folding node, and a unit that is on sends both halves to the side that the sign selects. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. fc_ota_dac is a placeholder until the trim path is built: its unit halves are 1/8 um PMOS sources biased from IBIAS through a 2.37 uA line, and each half is wired to its off-state node, so the code has no effect yet. The full scale is 126 half units of 37.7 nA, 4.75 uA, which is 13.3 mV at the input at tt.
+**Trim DAC.** TRIM6 selects the side and TRIM5 to TRIM0 weight 1 to 32 units. Every unit is split into two halves of 1/8 um PMOS sources, biased from IBIAS through a 2.37 uA line into a 63-unit diode, so each half carries 37.7 nA. A bit that is low sends its N half to FOLDN and its P half to FOLDP. A bit that is high sends both halves to a common line, COMMON, and the sign switches send COMMON to FOLDN when TRIM6 is high and to FOLDP when it is low. The DAC therefore puts the same total current into the folding nodes at every code, and the sinks are sized for that sum. Every switch is a 1/0.5 um pfet_g5v0d10v5, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. An inverter on each TRIM pin makes the complements that the switches to COMMON need.
+
+A switch whose gate is at VSS passes current into a folding node near 0.47 V, so it sits in moderate inversion and holds its half's drain about a threshold above the folding node (near 1.2 V). The unit sources keep more than 1.5 V across them at 3.0 V, and the switch in series acts as a cascode. Current into FOLDN acts like INP falling, so the servo of op and trim answers with a higher v(INP) - v(INN). TRIM6 high therefore moves the measured offset up by the magnitude. The full scale is 126 half units, 4.75 uA, which the op bench reads as 13.52 mV at the input at tt and 16.50 mV at ss_hot (codes 1111111 and 0111111, our run on the schematic of commit 99d367f). The supply current is the same at all three codes of op within 0.05 uA (tests/test_trim.py).
 
 ## Sizes
 
@@ -63,7 +65,7 @@ The sizes come from build/fc_ota/sizes.toml, which `make size` (`albsizer size`,
 | cmfb_tail | MC0 | 5.4/4 | 1 | 6 |
 | cmfb_pair | MC1, MC2 | 28.4/1 | 4 | 1 |
 | cmfb_load | MC3, MC4 | 2.95/8 | 1 | 3 |
-| dac | unit halves, bias line | 1/8 units, 63-unit diode, 2.8/8 feed | | |
+| dac | unit halves, bias line, switches and inverters | 1/8 units, 63-unit diode, 2.8/8 feed, 1/0.5 switches | | |
 
 The netlists are written twice, by the Hdl21 generators in hdl/ and by the Jinja2 templates in templates/, and `make netlist` compares them device by device. sky130-hdl21's resistor and MIM primitives take no w and no m, so hdl/fc_ota_core.py declares the two kit subcircuits itself. ngspice ignores m on the xhigh_po resistor, so the sizes file allows only one resistor a side.
 
@@ -103,30 +105,30 @@ The supply current in this run is 171.3 uA (the larger of the two full-scale cod
 
 ### Saturation margins
 
-`albsizer review --saturation` prints the margin above VDSAT of every saturated device at all five corners, once as the sizer predicts it and once as the op bench reads it. The corners are the MOS corners with nominal R and C. Our run on the schematic of commit 2323832 gave (predicted / op bench, in V):
+`albsizer review --saturation` prints the margin above VDSAT of every saturated device at all five corners, once as the sizer predicts it and once as the op bench reads it. The corners are the MOS corners with nominal R and C. Our run on the schematic of commit 99d367f gave (predicted / op bench, in V):
 
 | Devices | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | M1 M2 | 1.698 / 1.698 | 1.437 / 1.433 | 1.854 / 1.863 | 1.449 / 1.452 | 1.844 / 1.847 |
 | MT | 0.737 / 0.733 | 0.487 / 0.483 | 1.023 / 1.020 | 0.442 / 0.441 | 1.067 / 1.062 |
 | M5A M6A | 0.167 / 0.167 | 0.201 / 0.201 | 0.157 / 0.149 | 0.236 / 0.231 | 0.122 / 0.120 |
-| M5B M6B | 0.174 / 0.163 | 0.222 / 0.209 | 0.161 / 0.139 | 0.262 / 0.243 | 0.117 / 0.104 |
-| M7 M8 | 1.115 / 1.114 | 0.824 / 0.812 | 1.350 / 1.364 | 0.793 / 0.785 | 1.382 / 1.396 |
-| M9 M10 | 1.166 / 1.174 | 0.919 / 0.932 | 1.392 / 1.392 | 0.920 / 0.937 | 1.389 / 1.386 |
+| M5B M6B | 0.174 / 0.165 | 0.222 / 0.210 | 0.161 / 0.140 | 0.262 / 0.244 | 0.117 / 0.106 |
+| M7 M8 | 1.115 / 1.113 | 0.824 / 0.811 | 1.350 / 1.363 | 0.793 / 0.783 | 1.382 / 1.395 |
+| M9 M10 | 1.166 / 1.176 | 0.919 / 0.934 | 1.392 / 1.394 | 0.920 / 0.938 | 1.389 / 1.388 |
 | M11 M12 | 0.123 / 0.109 | 0.134 / 0.125 | 0.112 / 0.101 | 0.133 / 0.125 | 0.115 / 0.101 |
 | MB1 | 1.675 / 1.674 | 1.357 / 1.354 | 2.003 / 2.005 | 1.319 / 1.319 | 2.045 / 2.044 |
 | MB5 | 1.589 / 1.573 | 1.160 / 1.141 | 1.990 / 1.976 | 1.230 / 1.217 | 1.924 / 1.905 |
 | MB7 | 1.458 / 1.454 | 1.113 / 1.105 | 1.812 / 1.809 | 1.074 / 1.068 | 1.853 / 1.849 |
-| MC0 | 0.282 / 0.270 | 0.188 / 0.182 | 0.412 / 0.399 | 0.145 / 0.143 | 0.457 / 0.438 |
-| MC1 MC2 | 1.485 / 1.460 | 1.205 / 1.180 | 1.721 / 1.695 | 1.316 / 1.304 | 1.613 / 1.574 |
-| DAC units | 2.710 / 2.702 | 2.265 / 2.249 | 3.100 / 3.105 | 2.233 / 2.227 | 3.133 / 3.130 |
+| MC0 | 0.282 / 0.271 | 0.188 / 0.182 | 0.412 / 0.400 | 0.145 / 0.144 | 0.457 / 0.439 |
+| MC1 MC2 | 1.485 / 1.462 | 1.205 / 1.182 | 1.721 / 1.698 | 1.316 / 1.305 | 1.613 / 1.576 |
+| DAC units | 2.710 / 1.786 | 2.265 / 1.556 | 3.100 / 2.051 | 2.233 / 1.521 | 3.133 / 2.084 |
 | MBN | 1.867 / 1.937 | 1.589 / 1.650 | 2.165 / 2.240 | 1.552 / 1.619 | 2.205 / 2.275 |
 
-The least margin in the op bench is 0.101 V, at M11 and M12 at ff_cold, against the sizer's rule of 0.1 V. The sizer aims 10 mV above the rule (SATURATION_ALLOWANCE in src/albsizer/search.py), because the op bench puts the sinks and sources nearer saturation than the tables do. In this run M5A and M11 sit at most 14 mV nearer than predicted. M5B sits up to 22 mV nearer (at ff_cold), but its least margin is still 0.104 V.
+The least margin in the op bench is 0.101 V, at M11 and M12 at ff_cold, against the sizer's rule of 0.1 V. The sizer aims 10 mV above the rule (SATURATION_ALLOWANCE in src/albsizer/search.py), because the op bench puts the sinks and sources nearer saturation than the tables do. In this run M5A and M11 sit at most 14 mV nearer than predicted. M5B sits up to 21 mV nearer (at ff_cold), but its least margin is still 0.106 V. The DAC's steering switches hold each half's drain about a threshold above the folding node. The sizer still takes the units' drain at the folding node, so it predicts 0.7 to 1.0 V more margin for them than the op bench reads. The switches moved the other rows by at most 2 mV from the run on commit 2323832.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut, with a load on each output and the reference current into IBIAS from VDD. The bench conditions are .params whose defaults are the default target's: the load cload (2 pF), the reference iref (10 uA), the input common mode vcmi (1.2 V) and VOCM vocm (VDD/2). op, ac and noise also take the trim range vin_max (20 mV, see the bounds below). A corner's params override the defaults, because signoff places its .param lines after the deck's, and the limits file that `albsizer size` writes for a target sets them at every corner. signoff supplies the models, the corner and the cell netlists.
+Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut, with a load on each output and the reference current into IBIAS from VDD. The bench conditions are .params whose defaults are the default target's: the load cload (2 pF), the reference iref (10 uA), the input common mode vcmi (1.2 V) and VOCM vocm (VDD/2). op, ac, noise and trim also take the bound of the servo's input vin_max (40 mV, see the bounds below). A corner's params override the defaults, because signoff places its .param lines after the deck's, and the limits file that `albsizer size` writes for a target sets them at every corner. signoff supplies the models, the corner and the cell netlists.
 
 | Bench | Prints | How the DC point is held |
 |---|---|---|
@@ -138,6 +140,7 @@ Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut
 | loop_cm | pm_deg, crossover_mhz and loop_gain_db (at 10 Hz) of the common-mode loop, on fc_ota_core. pm_swing_deg and loop_gain_swing_db of a second copy whose outputs are held apart | the same network; in the second copy the input resistors return to references vd_swing apart |
 | swing | vout_ppd_v, the differential output range within 6 dB of the peak incremental gain, and its ends swing_low_v and swing_high_v | open loop: a 4 s input ramp from -20 mV to +20 mV |
 | startup | settle_us, the latest of the four starts, and each start's | four copies with a flat feedback factor of 1/2 (1 pF with 2 MOhm across it), started from rest by a transient with uic |
+| trim | vos_untrimmed_mv at code 0000000, trim_code and vos_found_mv found by the calibration search, vos_trimmed_mv its magnitude, and vos_below_mv and vos_above_mv one LSB either side of the found code | the servo of op |
 
 op, ac and noise start the outputs at VOCM with a .nodeset, because under signoff's compatibility mode one mismatch sample in 100 settled at a spurious point with VCMS near 1e15 V (doc/design_review.rst has the run in its section "Offset sigma").
 
@@ -150,7 +153,7 @@ op, ac and noise give their figures only from a linear operating point. After ev
 | Quantity | Bound (parameter) | Reason |
 |---|---|---|
 | differential output | at most 5 mV either way (vdiff_max) | the plan's check, kept although the servo alone always meets it |
-| servo's differential input, v(INP) - v(INN) | at most 20 mV either way (vin_max) | the trim range at the input, that is the DAC's full scale over gm1 at the default design's worst corner (16.2 mV at ss_hot) with about 20 % margin |
+| servo's differential input, v(INP) - v(INN) | at most 40 mV either way (vin_max) | an offset that the DAC can trim plus the shift of a full-scale code, that is twice the DAC's full scale over gm1 at the default design's worst corner (16.2 mV at ss_hot) with about 20 % margin. It was 20 mV while the placeholder DAC's code moved nothing |
 | output common mode minus VOCM | at most 0.1 V either way (vcm_max) | ten times the cm_error limit; past it the common-mode loop no longer holds the outputs |
 | each output | from 0.6 V (vout_min) to VDD - 0.5 V (vout_top) | the headroom of the output stack in the plan |
 
@@ -181,6 +184,22 @@ tests/test_loops.py runs both. It also plants the two faults of tests/faults/ in
 
 The common-mode output resistance of the loop benches is 2.47 MOhm at tt, not the 30 MOhm of the two cascoded branches. The 1 GOhm resistors move the inputs by half the output common mode and the tail node follows them. The tail's gds (1.5 uS) then changes the pair's current, and each folding node passes a quarter of that change to its output. The loop gain at 10 Hz is therefore 37 to 45 dB over the corners, and the sizer, which counted the branches alone, predicted 60 to 64 dB. It now counts the tail's share (doc/sizer.md). The crossover and the margin depend on the error amplifier's gm over the output capacitance and are not affected.
 
+### Calibration search
+
+trim runs the successive-approximation search that an on-chip state machine would run with a comparator. It reads the offset at code 0000000 and sets TRIM6 when the offset is negative, since TRIM6 high moves it up. It then sets each magnitude bit from TRIM5 down, runs the operating point again, and keeps the bit while the offset has the sign it had at code zero. Each step is an alterparam of the code sources, a reset and an op. signoff keeps a sample's mismatch across reset, so all steps see the same sample. The deck sets no seed, since that would override signoff's. After the search the deck evaluates the signed codes one LSB either side of the found one (where the DAC reaches), and the offset must change sign between them. The deck prints no figure if the operating point at code zero or at the found code is outside the bounds of op.
+
+`albsizer trim` runs the search over signoff's mismatch samples (`signoff sim signoff/fc_ota.toml trim --samples N`, any corner) and writes offsets.csv and histograms.png (code, untrimmed and trimmed offset) in build/trim. At tt it holds the spread of the untrimmed offsets against the sizer's sigma within three standard errors of a sigma from N samples (0.34 for 40). On the schematic of commit 99d367f, 40 samples at tt gave:
+
+| Figure | Value |
+|---|---|
+| untrimmed sigma, mean | 3.349 mV, -0.115 mV |
+| sizer's sigma | 2.633 mV (ratio 1.272, inside 1 +/- 0.34) |
+| worst trimmed offset | 0.228 mV (sample 5, code 10), limit 0.5 mV |
+| samples whose codes one LSB either side bracket zero | 40 of 40 |
+| LSB from those codes | 0.2152 mV on average (0.176 to 0.244) |
+
+The 40 samples are the first 40 of the 100 that `albsizer offset-check` reads (3.067 mV), and 400 samples of the earlier sizing gave 2.651 mV (doc/design_review.rst, "Offset sigma"). The first 40 happen to be wide.
+
 ### Swing and start-up
 
 swing sweeps the differential input open loop and takes the gain over each 2 uV step of the sweep. It uses a slow transient ramp in place of a DC sweep, because under signoff's compatibility mode every point of a DC sweep of this OTA fell back to gmin stepping (about 25 points a second). Our own runner, where DC sweeps converge, gave the same vout_ppd_v from both to within 10 uV at the five corners. The deck gives no figure if the gain stays above half its peak up to an end of the sweep or if fewer than 50 steps lie inside the range.
@@ -191,25 +210,26 @@ startup is our own check of the design review's start-up finding. Four copies st
 
 Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
 
-Figures of the signoff run on the schematic of commit a76d5b7.
+Figures of the signoff run on the schematic of commit 99d367f.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | dB | 66.21 | 65.07 | 66.57 | 64.19 | 67.48 | schematic |
-| gbw | MHz | 18.83 | 14.74 | 23.24 | 15.3 | 22.32 | schematic |
-| pm_differential | deg | 84.29 | 84.94 | 83.77 | 85.11 | 83.44 | schematic |
-| pm_common_mode | deg | 73.33 | 74.47 | 73.09 | 75.12 | 72.71 | schematic |
-| input_noise | nV/rtHz | 16.95 | 20.7 | 14.54 | 20.8 | 14.45 | schematic |
-| supply_current | uA | 171.3 | 170.8 | 171.8 | 170.8 | 171.9 | schematic |
-| output_swing | Vppd | 4.098 | 2.928 | 5.073 | 2.87 | 5.092 | schematic |
-| cm_error | mV | 5.787 | 3.371 | 11.67 | 7.518 | 17.42 | schematic |
-| cm_tracking | mV | 0.1416 | 8.484 | 0.03575 | 9.377 | 0.05702 | schematic |
-| pm_common_mode_swing | deg | 73.64 | 77.04 | 73.16 | 78.24 | 72.8 | schematic |
-| startup | us | 13.22 | 18.6 | 10.07 | 16.89 | 11.58 | schematic |
+| dc_gain | dB | 66.22 | 65.09 | 66.58 | 64.2 | 67.5 | schematic |
+| gbw | MHz | 18.84 | 14.74 | 23.25 | 15.31 | 22.33 | schematic |
+| pm_differential | deg | 84.53 | 85.21 | 84 | 85.39 | 83.65 | schematic |
+| pm_common_mode | deg | 73.33 | 74.52 | 73.03 | 75.17 | 72.63 | schematic |
+| input_noise | nV/rtHz | 17.68 | 21.63 | 15.14 | 21.74 | 15.05 | schematic |
+| supply_current | uA | 171.1 | 170.7 | 171.5 | 170.6 | 171.6 | schematic |
+| trimmed_offset | mV | 0.0177 to 0.2282 (40 runs) | not run | not run | not run | not run | schematic |
+| output_swing | Vppd | 4.094 | 2.925 | 5.068 | 2.867 | 5.089 | schematic |
+| cm_error | mV | 3.797 | 5.016 | 9.44 | 9.195 | 15.3 | schematic |
+| cm_tracking | mV | 0.1456 | 8.527 | 0.07051 | 9.413 | 0.1925 | schematic |
+| pm_common_mode_swing | deg | 73.65 | 77.05 | 73.1 | 78.2 | 72.72 | schematic |
+| startup | us | 13.6 | 19.16 | 10.35 | 17.49 | 11.89 | schematic |
 
-The limits are at least 60 dB, at least 10 MHz, at least 60 deg for both margins, at most 25 nV/rtHz and at most 400 uA. output_swing (at least 4.0 Vppd) and cm_error (at most 10 mV) are stretch rows. cm_tracking (at most 10 mV), pm_common_mode_swing (at least 60 deg) and startup (at most 40 us) are our own rows. Every row but the two stretch rows is met on the schematic at all five corners.
+The limits are at least 60 dB, at least 10 MHz, at least 60 deg for both margins, at most 25 nV/rtHz, at most 400 uA and at most 0.5 mV for every one of the 40 trimmed samples at tt. output_swing (at least 4.0 Vppd) and cm_error (at most 10 mV) are stretch rows. cm_tracking (at most 10 mV), pm_common_mode_swing (at least 60 deg) and startup (at most 40 us) are our own rows. Every row but the two stretch rows is met on the schematic at all five corners.
 
-output_swing misses at the 3.0 V corners (2.93 Vppd at ss_hot, 2.87 Vppd at sf_hot), as the plan's headroom budget expected. At sf_hot the gain halves with the outputs at about 0.78 V and 2.22 V (swing_low_v and swing_high_v of -1.435 V and +1.435 V), where the cascodes run out of room. The sizer predicted 3.12 and 3.08 Vppd, about 0.2 V more than the bench. cm_error misses at ff_cold (11.7 mV) and fs_cold (17.4 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason. cm_tracking is met with 9.4 mV at sf_hot, which is a thin margin. At 3.0 V an output at VOCM plus or minus 1 V is past the linear swing, and the common-mode loop has to absorb what the clipped branch loses.
+output_swing misses at the 3.0 V corners (2.93 Vppd at ss_hot, 2.87 Vppd at sf_hot), as the plan's headroom budget expected. At sf_hot the gain halves with the outputs at about 0.78 V and 2.22 V (swing_low_v and swing_high_v of -1.435 V and +1.435 V), where the cascodes run out of room. The sizer predicted 3.12 and 3.08 Vppd, about 0.2 V more than the bench. cm_error misses at fs_cold (15.3 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason. cm_tracking is met with 9.4 mV at sf_hot, which is a thin margin. At 3.0 V an output at VOCM plus or minus 1 V is past the linear swing, and the common-mode loop has to absorb what the clipped branch loses.
 
 signoff simulates the kit's combined models, whose res_xhigh_po gives each line only its area capacitance to the substrate, half at each end. For the 0.35/1000 um lines that is 31.2 fF a line at tt, or 15.6 fF at each end. The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c files of libs.tech/ngspice) adds a sidewall term and gives 138.5 fF a line at tt, or 69.3 fF at each end (c_sense_line_model_ff and c_sense_line_ff in build/fc_ota/design.json, both for a whole line). Magic extracts no parasitics of resistor layers, so no signoff step sees the sidewall term. The sizer counts the larger figure (doc/sizer.md), and `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines (one share at each output, two at VCMS). At ss_hot a line has 38.6 fF in the combined models and 161.2 fF with the sidewall term, that is 19.3 fF and 80.6 fF at each end, so the run adds 61.3 fF at each end. Our run on the schematic of commit 2323832 at ss_hot gave:
 
@@ -224,14 +244,14 @@ The halved-pair faults run on the schematic (fails = input_noise/schematic and g
 
 ## Cross-checks
 
-`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On the schematic of commit 2323832 it read gm1 = 363.9 uS, 2000 fF of load, 815.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 15.6 fF of sense line at the output end and 169.3 fF of M8 and M10 drains, which gives 19.30 MHz by hand against 18.83 MHz from the bench (ratio 0.976). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md). On the schematic of commit 2323832 it gave the following (predicted against simulated, with the DAC bias line left out of the predicted noise because the placeholder DAC makes it common mode):
+`make gbw-check` (`albsizer gbw-check`) holds the ac bench's GBW at tt against gm1 over 2 pi times the output node's capacitance, from the op bench's gm1 of M2, within 15 %. On the schematic of commit 2323832 it read gm1 = 363.9 uS, 2000 fF of load, 815.2 fF of sense capacitor (the kit's 2.0 fF/um2 and 0.19 fF/um), 15.6 fF of sense line at the output end and 169.3 fF of M8 and M10 drains, which gives 19.30 MHz by hand against 18.83 MHz from the bench (ratio 0.976). tests/test_benches.py runs it, and a load of 4 pF in the hand calculation fails it. `make size-check` holds the sizer's predicted gm1, gbw, input_noise and supply_current against the benches at tt (doc/sizer.md). On the schematic of commit 99d367f it gave the following (predicted against simulated):
 
 | Figure | Predicted | Simulated | Ratio |
 |---|---|---|---|
 | gm1 (uS) | 358.1 | 363.9 | 0.984 |
-| gbw (MHz) | 18.27 | 18.83 | 0.970 |
-| input_noise (nV/rtHz) | 17.35 | 16.94 | 1.024 |
-| supply_current (uA) | 172.1 | 171.3 | 1.005 |
+| gbw (MHz) | 18.27 | 18.84 | 0.970 |
+| input_noise (nV/rtHz) | 18.05 | 17.68 | 1.021 |
+| supply_current (uA) | 172.1 | 171.1 | 1.006 |
 
 ## Open items
 

@@ -79,36 +79,37 @@ The halved-pair prediction sizes nothing anew. It halves the pair's width in the
 
 ## The default target
 
-Sized by `make` on commit 2323832 in 35 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 6 and L = 4 um, and the pair is 55.2/0.8 um a side at 27.5 uA (gm/ID 13.0 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF). The cascodes run at gm/ID 18 and L = 1 um (128.1 um for M7 and M8, 298.5 um for M9 and M10), because at 3.0 V the outputs must get as near VOCM plus and minus 1 V as the stack allows for our own cm_tracking row. With the cascodes at gm/ID 12 and 10, the design that the same search chose (pair at 30 uA) read 12.0 mV at sf_hot in our signoff run on the working tree before commit 67275cb, past its 10 mV. At gm/ID 18 it reads 9.4 mV. The sense lines are 1000 um, the shortest length that holds dc_gain with its guard band, because the area estimate (26680 um2) is already past the area row.
+Sized by `make` on commit 2323832 in 35 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 6 and L = 4 um, and the pair is 55.2/0.8 um a side at 27.5 uA (gm/ID 13.0 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF). The cascodes run at gm/ID 18 and L = 1 um (128.1 um for M7 and M8, 298.5 um for M9 and M10), because at 3.0 V the outputs must get as near VOCM plus and minus 1 V as the stack allows for our own cm_tracking row. With the cascodes at gm/ID 12 and 10, the design that the same search chose (pair at 30 uA) read 12.0 mV at sf_hot in our signoff run on the working tree before commit 67275cb, past its 10 mV. At gm/ID 18 it reads 9.4 mV. The sense lines are 1000 um, the shortest length that holds dc_gain with its guard band, because the area estimate (26680 um2, 26984 um2 with the DAC's switches and inverters counted since commit 99d367f) is already past the area row.
 
 Predicted (sizer) and simulated (signoff run on the schematic of commit 2323832) figures:
 
 | Row | | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | dc_gain (dB) | predicted | 66.00 | 62.96 | 67.74 | 62.46 | 68.10 |
-| | simulated | 66.21 | 65.07 | 66.57 | 64.19 | 67.48 |
+| | simulated | 66.22 | 65.09 | 66.58 | 64.20 | 67.50 |
 | gbw (MHz) | predicted | 18.27 | 14.33 | 22.76 | 14.94 | 21.91 |
-| | simulated | 18.83 | 14.74 | 23.24 | 15.30 | 22.32 |
+| | simulated | 18.84 | 14.74 | 23.25 | 15.31 | 22.33 |
 | input_noise (nV/rtHz) | predicted | 18.05 | 21.91 | 15.33 | 21.96 | 15.20 |
-| | simulated | 16.95 | 20.70 | 14.54 | 20.80 | 14.45 |
+| | simulated | 17.68 | 21.63 | 15.14 | 21.74 | 15.05 |
 | supply_current (uA) | predicted | 172.1 | 172.1 | 172.1 | 172.1 | 172.1 |
-| | simulated | 171.3 | 170.8 | 171.8 | 170.8 | 171.9 |
+| | simulated | 171.1 | 170.7 | 171.5 | 170.6 | 171.6 |
 | cm_error (mV, stretch) | predicted | 2.34 | 12.73 | 0.03 | 17.21 | 8.96 |
-| | simulated | 5.79 | 3.37 | 11.67 | 7.52 | 17.42 |
+| | simulated | 3.80 | 5.02 | 9.44 | 9.19 | 15.30 |
 | pm_differential (deg) | predicted | 81.7 | 82.5 | 81.2 | 82.5 | 81.0 |
-| | simulated | 84.29 | 84.94 | 83.77 | 85.11 | 83.44 |
+| | simulated | 84.53 | 85.21 | 84.00 | 85.39 | 83.65 |
 | pm_common_mode (deg) | predicted | 71.1 | 71.3 | 71.4 | 71.4 | 71.1 |
-| | simulated | 73.33 | 74.47 | 73.09 | 75.12 | 72.71 |
+| | simulated | 73.33 | 74.52 | 73.03 | 75.17 | 72.63 |
 | output_swing (Vppd, stretch) | predicted | 4.12 | 3.12 | 4.96 | 3.08 | 5.00 |
-| | simulated | 4.10 | 2.93 | 5.07 | 2.87 | 5.09 |
+| | simulated | 4.09 | 2.93 | 5.07 | 2.87 | 5.09 |
 | trimmed_offset (mV) | predicted | 0.210 | | | | |
-| area (um2, stretch) | predicted | 26680 | | | | |
+| | simulated, worst of 40 samples | 0.228 | | | | |
+| area (um2, stretch) | predicted | 26984 | | | | |
 
-The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC bias line at full magnitude, and the placeholder DAC makes that noise common mode, so the schematic reads lower. Without the line the prediction at tt is 17.35 nV/rtHz against 16.94 simulated (`make size-check`). The phase margins are predicted from the crossover against the folding-node, source-node and mirror poles, and read 2 to 3 deg under the probes. The swing is overestimated by about 0.2 V at the 3.0 V corners, where the cascodes enter triode sooner than the tables along their operating point suggest. The trimmed offset and area have no bench or layout yet, so they stand as predictions. The simulated figures are from the signoff run on the schematic of commit a76d5b7.
+The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC and its bias line at full magnitude, as the noise bench runs it, and reads 1 to 2 % over the bench. The phase margins are predicted from the crossover against the folding-node, source-node and mirror poles, and read 2 to 3 deg under the probes. The swing is overestimated by about 0.2 V at the 3.0 V corners, where the cascodes enter triode sooner than the tables along their operating point suggest. The trimmed offset is predicted as one LSB, the most that a monotonic search leaves; the worst of the 40 samples is 0.228 mV, a little over the mean LSB of 0.215 mV that the codes either side read, because the LSB varies between samples (0.176 to 0.244 mV) with the DAC units' own mismatch. The area has no layout yet, so it stands as a prediction. The simulated figures are from the signoff run on the schematic of commit 99d367f.
 
 The common-mode loop gain (loop_gain_cm_db in design.json) counts the output resistance that the loop benches leave. Their 1 GOhm resistors move the inputs by half the output common mode, the tail node follows, and the tail's gds changes each folding node's current by a quarter of that. This conductance sets most of the common-mode output resistance (2.5 MOhm against 30 MOhm of the cascoded branches at tt). Without it the sizer predicted 60 to 64 dB where loop_cm reads 37 to 45 dB. With it the prediction is 43.9 dB at tt against 42.3 dB from the probe.
 
-cm_error is a difference of currents near 55 uA each, and the prediction misses the simulated figure by up to 11 mV. The stretch row is missed on the schematic (17.4 mV at fs_cold). The hand sizes met it (7.7 mV) with branch currents of 20 uA, whose drift between corners is smaller. The common-mode loop's transconductance is bounded by its crossover, so a larger loop gain cannot buy the error down.
+cm_error is a difference of currents near 55 uA each, and the prediction misses the simulated figure by up to 9.4 mV. The stretch row is missed on the schematic (15.3 mV at fs_cold). The hand sizes met it (7.7 mV) with branch currents of 20 uA, whose drift between corners is smaller. The common-mode loop's transconductance is bounded by its crossover, so a larger loop gain cannot buy the error down.
 
 input_noise binds. At the worst corners gbw needs gm1 of 225 uS (ss_hot) and input_noise needs 280 uS (sf_hot). With the pair at the SNR optimum, the pair's own noise and the sinks' share the largest part (13.9 and 14.0 nV/rtHz at sf_hot, sources 7.0, DAC at full magnitude 6.7). Quieter loads would not bring gm1 down to what GBW needs, so no degeneration was added. The sizer has no degeneration resistors to offer for a target that needs them.
 
@@ -127,7 +128,7 @@ The fault runs are those of the signoff run of commit 2323832. tests/faults/pair
 
 ## Checks
 
-- `make size-check` (`albsizer size-check`), part of `make`, runs the op, ac and noise benches at tt on the sized schematic, with the target's bench values, and holds gm1, gbw, input_noise and supply_current against the predictions within 15 %. On commit 2323832 it read 358.1 against 363.9 uS, 18.27 against 18.83 MHz, 17.35 against 16.94 nV/rtHz and 172.1 against 171.3 uA.
+- `make size-check` (`albsizer size-check`), part of `make`, runs the op, ac and noise benches at tt on the sized schematic, with the target's bench values, and holds gm1, gbw, input_noise and supply_current against the predictions within 15 %. On commit 99d367f it read 358.1 against 363.9 uS, 18.27 against 18.84 MHz, 18.05 against 17.68 nV/rtHz and 172.1 against 171.1 uA.
 - tests/test_sizer.py repeats that check on a fresh sizing, holds the halved-pair prediction against benches on a halved netlist (each figure within 15 % and moving the same way), and shows that a prediction scaled by 2 or by 1/2 fails. It also checks the interpolation against pygmid's Lookup, the kit's sense line against ngspice runs (resistance and end capacitance in the combined models, and the end capacitance with the sidewall term in the reference models), the worst-corner, saturation and design choices in either order of their inputs, and the guard band of a gain row on either side of 10 % of the linear gain.
 - The search and its refusals run on targets of our own in tests/cases/sizer/: GBW at tt on either side of the reach of the tables within 360 uA (35 MHz is sized, 36 MHz stops with an error that names gbw, one design and supply_current, and writes nothing), a low-power target whose only fitting currents lie between the first try and the scaled step (skipped_current.toml, sized at 5 uA a side), one that the supply_current row stops (refused_by_supply.toml) and one that no current can help (refused_by_offset.toml, whose error does not name supply_current).
 - `albsizer review --sidewall` runs the ac bench through signoff with and without the sense lines' sidewall capacitance, and the test holds the simulated change of gbw against the predicted one within 2 %.
