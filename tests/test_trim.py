@@ -186,6 +186,13 @@ def test_read_run_of_bad_logs(tmp_path, edit, message):
         trim.read_run(tmp_path, 2, (CASES / "signoff_output.txt").read_text())
 
 
+def test_read_run_without_a_code_beyond_full_scale(tmp_path):
+    second = (CASES / "sample_2.log.txt").read_text().replace("vos_below_mv = -0.018\n", "")
+    write_logs(tmp_path, [(CASES / "sample_1.log.txt").read_text(), second])
+    rows = trim.read_run(tmp_path, 2, (CASES / "signoff_output.txt").read_text())
+    assert rows[1].below_mv is None and rows[1].brackets_zero is None
+
+
 def test_read_run_against_another_summary_fails(tmp_path):
     write_logs(tmp_path, [(CASES / name).read_text() for name in ("sample_1.log.txt", "sample_2.log.txt")])
     output = (CASES / "signoff_output.txt").read_text().replace("trim_code=10..78", "trim_code=10..79")

@@ -4,6 +4,7 @@ import dataclasses
 import io
 import math
 import os
+import re
 import statistics
 from pathlib import Path
 
@@ -41,12 +42,11 @@ def sigma_tolerance(samples):
     return max(0.2, 3 / math.sqrt(2 * (samples - 1)))
 
 
-def _number(log, name):
-    for line in log.read_text(errors="replace").splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            return offset_check.read_sample(log, name)
-    return None
+def _optional(log, name):
+    """A figure that the bench prints only where the DAC reaches, or None."""
+    if not re.search(rf"^\s*{name}\s*=", log.read_text(errors="replace"), re.MULTILINE):
+        return None
+    return offset_check.read_sample(log, name)
 
 
 def read_run(out, samples, output, corner="tt"):
@@ -59,7 +59,7 @@ def read_run(out, samples, output, corner="tt"):
         if code != int(code) or not 0 <= code < CODES:
             raise FlowError(f"{log}: trim_code = {code:g} is not a code of the DAC")
         rows.append(Sample(number, values[0], int(code), values[2], values[3],
-                           *(_number(log, name) for name in NEIGHBOURS)))
+                           *(_optional(log, name) for name in NEIGHBOURS)))
     for figure, field in zip(FIGURES, ("untrimmed_mv", "code", "found_mv", "trimmed_mv")):
         spread = offset_check.Spread(tuple(float(getattr(row, field)) for row in rows))
         offset_check.check_summary(output, spread, BENCH, figure, corner)
