@@ -58,7 +58,7 @@ size: $(SIZES)
 $(SIZES) build/fc_ota/design.json &: $(SIZER_SOURCES) | venv
 	$(ALBSIZER) size $(SPEC)
 
-NETLISTS := $(patsubst %,build/fc_ota/%.spice,fc_ota_pair fc_ota_dac fc_ota_core fc_ota) build/fc_ota/design.tcl
+NETLISTS := $(patsubst %,build/fc_ota/%.spice,fc_ota_pair fc_ota_sense fc_ota_dac fc_ota_core fc_ota) build/fc_ota/design.tcl
 NETLIST_SOURCES := $(SIZES) $(wildcard src/albsizer/*.py hdl/*.py templates/*.j2)
 
 netlist: $(NETLISTS)

@@ -1,13 +1,15 @@
 # Magic layouts: layout/CELL.tcl runs in build/layout/CELL/ and gives build/gds/CELL.gds
 # and the flattened extraction build/layout/CELL/flat/CELL.ext
 
-LAYOUT_CELLS := fc_ota_pair
+LAYOUT_CELLS := fc_ota_pair fc_ota_sense fc_ota_dac
 LAYOUT_MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds build/layout/$(cell)/flat/$(cell).ext)
 
 build/gds/fc_ota_pair.gds: build/fc_ota/design.tcl
+build/gds/fc_ota_sense.gds: build/fc_ota/design.tcl
+build/gds/fc_ota_dac.gds: build/fc_ota/design.tcl
 
 # Magic goes on after an error in a script, so each script exits 1 itself. The
 # GDS is copied under a temporary name and renamed, and a failed run leaves none.

@@ -16,6 +16,9 @@ namespace eval lay {
     # tap rings: tap beyond the contact at a run's end, and contact gap at the corners
     variable tap_end 0.12
     variable corner_gap 0.2
+
+    # sky130A's lambda in um, the unit of a cell file without magscale
+    variable lambda 0.01
 }
 
 # Geometry
@@ -120,11 +123,17 @@ proc lay::shapes {cell} {
     load $cell
     save $cell
     load $top
-    set unit [cif scale out]
+    variable lambda
+    set unit $lambda
     set found [dict create]
     set channel [open $cell.mag r]
     set layer ""
     foreach line [split [read $channel] \n] {
+        # a cell written after Magic refined its grid counts in a fraction of lambda
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {$lambda * $numerator / double($denominator)}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
@@ -193,10 +202,57 @@ proc lay::mos_outline {cell} {
         well [bounds $well]]
 }
 
-# Places cell with its origin at (x, y), upright (0) or flipped upside down (v)
+# What the wiring needs to know of a resistor cell from the generator:
+#   columns   {x bottom top} for each segment from the left, where bottom and
+#             top are the metal1 pads over its end contacts
+#   heads     bounding box of the segments with their end contacts
+proc lay::resistor_outline {cell} {
+    set shapes [shapes $cell]
+    if {![dict exists $shapes xpolycontact]} {
+        error "$cell has no resistor end contacts"
+    }
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $shapes $layer]} {
+            lappend metal {*}[dict get $shapes $layer]
+        }
+    }
+    set heads [dict get $shapes xpolycontact]
+    set pads {}
+    foreach head $heads {
+        lassign $head hx1 hy1 hx2 hy2
+        set parts {}
+        foreach rect $metal {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 < $hx2 && $hx1 < $x2 && $y1 < $hy2 && $hy1 < $y2} {
+                lappend parts $rect
+            }
+        }
+        if {![llength $parts]} {
+            error "an end contact of $cell at ($hx1, $hy1) has no metal1 over it"
+        }
+        lappend pads [list [on_grid [expr {($hx1 + $hx2) / 2.0}]] [bounds $parts]]
+    }
+
+    set columns {}
+    foreach x [lsort -real -unique [lmap pad $pads {lindex $pad 0}]] {
+        set ends [lsort -real -index 1 [lmap pad $pads {
+            if {[lindex $pad 0] != $x} continue
+            lindex $pad 1
+        }]]
+        if {[llength $ends] != 2} {
+            error "the segment of $cell at x $x has [llength $ends] end contacts, not 2"
+        }
+        lappend columns [list $x {*}$ends]
+    }
+    return [dict create columns $columns heads [bounds $heads]]
+}
+
+# Places cell with its origin at (x, y), upright (0), flipped upside down (v)
+# or mirrored left to right (h)
 proc lay::place {cell name x y {orientation 0}} {
-    if {$orientation ni {0 v}} {
-        error "orientation $orientation is not 0 or v"
+    if {$orientation ni {0 v h}} {
+        error "orientation $orientation is not 0, v or h"
     }
     box values 0 0 0 0
     getcell $cell $orientation child 0 0 parent [um $x] [um $y]
@@ -209,6 +265,9 @@ proc lay::placed {rect x y {orientation 0}} {
     lassign $rect x1 y1 x2 y2
     if {$orientation eq "v"} {
         return [ordered [expr {$x + $x1}] [expr {$y - $y1}] [expr {$x + $x2}] [expr {$y - $y2}]]
+    }
+    if {$orientation eq "h"} {
+        return [ordered [expr {$x - $x1}] [expr {$y + $y1}] [expr {$x - $x2}] [expr {$y + $y2}]]
     }
     return [ordered [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }

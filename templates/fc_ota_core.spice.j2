@@ -1,4 +1,5 @@
 {% include "fc_ota_pair.spice.j2" %}
+{% include "fc_ota_sense.spice.j2" %}
 {% include "fc_ota_dac.spice.j2" %}
 * fc_ota_core: folded-cascode OTA with its bias, common-mode sense and error amplifier, CMFB loop open, written from the Jinja2 template
 {%- macro mos(name, d, g, s, b, device, size) -%}
@@ -7,14 +8,6 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ device }}
 {%- endmacro %}
 {%- macro nmos(name, d, g, s, size) -%}{{ mos(name, d, g, s, "VSS", "nfet_g5v0d10v5", size) }}{%- endmacro %}
 {%- macro pmos(name, d, g, s, size, b="VDD") -%}{{ mos(name, d, g, s, b, "pfet_g5v0d10v5", size) }}{%- endmacro %}
-{%- macro resistor(name, r0) -%}
-x{{ name }} {{ r0 }} VCMS VSS sky130_fd_pr__res_xhigh_po_0p35
-+ w={{ sizes.sense_res.w | num }} l={{ sizes.sense_res.l | num }} mult={{ sizes.sense_res.m }} m={{ sizes.sense_res.m }}
-{%- endmacro %}
-{%- macro capacitor(name, c1) -%}
-x{{ name }} VCMS {{ c1 }} sky130_fd_pr__cap_mim_m3_1
-+ w={{ sizes.sense_cap.w | num }} l={{ sizes.sense_cap.l | num }} mf={{ sizes.sense_cap.m }} m={{ sizes.sense_cap.m }}
-{%- endmacro %}
 
 .subckt fc_ota_core VDD VSS INP INN OUTP OUTN VOCM IBIAS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMFB_OUT CMFB_IN
 * input pair and tail
@@ -41,10 +34,7 @@ xpair INP INN FOLDN FOLDP TAIL VSS fc_ota_pair
 {{ nmos("mb7", "VCASP", "IBIAS", "VSS", sizes.bias_mirror_n) }}
 {{ pmos("mb6", "VCASP", "VCASP", "VDD", sizes.bias_casp) }}
 * common-mode sense
-{{ resistor("rsp", "OUTP") }}
-{{ resistor("rsn", "OUTN") }}
-{{ capacitor("csp", "OUTP") }}
-{{ capacitor("csn", "OUTN") }}
+xsense OUTP OUTN VCMS VSS fc_ota_sense
 * error amplifier
 {{ pmos("mc0", "CTAIL", "VBP", "VDD", sizes.cmfb_tail) }}
 {{ pmos("mc1", "CDUMP", "VCMS", "CTAIL", sizes.cmfb_pair, b="CTAIL") }}

@@ -69,7 +69,8 @@ def build(spec, folder, python_exe):
     spec_path.write_text(json.dumps(spec, indent=1))
     subprocess.run([python_exe, str(CASES / "make_case.py"), str(spec_path), str(folder)],
                    check=True, capture_output=True, text=True, timeout=120)
-    return folder / "fc_ota_pair.gds", folder / "fc_ota_pair.ext"
+    cell = spec.get("cell", "fc_ota_pair")
+    return folder / f"{cell}.gds", folder / f"{cell}.ext"
 
 
 def check(python_exe, gds, ext, report, config=CONFIG):

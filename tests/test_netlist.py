@@ -27,15 +27,16 @@ def built(tmp_path_factory):
 
 HIERARCHY = {
     "fc_ota_pair": {"fc_ota_pair"},
+    "fc_ota_sense": {"fc_ota_sense"},
     "fc_ota_dac": {"fc_ota_dac"},
-    "fc_ota_core": {"fc_ota_pair", "fc_ota_dac", "fc_ota_core"},
-    "fc_ota": {"fc_ota_pair", "fc_ota_dac", "fc_ota_core", "fc_ota"},
+    "fc_ota_core": {"fc_ota_pair", "fc_ota_sense", "fc_ota_dac", "fc_ota_core"},
+    "fc_ota": {"fc_ota_pair", "fc_ota_sense", "fc_ota_dac", "fc_ota_core", "fc_ota"},
 }
 
 CORE_DEVICES = [
-    "xcsn", "xcsp", "xdac", "xm10", "xm11", "xm12", "xm5a", "xm5b", "xm6a", "xm6b", "xm7", "xm8", "xm9",
+    "xdac", "xm10", "xm11", "xm12", "xm5a", "xm5b", "xm6a", "xm6b", "xm7", "xm8", "xm9",
     "xmb0", "xmb1", "xmb2", "xmb4", "xmb5", "xmb6", "xmb7", "xmc0", "xmc1", "xmc2", "xmc3", "xmc4",
-    "xmt", "xpair", "xrsn", "xrsp",
+    "xmt", "xpair", "xsense",
 ]
 
 TRIMS = ("TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
@@ -73,11 +74,8 @@ def test_core_devices_and_nets(built):
     assert devices["xmb0"].nets == ("IBIAS", "IBIAS", "VSS", "VSS")
     assert devices["xm9"].nets == ("OUTN", "VCASP", "SRCN", "VDD")
     assert devices["xmc2"].nets == ("CMFB_OUT", "VOCM", "CTAIL", "CTAIL")
-    assert devices["xrsp"].nets == ("OUTP", "VCMS", "VSS")
-    assert devices["xrsp"].model == "sky130_fd_pr__res_xhigh_po_0p35"
-    assert {key: devices["xrsp"].params[key] for key in ("w", "l", "m")} == {"w": 0.35, "l": 3500, "m": 1}
-    assert devices["xcsn"].nets == ("VCMS", "OUTN")
-    assert devices["xcsn"].model == "sky130_fd_pr__cap_mim_m3_1"
+    assert devices["xsense"].nets == ("OUTP", "OUTN", "VCMS", "VSS")
+    assert devices["xsense"].model == "fc_ota_sense"
     assert devices["xdac"].nets == ("VDD", "VSS", "IBIAS", "FOLDN", "FOLDP") + TRIMS
     assert "VBN" not in {net for device in devices.values() for net in device.nets}
 
@@ -99,6 +97,22 @@ def test_core_devices_and_nets(built):
     switches = [device for device in dac.values() if device.nets[1].startswith("TRIM") and device.nets[3] == "VDD"]
     assert {device.model for device in switches} == {"sky130_fd_pr__pfet_g5v0d10v5"}
     assert dac["xmbp"].params["m"] == 32
+
+
+def test_sense_devices(built):
+    sense = read_subckts((built / "fc_ota_sense.spice").read_text())["fc_ota_sense"]
+    assert sense.ports == ("OUTP", "OUTN", "VCMS", "VSS")
+    devices = sense.devices
+    assert sorted(devices) == ["xcsn", "xcsp", "xrsn", "xrsp"]
+    assert devices["xrsp"].nets == ("OUTP", "VCMS", "VSS")
+    assert devices["xrsn"].nets == ("OUTN", "VCMS", "VSS")
+    assert devices["xrsp"].model == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert {key: devices["xrsp"].params[key] for key in ("w", "l", "m")} == {"w": 0.35, "l": 3500, "m": 1}
+    # top plate (c0) on VCMS, bottom plate on the output
+    assert devices["xcsp"].nets == ("VCMS", "OUTP")
+    assert devices["xcsn"].nets == ("VCMS", "OUTN")
+    assert devices["xcsn"].model == "sky130_fd_pr__cap_mim_m3_1"
+    assert {key: devices["xcsn"].params[key] for key in ("w", "l", "m")} == {"w": 15, "l": 15, "m": 1}
 
 
 def test_ota_straps_the_common_mode_loop(built):
@@ -140,10 +154,12 @@ def test_compare_catches_each_difference(old, new, expected):
 
 
 @pytest.mark.parametrize("old, new, expected", [
-    ("w=0.35 l=3500", "w=0.35 l=3400", "fc_ota_core.xrsp: l="),
-    ("w=15 l=15 mf=1 m=1", "w=14 l=15 mf=1 m=1", "fc_ota_core.xcsp: w="),
-    ("w=15 l=15 mf=1 m=1", "w=15 l=15 mf=1 m=2", "fc_ota_core.xcsp: m and mf differ"),
-    ("l=3500 mult=1 m=1", "l=3500 mult=1", "fc_ota_core.xrsp: m missing"),
+    ("w=0.35 l=3500", "w=0.35 l=3400", "fc_ota_sense.xrsp: l="),
+    ("w=15 l=15 mf=1 m=1", "w=14 l=15 mf=1 m=1", "fc_ota_sense.xcsp: w="),
+    ("w=15 l=15 mf=1 m=1", "w=15 l=15 mf=1 m=2", "fc_ota_sense.xcsp: m and mf differ"),
+    ("l=3500 mult=1 m=1", "l=3500 mult=1", "fc_ota_sense.xrsp: m missing"),
+    ("xcsp VCMS OUTP", "xcsp OUTP VCMS", "fc_ota_sense.xcsp: nets"),
+    ("xsense OUTP OUTN VCMS VSS", "xsense OUTN OUTP VCMS VSS", "fc_ota_core.xsense: nets"),
     ("xpair INP INN FOLDN FOLDP", "xpair INN INP FOLDN FOLDP", "fc_ota_core.xpair: nets"),
     ("TRIM0 fc_ota_dac", "TRIM0 fc_ota_pair", "fc_ota_core.xdac: model"),
     ("xdac VDD VSS IBIAS", "xdac VDD VSS VBN", "fc_ota_core.xdac: nets"),
@@ -158,7 +174,7 @@ def test_compare_catches_each_difference_in_the_core(old, new, expected):
 
 def test_compare_asks_no_fingers_of_resistors_and_capacitors():
     assert compare(CORE, CORE) == []
-    devices = read_subckts(CORE)["fc_ota_core"].devices
+    devices = read_subckts(CORE)["fc_ota_sense"].devices
     assert "nf" not in devices["xrsp"].params and "nf" not in devices["xcsp"].params
 
 

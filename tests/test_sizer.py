@@ -96,6 +96,9 @@ AREA_ROW = [Row("area", "area", None, 25000, True, "um2")]
     ((175.0, 2.2, 27500), (170.0, 2.6, 27600)),
     # within one step the wider swing wins
     ((175.0, 2.6, 27000), (170.0, 2.2, 26000)),
+    # the swing that cm_tracking needs comes before the area row, just at it and just under
+    ((175.0, 3.0, 27600), (170.0, 2.99, 25100)),
+    ((175.0, 3.0, 27600), (170.0, 2.94, 24000)),
 ])
 def test_choice_in_either_order(kept, other):
     kept, other = _found(*kept), _found(*other)

@@ -25,6 +25,8 @@ BAD_SIZES = [
     ("sizes_resistor_copies.toml", "sense_res.m must be 1"),
     ("sizes_dac_bits.toml", "dac.bits must be 6, one for each of the pins TRIM5 to TRIM0, not 9"),
     ("sizes_short_switch.toml", "dac switch has a finger of 0.4/0.5 um, under the device's minimum of 0.42/0.5 um"),
+    ("sizes_odd_segments.toml", "sense_res.segments must be even"),
+    ("sizes_short_segment.toml", "sense_res.l over sense_res.segments is 4.98575 um, under the shortest segment of 5 um"),
     ("wrong_device.toml", "pair.device 'nokit_pfet' is none of"),
 ]
 

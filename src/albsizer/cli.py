@@ -95,6 +95,15 @@ def _loop_check(args):
         raise FlowError(f"{', '.join(failed)} disagree with the second simulation or the hand calculation")
 
 
+def _footprints(args):
+    from . import areas
+
+    text, worst = areas.report(read_sizes(args.sizes), args.gds, tuple(args.cells))
+    print(text, end="")
+    if worst > areas.TOLERANCE:
+        raise FlowError(f"a device's footprint differs from the kit generator's box by {worst:.1%}")
+
+
 def _op(args):
     print(crosscheck.operating_point(args.netlist), end="")
 
@@ -196,6 +205,12 @@ def main(argv=None):
     probes = commands.add_parser("loop-check", help="hold the loop probes at tt against the open loop and a hand calculation")
     probes.add_argument("--netlists", default="build/fc_ota")
     probes.set_defaults(run=_loop_check)
+
+    boxes = commands.add_parser("footprints", help="the sizer's footprints against the kit generator's boxes and the drawn cells")
+    boxes.add_argument("--sizes", default=SIZES)
+    boxes.add_argument("--gds", default="build/gds")
+    boxes.add_argument("--cells", nargs="*", default=["fc_ota_pair", "fc_ota_sense", "fc_ota_dac"])
+    boxes.set_defaults(run=_footprints)
 
     point = commands.add_parser("op", help="print the operating point of the op bench at tt as Markdown tables")
     point.add_argument("--netlist", default="build/fc_ota/fc_ota.spice")

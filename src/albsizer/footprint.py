@@ -9,13 +9,22 @@ GRID_UM = 0.05
 MIN_W = 0.42
 MAX_FINGER_W = 10.0
 
-# Footprints for the area estimate (um)
-MOS_MARGIN = (1.2, 1.0)        # added to w and l of each device
-GROUP_FACTOR = 2.0             # guard rings and spacing around the device groups
+# Footprints for the area estimate (um). A device's box is the kit generator's: its gates side by
+# side with GATE_GAP between them and END beyond the outer ones, and its width with EDGE beyond.
+GATE_GAP = 0.29
+END = {"nfet": 0.29, "pfet": 0.47}
+EDGE = {"nfet": 0.88, "pfet": 1.0}
+GROUP_FACTOR = 2.0             # guard rings and spacing around the groups not drawn yet
+PAIR_FACTOR = 1.29             # the drawn fc_ota_pair over its devices' boxes
+DAC_FACTOR = 2.64              # the drawn fc_ota_dac over its devices' boxes
 RES_PITCH = 0.56               # line and its xhrpoly spacing
-MIM_MARGIN = 2.0
-ROUTING_FACTOR = 1.15
 
+# The drawn sense cell (layout/fc_ota_sense.tcl): the interleaved segments with a dummy at each end
+# and their ring, under the two bridging capacitors side by side
+SENSE_RING = 1.88
+SENSE_CAP = 2.86
+SENSE_HEIGHT = 9.275
+ROUTING_FACTOR = 1.15
 
 def on_grid(value):
     return max(GRID_UM, round(value / GRID_UM) * GRID_UM)
@@ -40,26 +49,57 @@ def width(group):
 
 
 
-def _footprint(group, count):
-    return count * group.m * (group.w + MOS_MARGIN[0]) * (group.l + MOS_MARGIN[1])
+def device_box(kind, w, l, nf=1):
+    """Width and height (um) of one device as the kit's Magic generator draws it, without a guard ring."""
+    return nf * l + (nf - 1) * GATE_GAP + 2 * END[kind], w / nf + EDGE[kind]
+
+
+def _footprint(kind, group, count):
+    x, y = device_box(kind, group.w, group.l, group.nf)
+    return count * group.m * x * y
+
+
+# Groups outside the pair, sense and DAC cells, with their device type and count
+CORE_GROUPS = {"tail": ("pfet", 1), "sink": ("nfet", 2), "sink_cmfb": ("nfet", 2), "cascode_n": ("nfet", 2),
+               "cascode_p": ("pfet", 2), "source": ("pfet", 2), "bias_ref": ("nfet", 1), "bias_mirror_n": ("nfet", 2),
+               "bias_diode_p": ("pfet", 1), "bias_mirror_p": ("pfet", 1), "bias_casn": ("nfet", 1),
+               "bias_casp": ("pfet", 1), "cmfb_tail": ("pfet", 1), "cmfb_pair": ("pfet", 2), "cmfb_load": ("nfet", 2)}
+
+
+def pair_area(sizes):
+    pair = sizes.pair
+    x, y = device_box("pfet", pair.w, pair.l, pair.nf)
+    return PAIR_FACTOR * (2 * pair.units + pair.dummies) * x * y
+
+
+def sense_area(sizes):
+    line, cap = sizes.sense_res, sizes.sense_cap
+    width = max((2 * line.segments + 2) * RES_PITCH + SENSE_RING, 2 * cap.m * (cap.w + SENSE_CAP))
+    return width * (line.l / max(line.segments, 1) + cap.l + SENSE_HEIGHT)
+
+
+def dac_area(sizes):
+    dac = sizes.dac
+    units = 2 * (2 ** dac.bits - 1) + dac.bias_units
+    devices = units * _footprint("pfet", Mos(dac.unit_w, dac.unit_l, 1, 1), 1)
+    devices += _footprint("nfet", Mos(dac.bias_w, dac.bias_l, 1, 1), 1)
+    # four steering switches a bit, two for the sign, and an inverter for each pin
+    switch = Mos(dac.switch_w, dac.switch_l, 1, 1)
+    devices += (4 * dac.bits + 2 + dac.bits + 1) * _footprint("pfet", switch, 1)
+    devices += (dac.bits + 1) * _footprint("nfet", switch, 1)
+    return DAC_FACTOR * devices
+
+
+def core_area(sizes):
+    return GROUP_FACTOR * sum(_footprint(kind, getattr(sizes, name), count) for name, (kind, count) in CORE_GROUPS.items())
+
+
+def cell_areas(sizes):
+    """The estimate of each part (um2) before routing."""
+    return {"fc_ota_pair": pair_area(sizes), "fc_ota_sense": sense_area(sizes), "fc_ota_dac": dac_area(sizes),
+            "core": core_area(sizes)}
 
 
 def area(sizes):
-    """Estimated bounding box (um2) from the device footprints, guard rings, the sense network and routing."""
-    counts = {"tail": 1, "sink": 2, "sink_cmfb": 2, "cascode_n": 2, "cascode_p": 2, "source": 2, "bias_ref": 1,
-              "bias_mirror_n": 2, "bias_diode_p": 1, "bias_mirror_p": 1, "bias_casn": 1, "bias_casp": 1,
-              "cmfb_tail": 1, "cmfb_pair": 2, "cmfb_load": 2}
-    devices = sum(_footprint(getattr(sizes, name), count) for name, count in counts.items())
-    pair = sizes.pair
-    devices += (2 * pair.units + pair.dummies) * (pair.w + MOS_MARGIN[0]) * (pair.l + MOS_MARGIN[1])
-    dac = sizes.dac
-    units = 2 * (2 ** dac.bits - 1) + dac.bias_units
-    devices += units * (dac.unit_w + MOS_MARGIN[0]) * (dac.unit_l + MOS_MARGIN[1])
-    devices += (dac.bias_w + MOS_MARGIN[0]) * (dac.bias_l + MOS_MARGIN[1])
-    # four steering switches a bit, two for the sign, and an inverter of two devices for each pin
-    switches = 4 * dac.bits + 2 + 2 * (dac.bits + 1)
-    devices += switches * (dac.switch_w + MOS_MARGIN[0]) * (dac.switch_l + MOS_MARGIN[1])
-    sense = 2 * (sizes.sense_res.l * RES_PITCH
-                 + (sizes.sense_cap.w + MIM_MARGIN) * (sizes.sense_cap.l + MIM_MARGIN) * sizes.sense_cap.m)
-    return ROUTING_FACTOR * (GROUP_FACTOR * devices + sense)
-
+    """Estimated bounding box (um2) of fc_ota from the device footprints, guard rings, the sense network and routing."""
+    return ROUTING_FACTOR * sum(cell_areas(sizes).values())

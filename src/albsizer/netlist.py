@@ -14,7 +14,7 @@ import jinja2
 
 from . import FlowError
 
-CELLS = ("fc_ota_pair", "fc_ota_dac", "fc_ota_core", "fc_ota")
+CELLS = ("fc_ota_pair", "fc_ota_sense", "fc_ota_dac", "fc_ota_core", "fc_ota")
 DIFFUSION_UM = 0.29
 
 # Compared values and the kit's own parallel count that must equal m, by device kind
@@ -221,9 +221,12 @@ def run_hdl21(cells, sizes_path):
 
 
 def design_tcl(sizes, source):
-    pair = sizes.pair
     lines = [f"# Written by albsizer netlist from {source}"]
-    lines += [f"set pair({key}) {_num(getattr(pair, key))}" for key in ("w", "l", "nf", "units", "dummies")]
+    for group, keys in (("pair", ("w", "l", "nf", "units", "dummies")), ("sense_res", ("w", "l", "segments")),
+                        ("sense_cap", ("w", "l", "m")),
+                        ("dac", ("bits", "unit_w", "unit_l", "bias_units", "bias_w", "bias_l", "switch_w", "switch_l"))):
+        values = getattr(sizes, group)
+        lines += [f"set {group}({key}) {_num(getattr(values, key))}" for key in keys]
     return "\n".join(lines) + "\n"
 
 

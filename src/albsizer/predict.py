@@ -221,7 +221,9 @@ def predict(sizes, bench, kit_tables, corner, with_swing=True, sidewall=True):
     # Output node
     c_line_model, c_line = sense_line_capacitance(sizes, corner, sidewall)
     c_bridge = kit.mim_capacitance(sizes.sense_cap.w, sizes.sense_cap.l, sizes.sense_cap.m, corner.cap)
-    r_sense = kit.xhigh_po_resistance(sizes.sense_res.l, sizes.sense_res.w, corner.res, corner.process, corner.temp)
+    line = sizes.sense_res
+    r_sense = line.segments * kit.xhigh_po_resistance(line.l / line.segments, line.w, corner.res, corner.process,
+                                                      corner.temp)
     c_devices = cas_n.cdd + cas_p.cdd
     c_out = bench.cload + c_bridge + c_line / 2 + c_devices
     gm1 = pair.gm

@@ -5,7 +5,7 @@ import io
 from pathlib import Path
 
 from . import FlowError
-from .netlist import read_subckts, write_atomic
+from .netlist import Device, read_subckts, write_atomic
 
 FIGURE_INCHES = (14, 9)
 WIDTH, HEIGHT = 30.0, 19.3
@@ -60,6 +60,9 @@ BOXES = {
         upright={"bottom": True}),
 }
 
+# Subcells drawn device by device, each device named by its path
+EXPANDED = ("fc_ota_sense",)
+
 # Instance places in fc_ota_core (mirrored puts the gate on the right)
 PLACEMENT = {
     # bias
@@ -91,10 +94,10 @@ PLACEMENT = {
     "xm6b": Place(19.1, 3.2, mirrored=True, label=(0.55, -0.55)),
 
     # common-mode sense
-    "xcsp": Place(21.2, 11.4, inverted=True, label=(-0.35, 0)),
-    "xrsp": Place(22.2, 11.4, label=(0.35, 0.42)),
-    "xcsn": Place(21.2, 8.8, label=(-0.35, 0)),
-    "xrsn": Place(22.2, 8.8, inverted=True, label=(0.35, -0.42)),
+    "xsense.xcsp": Place(21.2, 11.4, inverted=True, label=(-0.35, 0.35)),
+    "xsense.xrsp": Place(22.2, 11.4, label=(0.35, 0.42)),
+    "xsense.xcsn": Place(21.2, 8.8, label=(-0.35, -0.35)),
+    "xsense.xrsn": Place(22.2, 8.8, inverted=True, label=(0.35, -0.42)),
 
     # error amplifier
     "xmc0": Place(25.8, 14.0),
@@ -123,14 +126,15 @@ ROUTES = (
     Route("SRCN", ("xm11.d", "xm9.s"), x=11.8),
     Route("SRCP", ("xm12.d", "xm10.s"), x=18.8),
     Route("OUTN", ("xm9.d", "xm7.d"), x=11.8, port=(10.9, 12.6, "left")),
-    Route("OUTP", ("xm10.d", "xm8.d", "xrsp.r0", "xcsp.c1"), y=12.6, port=(23.6, 12.6, "right")),
+    Route("OUTP", ("xm10.d", "xm8.d", "xsense.xrsp.r0", "xsense.xcsp.c1"), y=12.6, port=(23.6, 12.6, "right")),
     Route("TAIL", ("xmt.d", "xpair.TAIL"), x=15.3, note=(15.4, 14.6)),
     Route("FOLDN", ("xm7.s", "xm5a.d", "xm5b.d", "xpair.FOLDN", "xdac.FOLDN"), y=9.8, note=(12.7, 9.85)),
     Route("FOLDP", ("xm8.s", "xm6a.d", "xm6b.d", "xpair.FOLDP", "xdac.FOLDP"), y=9.8, note=(17.3, 9.85)),
 
     # common-mode sense and error amplifier
-    Route("VCMS", ("xrsp.r1", "xcsp.c0", "xrsn.r1", "xcsn.c0", "xmc1.g"), y=10.1, note=(23.3, 10.15)),
-    Route("OUTN", ("xrsn.r0", "xcsn.c1"), y=7.6, port=(20.6, 7.6, "left")),
+    Route("VCMS", ("xsense.xrsp.r1", "xsense.xcsp.c0", "xsense.xrsn.r1", "xsense.xcsn.c0", "xmc1.g"), y=10.1,
+          note=(23.3, 10.15)),
+    Route("OUTN", ("xsense.xrsn.r0", "xsense.xcsn.c1"), y=7.6, port=(20.6, 7.6, "left")),
     Route("CTAIL", ("xmc0.d", "xmc1.s", "xmc2.s"), y=11.3, note=(26.2, 11.35)),
     Route("CDUMP", ("xmc1.d", "xmc3.d", "xmc3.g"), y=6.7, note=(24.3, 6.75)),
     Route("CMFB_OUT", ("xmc2.d", "xmc4.d", "xmc4.g"), y=6.7, port=(28.0, 6.7, "right")),
@@ -450,6 +454,24 @@ def _figure(symbols, connections, caption):
     return drawing
 
 
+def _expanded(subckt, cells):
+    """The devices of subckt, with those of each EXPANDED subcell in place of its instance."""
+    devices = []
+    for device in subckt.devices.values():
+        if device.model not in EXPANDED or device.model not in cells:
+            devices.append(device)
+            continue
+        inner = cells[device.model]
+        if len(inner.ports) != len(device.nets):
+            raise FlowError(f"{device.name}: {device.model} has {len(inner.ports)} ports, "
+                            f"the instance {len(device.nets)} nets")
+        outer = dict(zip(inner.ports, device.nets))
+        for part in inner.devices.values():
+            nets = tuple(outer.get(net, f"{device.name}.{net}") for net in part.nets)
+            devices.append(Device(f"{device.name}.{part.name}", nets, part.model, part.params))
+    return devices
+
+
 def _symbols(netlist_path, cell):
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
@@ -457,12 +479,12 @@ def _symbols(netlist_path, cell):
     cells = read_subckts(netlist_path.read_text(), str(netlist_path))
     if cell not in cells:
         raise FlowError(f"{netlist_path} has no .subckt {cell}")
-    subckt = cells[cell]
-    unknown = sorted(set(subckt.devices) - set(PLACEMENT))
+    devices = _expanded(cells[cell], cells)
+    unknown = sorted({device.name for device in devices} - set(PLACEMENT))
     if unknown:
         raise FlowError(f"{cell} in {netlist_path} has instances without a place in the schematic: "
                         f"{', '.join(unknown)} (add them to PLACEMENT in schematic.py)")
-    return [_symbol(device, PLACEMENT[device.name], cells) for device in subckt.devices.values()], set(subckt.ports)
+    return [_symbol(device, PLACEMENT[device.name], cells) for device in devices], set(cells[cell].ports)
 
 
 def figure(netlist_path, cell="fc_ota_core"):

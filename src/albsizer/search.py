@@ -7,10 +7,10 @@ import numpy as np
 
 from . import FlowError
 from . import kit
-from .footprint import MAX_FINGER_W, MIN_W, RES_PITCH, ROUTING_FACTOR, area, mos, on_grid, width
+from .footprint import MAX_FINGER_W, MIN_W, area, mos, on_grid, width
 from .lookup import NFET, PFET, bias, density
 from .predict import SATURATED, cm_imbalance, saturation_margins, currents, operating_point, predict, sense_line_capacitance
-from .spec import Dac, Mos, Pair, Passive, Sizes
+from .spec import Dac, Mos, Pair, Passive, SenseLine, Sizes
 
 
 # Rows that more current helps, and how the needed current follows the predicted figure
@@ -39,6 +39,8 @@ CMFB_SHARE = (0.15, 0.5)       # controlled part of the sink current
 SENSE_TRANSFER = 0.85          # VCMS over the output common mode above the sense poles
 SENSE_RES_W = 0.35
 SENSE_RES_MIN_L = 1000.0
+SENSE_RES_STEPS = 100          # of 100 um each that the area row may add to a line
+SEGMENT_LENGTH = 50.0          # of a sense line's segments in the layout, as the plan's 50 of 2600 um
 DAC_BITS = 6
 DAC_UNIT = (1.0, 8.0)
 DAC_SWITCH = (1.0, 0.5)
@@ -48,6 +50,10 @@ DAC_LSB_MAX = 0.25e-3
 MAX_ATTEMPTS = 12
 SUPPLY_TOLERANCE = 0.15         # designs this close to the lowest supply current count as equal
 AREA_STEP = 0.1                # designs this close to each other past the area row count as equal
+# Our own cm_tracking row swings the outputs to -2 V and +2 V differential at 3.0 V. A design with
+# 3.08 Vppd of predicted swing at its worst corner met it (9.4 mV), one with 2.88 Vppd missed it
+# (14.6 mV at ss_hot), so designs under this swing come last.
+TRACKING_SWING = 3.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -119,6 +125,13 @@ class Result:
     def pair_current(self):
         return self.predictions[next(iter(self.predictions))]["values"]["pair_current_ua"] * 1e-6
 
+
+
+def sense_line(length):
+    """A sense line of an even number of equal segments near SEGMENT_LENGTH, so that both of its ends
+    sit on the same side of the interleaved array."""
+    segments = 2 * max(1, round(length / (2 * SEGMENT_LENGTH)))
+    return SenseLine(w=SENSE_RES_W, l=length, m=1, segments=segments)
 
 class Sizer:
     def __init__(self, target, kit_tables):
@@ -266,7 +279,7 @@ class Sizer:
             # placeholders until the cascode bias is solved below
             bias_casn=Mos(w=1.0, l=8.0, nf=1, m=1),
             bias_casp=Mos(w=1.0, l=4.0, nf=1, m=1),
-            sense_res=Passive(w=SENSE_RES_W, l=sense_l, m=1),
+            sense_res=sense_line(sense_l),
             sense_cap=Passive(w=bridge, l=bridge, m=1),
             cmfb_tail=mos(unit_p * count(cmfb_tail), choice.source_l, count(cmfb_tail)),
             cmfb_pair=self._cmfb_pair(cmfb_tail),
@@ -361,8 +374,11 @@ class Sizer:
         rows = [row for row in self.rows if row.quantity == "area" and row.high is not None]
         if rows:
             allowed = rows[0].high * (1 - self.guard)
-            without = area(dataclasses.replace(sizes, sense_res=Passive(w=SENSE_RES_W, l=0.0, m=1)))
-            length = max(length, math.floor((allowed - without) / (ROUTING_FACTOR * 2 * RES_PITCH) / 100) * 100)
+            for _ in range(SENSE_RES_STEPS):
+                longer = dataclasses.replace(sizes, sense_res=sense_line(length + 100))
+                if area(longer) > allowed:
+                    break
+                length += 100
         for row in self.rows:
             if row.quantity != "dc_gain" or row.low is None or row.stretch:
                 continue
@@ -516,9 +532,9 @@ class Miss:
 
 
 def choose(found, rows):
-    """Of the sized designs, the one within SUPPLY_TOLERANCE of the lowest supply current that comes
-    nearest the area row (in steps of AREA_STEP of its limit), then has the widest swing (in steps
-    of 0.1 V), then the lowest supply."""
+    """Of the sized designs, the one within SUPPLY_TOLERANCE of the lowest supply current that has
+    TRACKING_SWING, then comes nearest the area row (in steps of AREA_STEP of its limit), then has
+    the widest swing (in steps of 0.1 V), then the lowest supply."""
     area_rows = [row for row in rows if row.quantity == "area"]
 
     def supply(result):
@@ -527,7 +543,7 @@ def choose(found, rows):
     def key(result):
         over = sum(math.ceil(max(0.0, -row.margin(result.worst(row)[1])) / AREA_STEP - 1e-9) for row in area_rows)
         swing = min(p["figures"]["output_swing"] for p in result.predictions.values())
-        return (over, -round(swing, 1), supply(result))
+        return (swing < TRACKING_SWING, over, -round(swing, 1), supply(result))
 
     if not found:
         raise FlowError("no sized design to choose from")

@@ -30,7 +30,7 @@ SIZE_GROUPS = {
     "bias_mirror_p": MOS_KEYS,
     "bias_casn": MOS_KEYS,
     "bias_casp": MOS_KEYS,
-    "sense_res": {"w": float, "l": float, "m": int},
+    "sense_res": {"w": float, "l": float, "m": int, "segments": int},
     "sense_cap": {"w": float, "l": float, "m": int},
     "cmfb_tail": MOS_KEYS,
     "cmfb_pair": MOS_KEYS,
@@ -43,6 +43,7 @@ DEVICES = ("pfet_g5v0d10v5", "nfet_g5v0d10v5")
 MIN_FINGER_W = 0.42
 MIN_L = 0.5
 SENSE_RES_W = 0.35
+MIN_SEGMENT_L = 5.0
 DAC_BITS = 6
 
 
@@ -105,6 +106,14 @@ class Passive:
 
 
 @dataclasses.dataclass(frozen=True)
+class SenseLine:
+    w: float
+    l: float            # the whole line, as the schematic's one device
+    m: int
+    segments: int       # equal segments in the layout
+
+
+@dataclasses.dataclass(frozen=True)
 class Dac:
     bits: int
     unit_w: float
@@ -131,7 +140,7 @@ class Sizes:
     bias_mirror_p: Mos
     bias_casn: Mos
     bias_casp: Mos
-    sense_res: Passive
+    sense_res: SenseLine
     sense_cap: Passive
     cmfb_tail: Mos
     cmfb_pair: Mos
@@ -205,7 +214,15 @@ def read_sizes(path):
     if dac["bits"] != DAC_BITS:
         raise FlowError(f"{path}: dac.bits must be {DAC_BITS}, one for each of the pins TRIM5 to TRIM0, not {dac['bits']}")
 
-    kinds = {"pair": Pair, "sense_res": Passive, "sense_cap": Passive, "dac": Dac}
+    line = data["sense_res"]
+    if line["segments"] % 2:
+        raise FlowError(f"{path}: sense_res.segments must be even, so that both ends of a line sit on the same side, "
+                        f"not {line['segments']}")
+    if line["l"] / line["segments"] < MIN_SEGMENT_L:
+        raise FlowError(f"{path}: sense_res.l over sense_res.segments is {line['l'] / line['segments']:g} um, "
+                        f"under the shortest segment of {MIN_SEGMENT_L:g} um")
+
+    kinds = {"pair": Pair, "sense_res": SenseLine, "sense_cap": Passive, "dac": Dac}
     return Sizes(**{group: kinds.get(group, Mos)(**data[group]) for group in SIZE_GROUPS})
 
 

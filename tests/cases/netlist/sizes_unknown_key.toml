@@ -11,7 +11,7 @@ bias_diode_p = {w = 10.0, l = 4.0, nf = 1, m = 2}
 bias_mirror_p = {w = 10.0, l = 4.0, nf = 1, m = 2}
 bias_casn = {w = 3.0, l = 8.0, nf = 1, m = 1}
 bias_casp = {w = 4.0, l = 4.0, nf = 1, m = 1}
-sense_res = {w = 0.35, l = 3500.0, m = 1}
+sense_res = {w = 0.35, l = 3500.0, m = 1, segments = 70}
 sense_cap = {w = 15.0, l = 15.0, m = 1}
 cmfb_tail = {w = 10.0, l = 4.0, nf = 1, m = 4}
 cmfb_pair = {w = 20.0, l = 1.0, nf = 1, m = 1}

@@ -6,6 +6,13 @@ xm2 FOLDP INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 mult=2 m=2
 xmd TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 mult=4 m=4
 .ends fc_ota_pair
 
+.subckt fc_ota_sense OUTP OUTN VCMS VSS
+xrsp OUTP VCMS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=3500 mult=1 m=1
+xrsn OUTN VCMS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=3500 mult=1 m=1
+xcsp VCMS OUTP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
+xcsn VCMS OUTN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
+.ends fc_ota_sense
+
 .subckt fc_ota_dac VDD VSS VBN FOLDN FOLDP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xmbn VBD VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 mult=1 m=1
 xmbp VBD VBD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 mult=32 m=32
@@ -43,10 +50,7 @@ xmb5 VCASN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 mult=2 m=2
 xmb4 VCASN VCASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=8 nf=1 mult=1 m=1
 xmb7 VCASP IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=1 mult=1 m=1
 xmb6 VCASP VCASP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 mult=1 m=1
-xrsp OUTP VCMS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=3500 mult=1 m=1
-xrsn OUTN VCMS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=3500 mult=1 m=1
-xcsp VCMS OUTP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
-xcsn VCMS OUTN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
+xsense OUTP OUTN VCMS VSS fc_ota_sense
 xmc0 CTAIL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 mult=4 m=4
 xmc1 CDUMP VCMS CTAIL CTAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 mult=1 m=1
 xmc2 CMFB_OUT VOCM CTAIL CTAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 mult=1 m=1

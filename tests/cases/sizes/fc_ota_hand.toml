@@ -85,6 +85,7 @@ m = 1
 w = 0.35
 l = 3500.0
 m = 1
+segments = 70       # of 50 um in the layout
 
 [sense_cap]         # CSP CSN, MIM across each sense resistor
 w = 15.0

@@ -1,0 +1,181 @@
+"""Reading and checking a cell's layout rule settings (layout/rules/CELL.toml)."""
+
+import tomllib
+
+from common import InputError
+
+RESISTOR_KINDS = ("xhigh_po",)
+TOP_KEYS = {"cell", "substrate", "supplies", "no_ring", "pair", "group", "array", "resistor"}
+
+
+def load_config(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise InputError(path, "config file not found")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(path, f"cannot read config: {error}")
+
+    reader = Reader(path)
+    reader.keys(data, TOP_KEYS, "config")
+    config = {
+        "cell": reader.text(data, "cell", "config"),
+        "substrate": reader.text(data, "substrate", "config"),
+        "supplies": reader.names(data, "supplies", "config"),
+        "no_ring": reader.names(data, "no_ring", "config", required=False, what="device models") or [],
+        "pairs": [reader.pair(table, f"pair[{index}]") for index, table in enumerate(reader.tables(data, "pair"))],
+        "groups": [reader.group(table, f"group[{index}]") for index, table in enumerate(reader.tables(data, "group"))],
+        "arrays": [reader.array(table, f"array[{index}]") for index, table in enumerate(reader.tables(data, "array"))],
+        "resistors": [reader.resistor(table, f"resistor[{index}]")
+                      for index, table in enumerate(reader.tables(data, "resistor"))],
+    }
+    if config["substrate"] not in config["supplies"]:
+        reader.fail("the substrate net must be one of the supplies")
+    if not any(config[key] for key in ("pairs", "groups", "arrays", "resistors")):
+        reader.fail("no check is configured (no [[pair]], [[group]], [[array]] or [[resistor]] table)")
+    if (config["pairs"] or config["arrays"]) and not config["groups"]:
+        reader.fail("a [[pair]] or [[array]] needs [[group]] tables to ring its transistors")
+    return config
+
+
+def config_nets(config):
+    """Nets that a centroid check looks for, with where they are named.
+
+    Ring nets are left out, because a ring group may match no device of a cell
+    and a ring's net is read from the GDS labels.
+    """
+    nets = []
+    for index, pair in enumerate(config["pairs"]):
+        nets += [(f"pair[{index}].gates", net) for net in pair["gates"]]
+        nets.append((f"pair[{index}].dummy", pair["dummy"]))
+    for index, array in enumerate(config["arrays"]):
+        nets.append((f"array[{index}].gate", array["gate"]))
+        nets.append((f"array[{index}].dummy", array["dummy"]))
+        for member in array["groups"]:
+            nets += [(f"array[{index}] group {member['name']}", net) for net in member["nets"]]
+    return nets
+
+
+class Reader:
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, message):
+        raise InputError(self.path, f"bad config: {message}")
+
+    def keys(self, table, allowed, where):
+        if not isinstance(table, dict):
+            self.fail(f"{where} must be a table")
+        unknown = sorted(set(table) - allowed)
+        if unknown:
+            self.fail(f"unknown key {unknown[0]!r} in {where}")
+
+    def text(self, table, key, where, default=None):
+        value = table.get(key, default)
+        if not isinstance(value, str) or not value:
+            self.fail(f"{where}.{key} must be a non-empty string")
+        return value
+
+    def names(self, table, key, where, required=True, what="net names"):
+        if key not in table and not required:
+            return None
+        value = table.get(key)
+        if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+            self.fail(f"{where}.{key} must be a list of {what}")
+        return value
+
+    def length(self, table, key, where):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            self.fail(f"{where}.{key} must be a positive number of um")
+        return float(value)
+
+    def tables(self, data, key):
+        value = data.get(key, [])
+        if not isinstance(value, list) or not all(isinstance(item, dict) for item in value):
+            self.fail(f"{key} must be written as [[{key}]] tables")
+        return value
+
+    def rings(self, table, where, nets_only=False):
+        rings = table.get("rings")
+        if not isinstance(rings, list) or not rings:
+            self.fail(f"{where}.rings must list at least one ring")
+        parsed = []
+        for index, ring in enumerate(rings):
+            ring_where = f"{where}.rings[{index}]"
+            self.keys(ring, {"tap", "net"}, ring_where)
+            tap = self.text(ring, "tap", ring_where)
+            if tap not in ("n", "p"):
+                self.fail(f"{ring_where}.tap must be n or p")
+            net = self.text(ring, "net", ring_where)
+            if nets_only and net == "bulk":
+                self.fail(f"{ring_where}.net must name a net, since a resistor has no bulk terminal to follow")
+            parsed.append({"tap": tap, "net": net})
+        return parsed
+
+    def pair(self, table, where):
+        self.keys(table, {"name", "gates", "dummy", "tolerance"}, where)
+        gates = self.names(table, "gates", where)
+        if len(gates) != 2 or gates[0] == gates[1]:
+            self.fail(f"{where}.gates must name two different nets")
+        tolerance = self.length(table, "tolerance", where)
+        return {
+            "name": self.text(table, "name", where, default="/".join(gates)),
+            "gates": gates,
+            "dummy": self.text(table, "dummy", where),
+            "tolerance": tolerance,
+        }
+
+    def group(self, table, where):
+        self.keys(table, {"name", "type", "gates", "bulk", "rings"}, where)
+        kind = self.text(table, "type", where)
+        if kind not in ("pmos", "nmos"):
+            self.fail(f"{where}.type must be pmos or nmos")
+        return {
+            "name": self.text(table, "name", where, default=kind),
+            "type": kind,
+            "gates": self.names(table, "gates", where, required=False),
+            "bulk": self.names(table, "bulk", where, required=False),
+            "rings": self.rings(table, where),
+        }
+
+    def array(self, table, where):
+        self.keys(table, {"name", "gate", "dummy", "reach", "tolerance", "groups"}, where)
+        array = {
+            "name": self.text(table, "name", where),
+            "gate": self.text(table, "gate", where),
+            "dummy": self.text(table, "dummy", where),
+            "reach": self.length(table, "reach", where),
+            "tolerance": self.length(table, "tolerance", where),
+            "groups": [],
+        }
+        groups = table.get("groups")
+        if not isinstance(groups, list) or not groups:
+            self.fail(f"{where}.groups must list at least one group")
+        seen = {}
+        for index, group in enumerate(groups):
+            group_where = f"{where}.groups[{index}]"
+            self.keys(group, {"name", "nets"}, group_where)
+            name = self.text(group, "name", group_where)
+            nets = self.names(group, "nets", group_where)
+            for net in nets:
+                if net in seen:
+                    self.fail(f"{group_where} names {net}, which group {seen[net]} already has")
+                seen[net] = name
+            if name in [member["name"] for member in array["groups"]]:
+                self.fail(f"{group_where}.name {name!r} is used twice")
+            array["groups"].append({"name": name, "nets": nets})
+        if array["dummy"] == array["gate"]:
+            self.fail(f"{where}.dummy and {where}.gate must be different nets")
+        if array["dummy"] in seen:
+            self.fail(f"{where}.dummy {array['dummy']} is also a group's net")
+        return array
+
+    def resistor(self, table, where):
+        self.keys(table, {"name", "kind", "rings"}, where)
+        kind = self.text(table, "kind", where)
+        if kind not in RESISTOR_KINDS:
+            self.fail(f"{where}.kind must be one of {', '.join(RESISTOR_KINDS)}")
+        return {"name": self.text(table, "name", where, default=kind), "kind": kind,
+                "rings": self.rings(table, where, nets_only=True)}

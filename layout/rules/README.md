@@ -1,0 +1,45 @@
+# Layout rule
+
+check_layout.py reads a cell's GDS and Magic's flattened extraction and checks what DRC and LVS do not: tap rings around every transistor and resistor, common centroids of matched devices, and dummies at the ends of matched rows. Each cell has its settings in layout/rules/CELL.toml, and `make rules` writes build/rules/CELL.txt. The last line of the report is LAYOUT RULE PASS only when every check ran and passed. An input that is missing, garbled or that does not match the other inputs stops the run with exit status 2 and leaves no report.
+
+| Module | Contents |
+|---|---|
+| check_layout.py | the command and the report |
+| settings.py | reading and checking CELL.toml |
+| extraction.py | reading the .ext file, device kinds, net aliases |
+| geometry.py | reading the GDS: gates, resistor bodies, tap rings and their labels |
+| rings.py | ring checks for transistors, resistors and other devices |
+| centroids.py | pair and array centroids |
+| dummies.py | dummies at row and column ends |
+
+## Settings
+
+Top-level keys:
+
+| Key | Meaning |
+|---|---|
+| cell | top cell in the GDS |
+| substrate | substrate net, which must be one of the supplies |
+| supplies | nets that count as supplies (a PMOS whose bulk is on any other net also needs a p+ ring on the substrate net around its n-well) |
+| no_ring | device models that need no ring (for example the MIM capacitor) |
+
+A `[[group]]` gives the rings for transistors (`type` pmos or nmos, with optional `gates` and `bulk` filters). The first group that matches a transistor applies. Each entry of `rings` has a `tap` (n or p) and a `net`, where the net `bulk` stands for the transistor's own bulk net.
+
+A `[[resistor]]` gives the rings for resistors of one `kind`. Only xhigh_po is known. Its body is found as the kit's KLayout LVS deck finds it: poly (66/20) under poly.res (66/13), psdm (94/20) and urpm (79/20), and not under rpm (86/20). The whole poly segment, heads included, must lie inside every ring listed. Each body in the GDS must be exactly one device of the extraction.
+
+A `[[pair]]` names the two gate nets of a matched pair (`gates`), the net that every terminal of a dummy sits on (`dummy`) and the `tolerance` in um. The area-weighted gate centroids of the two sides must agree within the tolerance on each axis, and every row that holds pair devices must start and end with a dummy.
+
+An `[[array]]` describes a unit array such as the trim DAC:
+
+| Key | Meaning |
+|---|---|
+| name | name used in the report |
+| gate | gate net of the array's units |
+| dummy | net that every terminal of a dummy unit sits on |
+| reach | how far beyond the units' gate centres a dummy may lie, in um |
+| tolerance | largest centroid error on each axis, in um |
+| groups | list of `{ name, nets }`, and a unit joins the group that holds its drain or source net |
+
+The array's centre is the area-weighted mean of the gate centroids of all its units, dummies included. A dummy must also have the units' gate area within 1 %, which keeps out the switches' own dummies. Each group's centroid, taken the same way, must lie within the tolerance of the centre, and every row and column that holds active units must end in dummies. A unit whose diffusions are on no group's net, a group without units and an array without dummies all fail. Every net that a pair or an array names must exist in the extraction.
+
+Any other device of the extraction fails unless its model is listed in `no_ring`.
