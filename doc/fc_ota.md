@@ -7,6 +7,7 @@ The cell hierarchy is:
 | Cell | Contents |
 |---|---|
 | fc_ota_pair | PMOS input pair M1, M2 with its dummies, in its own n-well on TAIL (see doc/fc_ota_pair.md) |
+| fc_ota_sense | the two sense lines from OUTP and OUTN to VCMS and their bridging MIM capacitors, top plates on VCMS |
 | fc_ota_dac | trim DAC of split unit halves with PMOS steering switches (see below) |
 | fc_ota_core | the OTA with its bias, common-mode sense and error amplifier; the CMFB loop is open between CMFB_OUT and CMFB_IN |
 | fc_ota | fc_ota_core with CMFB_OUT and CMFB_IN joined, the cell that every bench uses except the common-mode loop probe |
@@ -67,7 +68,7 @@ The sizes come from build/fc_ota/sizes.toml, which `make size` (`albsizer size`,
 | cmfb_load | MC3, MC4 | 2.95/8 | 1 | 3 |
 | dac | unit halves, bias line, switches and inverters | 1/8 units, 63-unit diode, 2.8/8 feed, 1/0.5 switches | | |
 
-The netlists are written twice, by the Hdl21 generators in hdl/ and by the Jinja2 templates in templates/, and `make netlist` compares them device by device. sky130-hdl21's resistor and MIM primitives take no w and no m, so hdl/fc_ota_core.py declares the two kit subcircuits itself. ngspice ignores m on the xhigh_po resistor, so the sizes file allows only one resistor a side.
+The netlists are written twice, by the Hdl21 generators in hdl/ and by the Jinja2 templates in templates/, and `make netlist` compares them device by device. sky130-hdl21's resistor and MIM primitives take no w and no m, so hdl/fc_ota_sense.py declares the two kit subcircuits itself. ngspice ignores m on the xhigh_po resistor, so the sizes file allows only one resistor a side.
 
 ## Operating point at tt
 

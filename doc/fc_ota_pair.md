@@ -14,7 +14,7 @@ fc_ota_pair holds the PMOS input pair of the folded-cascode OTA (M1 and M2) with
 
 ## Schematic
 
-Each side is two units of W/L = 26.6/0.8 with four fingers (m = 2, so 53.2/0.8 a side), from the [pair] group of build/fc_ota/sizes.toml, which the sizer writes (doc/sizer.md). Four dummy units of the same size have drain, gate, source and bulk on TAIL. The netlist is written by hdl/fc_ota_pair.py with sky130-hdl21's primitives and again by templates/fc_ota_pair.spice.j2, and `make netlist` stops unless both agree on every device, net, w, l, nf and m. Every device sets m and mult alike, because the kit's models scale mismatch with mult.
+Each side is two units of W/L = 27.6/0.8 with four fingers (m = 2, so 55.2/0.8 a side), from the [pair] group of build/fc_ota/sizes.toml, which the sizer writes (doc/sizer.md). Four dummy units of the same size have drain, gate, source and bulk on TAIL. The netlist is written by hdl/fc_ota_pair.py with sky130-hdl21's primitives and again by templates/fc_ota_pair.spice.j2, and `make netlist` stops unless both agree on every device, net, w, l, nf and m. Every device sets m and mult alike, because the kit's models scale mismatch with mult.
 
 ## Layout
 

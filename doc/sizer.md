@@ -20,7 +20,7 @@ Another target can give its own `[[corner]]` and `[[spec]]` entries in the forma
 
 ## How the devices are sized
 
-The sizer tries 50 load choices, with sinks at L = 8 um with gm/ID of 4, 5, 6, 8 or 10, and sources at L = 4 or 8 um with gm/ID of 4, 5, 6, 8 or 10. For each choice it looks for the lowest pair current, on a grid of 2.5 uA, at which every hard row holds its guard band at every corner and every saturated device keeps its margin. It starts from the current that the gbw row needs at the top of the pair's gm/ID range and steps up by the shortfall of the rows that more current helps (gbw in proportion, input_noise with its square, dc_gain in proportion to its linear shortfall). A step can jump over the current that would have held, so before a choice is given up, every grid current from the first try up to the supply_current row is tried in turn. Of the choices that fit, it keeps those within 15 % of the lowest supply current. Among those it prefers a design inside the area row, then the widest output swing in steps of 0.1 V, then the lower supply current. The swing stands for the headroom that the quiet loads leave, which our own cm_tracking row needs, because the outputs must reach -2 V and +2 V differential at 3.0 V.
+The sizer tries 50 load choices, with sinks at L = 8 um with gm/ID of 4, 5, 6, 8 or 10, and sources at L = 4 or 8 um with gm/ID of 4, 5, 6, 8 or 10. For each choice it looks for the lowest pair current, on a grid of 2.5 uA, at which every hard row holds its guard band at every corner and every saturated device keeps its margin. It starts from the current that the gbw row needs at the top of the pair's gm/ID range and steps up by the shortfall of the rows that more current helps (gbw in proportion, input_noise with its square, dc_gain in proportion to its linear shortfall). A step can jump over the current that would have held, so before a choice is given up, every grid current from the first try up to the supply_current row is tried in turn. Of the choices that fit, it keeps those within 15 % of the lowest supply current. Among those it prefers a design with at least 3.0 Vppd of predicted swing at its worst corner, then one inside the area row (or nearer it in steps of 10 % of its limit), then the widest output swing in steps of 0.1 V, then the lower supply current. The swing stands for the headroom that the quiet loads leave, which our own cm_tracking row needs, because the outputs must reach -2 V and +2 V differential at 3.0 V. The floor came with the footprints of the drawn cells (commit 31cc311): with them the area ranking picked sinks at gm/ID 4 with 2.88 Vppd of predicted swing, and that design read 14.55 mV of cm_tracking at ss_hot and could not reach +2 V at sf_hot in our signoff run on its schematic, where the design of sinks at gm/ID 5 (3.08 Vppd) reads 9.4 mV.
 
 The guard band of 10 % is taken on each row in its own unit, and on the linear value of a row in dB. For the default target the sizer holds these bounds at the worst corner:
 
@@ -71,7 +71,7 @@ The offset sigma counts every matched group whose mismatch reaches the different
 | trimmed_offset | one LSB at tt, the largest residue that a monotonic search can leave |
 | output_swing | differential output at which gm1 times the mean output resistance of the two sides halves, with the cascodes taken into triode along the tables |
 | cm_error | the current the error amplifier must supply above its balance, from every mirror at its own drain voltage, over its transconductance |
-| area | an estimate: device footprints doubled for guard rings and spacing, the sense lines at 0.56 um pitch and the MIM squares, plus 15 % for routing |
+| area | an estimate from the kit generator's box of every device (footprint.device_box, which `albsizer footprints` holds against Magic within 1 %). The drawn cells set their own factors: the pair 1.29 times its devices' boxes, the DAC 2.64 times, and the sense cell its segments at 0.56 um pitch under its two capacitors. The groups not drawn yet are doubled for rings and spacing, and 15 % is added for routing |
 
 The sense line's capacitance to the substrate is counted at the larger of the kit's two figures. The combined models that signoff simulates give the xhigh_po line an area term only (40.5 fF at each end of a 2600 um line at tt). The kit's reference model of the same device (res_xhigh_po__base in libs.ref, with the r+c corner files of libs.tech/ngspice) adds a sidewall term and gives 179.6 fF at each end. Magic extracts no parasitics of resistor layers, so no signoff step sees the difference, and the sizer counts the larger figure in gbw, both loops and the size of the MIM bridge. `albsizer review --sidewall` runs the ac bench through signoff with the difference added at both ends of both lines and prints gbw beside the sizer's figures (doc/design_review.rst).
 
@@ -79,7 +79,7 @@ The halved-pair prediction sizes nothing anew. It halves the pair's width in the
 
 ## The default target
 
-Sized by `make` on commit 2323832 in 35 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 6 and L = 4 um, and the pair is 55.2/0.8 um a side at 27.5 uA (gm/ID 13.0 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF). The cascodes run at gm/ID 18 and L = 1 um (128.1 um for M7 and M8, 298.5 um for M9 and M10), because at 3.0 V the outputs must get as near VOCM plus and minus 1 V as the stack allows for our own cm_tracking row. With the cascodes at gm/ID 12 and 10, the design that the same search chose (pair at 30 uA) read 12.0 mV at sf_hot in our signoff run on the working tree before commit 67275cb, past its 10 mV. At gm/ID 18 it reads 9.4 mV. The sense lines are 1000 um, the shortest length that holds dc_gain with its guard band, because the area estimate (26680 um2, 26984 um2 with the DAC's switches and inverters counted since commit 99d367f) is already past the area row.
+Sized by `make` on commit 2323832 in 35 s on one core. Sinks run at gm/ID 5 and L = 8 um, sources at gm/ID 6 and L = 4 um, and the pair is 55.2/0.8 um a side at 27.5 uA (gm/ID 13.0 at tt, gate capacitance 79.5 fF against the optimum of 83.3 fF). The cascodes run at gm/ID 18 and L = 1 um (128.1 um for M7 and M8, 298.5 um for M9 and M10), because at 3.0 V the outputs must get as near VOCM plus and minus 1 V as the stack allows for our own cm_tracking row. With the cascodes at gm/ID 12 and 10, the design that the same search chose (pair at 30 uA) read 12.0 mV at sf_hot in our signoff run on the working tree before commit 67275cb, past its 10 mV. At gm/ID 18 it reads 9.4 mV. The sense lines are 1000 um, the shortest length that holds dc_gain with its guard band, because the area estimate (27928 um2 with the footprints of the drawn cells since commit 31cc311) is already past the area row.
 
 Predicted (sizer) and simulated (signoff run on the schematic of commit 2323832) figures:
 
@@ -103,7 +103,7 @@ Predicted (sizer) and simulated (signoff run on the schematic of commit 2323832)
 | | simulated | 4.09 | 2.93 | 5.07 | 2.87 | 5.09 |
 | trimmed_offset (mV) | predicted | 0.210 | | | | |
 | | simulated, worst of 40 samples | 0.228 | | | | |
-| area (um2, stretch) | predicted | 26984 | | | | |
+| area (um2, stretch) | predicted | 27928 | | | | |
 
 The predicted gbw counts the sense lines' sidewall capacitance, which the simulated schematic doesn't carry (139 fF against 31 fF a line at tt), so it reads 2 to 3 % under the bench. The predicted noise counts the DAC and its bias line at full magnitude, as the noise bench runs it, and reads 1 to 2 % over the bench. The phase margins are predicted from the crossover against the folding-node, source-node and mirror poles, and read 2 to 3 deg under the probes. The swing is overestimated by about 0.2 V at the 3.0 V corners, where the cascodes enter triode sooner than the tables along their operating point suggest. The trimmed offset is predicted as one LSB, the most that a monotonic search leaves; the worst of the 40 samples is 0.228 mV, a little over the mean LSB of 0.215 mV that the codes either side read, because the LSB varies between samples (0.176 to 0.244 mV) with the DAC units' own mismatch. The area has no layout yet, so it stands as a prediction. The simulated figures are from the signoff run on the schematic of commit 99d367f.
 
