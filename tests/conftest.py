@@ -25,6 +25,17 @@ def need(tool):
     return path
 
 
+@pytest.fixture(scope="session")
+def python_exe():
+    """A Python with the klayout module, as the layout rule runs under."""
+    for candidate in (os.environ.get("PYTHON_EXE"), "python3"):
+        if candidate and shutil.which(candidate):
+            probe = subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True)
+            if probe.returncode == 0:
+                return candidate
+    pytest.fail("no Python with the klayout module: set PYTHON_EXE (tried $PYTHON_EXE and python3)")
+
+
 @pytest.fixture
 def pdk_root():
     value = os.environ.get("PDK_ROOT")

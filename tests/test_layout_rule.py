@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -13,16 +12,6 @@ RULE = ROOT / "layout" / "rules" / "check_layout.py"
 CONFIG = ROOT / "layout" / "rules" / "fc_ota_pair.toml"
 CASES = Path(__file__).parent / "cases" / "layout_rule"
 PITCH = 2.5
-
-
-@pytest.fixture(scope="module")
-def python_exe():
-    for candidate in (os.environ.get("PYTHON_EXE"), "python3"):
-        if candidate and shutil.which(candidate):
-            probe = subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True)
-            if probe.returncode == 0:
-                return candidate
-    pytest.fail("no Python with the klayout module: set PYTHON_EXE (tried $PYTHON_EXE and python3)")
 
 
 # Case drawing

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import ROOT, need
-from test_layout_rule import CASES, build, centroid_error, check, failures, python_exe  # noqa: F401
+from test_layout_rule import CASES, build, centroid_error, check, failures
 
 RULES = ROOT / "layout" / "rules"
 ARRAY_CONFIG = CASES / "array.toml"

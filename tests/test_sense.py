@@ -79,16 +79,6 @@ def line_resistance(extraction, output):
     return len(chain), sum(kit.xhigh_po_resistance(l, w) for w, l in (size_um(extraction, device) for device in chain))
 
 
-@pytest.fixture(scope="module")
-def python_exe():
-    for candidate in (os.environ.get("PYTHON_EXE"), "python3"):
-        if candidate and shutil.which(candidate):
-            probe = subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True)
-            if probe.returncode == 0:
-                return candidate
-    pytest.fail("no Python with the klayout module: set PYTHON_EXE (tried $PYTHON_EXE and python3)")
-
-
 # The sizer's line of 1000 um in 20 segments with 20 um capacitors, and the hand sizes' 3500 um in 70
 CASES = {"sized": dict(l=1000.0, segments=20, cap=20.0), "hand": {}}
 
