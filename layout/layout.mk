@@ -1,7 +1,7 @@
 # Magic layouts: layout/CELL.tcl runs in build/layout/CELL/ and gives build/gds/CELL.gds
 # and the flattened extraction build/layout/CELL/flat/CELL.ext
 
-LAYOUT_CELLS := fc_ota_pair fc_ota_sense fc_ota_dac
+LAYOUT_CELLS := fc_ota_pair fc_ota_sense fc_ota_dac fc_ota_core fc_ota
 LAYOUT_MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
@@ -10,6 +10,10 @@ layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds build/layout/$(cell
 build/gds/fc_ota_pair.gds: build/fc_ota/design.tcl
 build/gds/fc_ota_sense.gds: build/fc_ota/design.tcl
 build/gds/fc_ota_dac.gds: build/fc_ota/design.tcl
+# the core places the subcells' Magic views from their run folders
+build/gds/fc_ota_core.gds: build/fc_ota/design.tcl build/gds/fc_ota_pair.gds build/gds/fc_ota_sense.gds build/gds/fc_ota_dac.gds
+# the top cell places the core's Magic views from its run folder
+build/gds/fc_ota.gds: build/gds/fc_ota_core.gds
 
 # Magic goes on after an error in a script, so each script exits 1 itself. The
 # GDS is copied under a temporary name and renamed, and a failed run leaves none.

@@ -381,3 +381,218 @@ proc lay::write_out {top} {
     }
     load $top
 }
+
+# Subcells
+
+# Port labels of a cell file: name -> {layer x1 y1 x2 y2} in um about its origin
+proc lay::cell_pins {path} {
+    variable lambda
+    set unit $lambda
+    set pins [dict create]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {$lambda * $numerator / double($denominator)}]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [on_grid [expr {$value * $unit}]]
+            }
+            dict set pins $name [list $layer {*}$rect]
+        }
+    }
+    return $pins
+}
+
+# Rows
+
+namespace eval lay {
+    # metal2 tracks inside a row's ring, and metal3 trunks between rows
+    variable track_w 0.4
+    variable track_pitch 0.8
+    variable trunk_w 0.4
+    # metal1 over a contact column, as the generator draws it
+    variable column_w 0.23
+}
+
+# Wires one placed MOS cell. columns gives a net for each contact column from
+# the left and gate the net of its gates. A terminal on the ring's net runs on
+# metal1 straight to the ring, any other to its metal2 track: columns to the
+# tracks above the cell, gates to those below. Returns {side net x} for each
+# via, side being tracks above or gates below.
+proc lay::wire_mos {outline x y gate columns ring_net ring_low ring_high above below} {
+    variable column_w
+    variable gate_cover
+    lassign $gate_cover cover_x cover_y
+    set xs [dict get $outline columns]
+    if {[llength $xs] != [llength $columns]} {
+        error "[llength $columns] column nets for [llength $xs] columns"
+    }
+    set contact_y [expr {$y + [lindex [dict get $outline contacts] 1] - 0.1}]
+    set vias {}
+    foreach column $xs net $columns {
+        set column_x [expr {$x + $column}]
+        if {$net eq $ring_net} {
+            vwire m1 $column_x $column_w $contact_y $ring_high
+            continue
+        }
+        set track_y [dict get $above $net]
+        vwire m1 $column_x $column_w $contact_y $track_y
+        via_at m1 m2 $column_x $track_y
+        lappend vias [list tracks $net $column_x]
+    }
+
+    set gates [dict get $outline gates]
+    set bar_x1 [expr {$x + [lindex $gates 0 0] - $cover_x}]
+    set bar_x2 [expr {$x + [lindex $gates end 2] + $cover_x}]
+    set bar_y1 [expr {$y + [lindex $gates 0 1] - $cover_y}]
+    set bar_y2 [expr {$y + [lindex $gates 0 3] + $cover_y}]
+    rect m1 $bar_x1 $bar_y1 $bar_x2 $bar_y2
+    set middle [expr {($bar_x1 + $bar_x2) / 2.0}]
+    if {$gate eq $ring_net} {
+        vwire m1 $middle 0.4 $ring_low $bar_y2
+    } else {
+        set track_y [dict get $below $gate]
+        vwire m1 $middle $column_w $track_y $bar_y2
+        via_at m1 m2 $middle $track_y
+        lappend vias [list gates $gate $middle]
+    }
+    return $vias
+}
+
+# A row of MOS cells in its own tap ring, the ring's top run at top. devices
+# lists {outline name x gate columns}, all placed upright with their
+# diffusions' tops in line. above and below give each net's track slot,
+# counted from the cells; nets that never meet in x may share a slot. The
+# ring reaches out to x1 and x2 unless the cells need more. Returns a dict:
+#   ring    outer rectangle
+#   tracks  net -> {y x1 x2} above the cells
+#   gates   net -> {y x1 x2} below them
+proc lay::ring_row {devices top tap ring_net above below {x1 Inf} {x2 -Inf}} {
+    variable track_w
+    variable track_pitch
+    set ring_w 0.29
+    set space [expr {$tap eq "n" ? 0.3 : 0.4}]
+    set margin 0.5
+
+    set slots_above [expr {[llength [lsort -unique [dict values $above]]]}]
+    set inner_top [expr {$top - $ring_w}]
+    set diff_top [expr {$inner_top - $margin - $slots_above * $track_pitch - 0.4}]
+    set above_y [dict create]
+    dict for {net slot} $above {
+        dict set above_y $net [expr {$diff_top + 0.6 + $slot * $track_pitch}]
+    }
+
+    set gate_low Inf
+    set placed {}
+    foreach device $devices {
+        lassign $device outline name x
+        lassign [dict get $outline diffusion] dx1 - dx2 dy2
+        set y [expr {$diff_top - $dy2}]
+        set gate_low [expr {min($gate_low, $y + [lindex [dict get $outline gates] 0 1], $y + [lindex [dict get $outline poly] 1])}]
+        set x1 [expr {min($x1, $x + $dx1 - $space - $ring_w)}]
+        set x2 [expr {max($x2, $x + $dx2 + $space + $ring_w)}]
+        lappend placed [list {*}$device $y]
+    }
+    set slots_below [expr {[llength [lsort -unique [dict values $below]]]}]
+    set below_y [dict create]
+    dict for {net slot} $below {
+        dict set below_y $net [expr {$gate_low - 0.6 - $slot * $track_pitch}]
+    }
+    set inner_low [expr {$gate_low - 0.6 - max(0, $slots_below - 1) * $track_pitch - $track_w / 2.0 - $margin}]
+    set bottom [expr {$inner_low - $ring_w}]
+
+    set vias {}
+    foreach device $placed {
+        lassign $device outline name x gate columns y
+        place [dict get $outline cell] $name $x $y
+        lappend vias {*}[wire_mos $outline $x $y $gate $columns $ring_net \
+            [expr {$inner_low - $ring_w / 2.0}] [expr {$inner_top + $ring_w / 2.0}] $above_y $below_y]
+    }
+
+    set found [dict create tracks {} gates {}]
+    foreach via $vias {
+        lassign $via side net x
+        set y [dict get [expr {$side eq "tracks" ? $above_y : $below_y}] $net]
+        if {[dict exists $found $side $net]} {
+            lassign [dict get $found $side $net] - low high
+            dict set found $side $net [list $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set found $side $net [list $y $x $x]
+        }
+    }
+    foreach side {tracks gates} {
+        dict for {net track} [dict get $found $side] {
+            lassign $track y low high
+            hwire m2 $y $track_w [expr {$low - 0.2}] [expr {$high + 0.2}]
+        }
+    }
+
+    if {$tap eq "n"} {
+        rect nwell {*}[grown [list $x1 $bottom $x2 $top] 0.33]
+        tap_ring $x1 $bottom $x2 $top $ring_w mvnsd mvnsc
+    } else {
+        tap_ring $x1 $bottom $x2 $top $ring_w mvpsd mvpsc
+    }
+    return [dict create ring [list $x1 $bottom $x2 $top] {*}$found]
+}
+
+# A metal3 trunk at x from y1 to y2, with a via to each metal2 track
+# {y x1 x2} that it meets; a track that stops short is drawn out to it
+proc lay::trunk {x y1 y2 tracks} {
+    variable track_w
+    variable trunk_w
+    foreach track $tracks {
+        lassign $track y low high
+        if {$x < $low || $x > $high} {
+            hwire m2 $y $track_w [expr {min($x, $low)}] [expr {max($x, $high)}]
+        }
+        via_at m2 m3 $x $y
+        set y1 [expr {min($y1, $y)}]
+        set y2 [expr {max($y2, $y)}]
+    }
+    vwire m3 $x $trunk_w [expr {$y1 - $trunk_w / 2.0}] [expr {$y2 + $trunk_w / 2.0}]
+}
+
+# Placed instances
+
+# Bounding box of the instance name in the edit cell, in um
+proc lay::instance_box {name} {
+    select cell $name
+    set old [units]
+    units microns
+    set found [box values]
+    units $old
+    select clear
+    return $found
+}
+
+# A subcell's pin {layer x1 y1 x2 y2}, in the parent's coordinates, brought out
+# on its own layer from the side of inner that it lies on to the same side of
+# outer, and labelled there as a port depth deep
+proc lay::edge_pin {name pin inner outer depth index} {
+    lassign $pin layer x1 y1 x2 y2
+    lassign $inner left bottom right top
+    lassign $outer outer_left outer_bottom outer_right outer_top
+    set near 1e-3
+    if {abs($x1 - $left) < $near} {
+        set wire [list $outer_left $y1 $x2 $y2]
+        set port [list $outer_left $y1 [expr {$outer_left + $depth}] $y2]
+    } elseif {abs($x2 - $right) < $near} {
+        set wire [list $x1 $y1 $outer_right $y2]
+        set port [list [expr {$outer_right - $depth}] $y1 $outer_right $y2]
+    } elseif {abs($y1 - $bottom) < $near} {
+        set wire [list $x1 $outer_bottom $x2 $y2]
+        set port [list $x1 $outer_bottom $x2 [expr {$outer_bottom + $depth}]]
+    } elseif {abs($y2 - $top) < $near} {
+        set wire [list $x1 $y1 $x2 $outer_top]
+        set port [list $x1 [expr {$outer_top - $depth}] $x2 $outer_top]
+    } else {
+        error "pin $name at ($x1, $y1) is on no side of its cell"
+    }
+    rect $layer {*}$wire
+    pin $name $layer {*}$port $index
+}

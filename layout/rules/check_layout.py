@@ -8,7 +8,7 @@ import tempfile
 
 from centroids import array_units, check_array, check_pair, pair_units
 from common import InputError
-from dummies import check_ends
+from dummies import check_ends, check_row
 from extraction import check_config_nets, load_ext
 from geometry import Layout
 from rings import check_other_devices, check_resistor_rings, check_transistor_rings
@@ -68,6 +68,8 @@ def run(arguments):
         units = array_units(array, ext, transistors)
         results += check_array(array, units)
         results += check_ends(f"array {array['name']}", units["members"], axes=("row", "column"))
+    for row in config["rows"]:
+        results += check_row(row, ext, transistors)
     return results
 
 

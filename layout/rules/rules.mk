@@ -1,7 +1,7 @@
 # Project layout rule: build/rules/CELL.txt from the layout of CELL and layout/rules/CELL.toml
 
 PYTHON_EXE ?= python3
-RULES_CELLS := fc_ota_pair fc_ota_sense fc_ota_dac
+RULES_CELLS := fc_ota_pair fc_ota_sense fc_ota_dac fc_ota_core fc_ota
 
 # The checks are phony so that they run every time: a report left by a failed
 # run must never count as up to date.

@@ -5,7 +5,7 @@ import tomllib
 from common import InputError
 
 RESISTOR_KINDS = ("xhigh_po",)
-TOP_KEYS = {"cell", "substrate", "supplies", "no_ring", "pair", "group", "array", "resistor"}
+TOP_KEYS = {"cell", "substrate", "supplies", "no_ring", "pair", "group", "array", "row", "resistor"}
 
 
 def load_config(path):
@@ -27,13 +27,14 @@ def load_config(path):
         "pairs": [reader.pair(table, f"pair[{index}]") for index, table in enumerate(reader.tables(data, "pair"))],
         "groups": [reader.group(table, f"group[{index}]") for index, table in enumerate(reader.tables(data, "group"))],
         "arrays": [reader.array(table, f"array[{index}]") for index, table in enumerate(reader.tables(data, "array"))],
+        "rows": [reader.row(table, f"row[{index}]") for index, table in enumerate(reader.tables(data, "row"))],
         "resistors": [reader.resistor(table, f"resistor[{index}]")
                       for index, table in enumerate(reader.tables(data, "resistor"))],
     }
     if config["substrate"] not in config["supplies"]:
         reader.fail("the substrate net must be one of the supplies")
-    if not any(config[key] for key in ("pairs", "groups", "arrays", "resistors")):
-        reader.fail("no check is configured (no [[pair]], [[group]], [[array]] or [[resistor]] table)")
+    if not any(config[key] for key in ("pairs", "groups", "arrays", "rows", "resistors")):
+        reader.fail("no check is configured (no [[pair]], [[group]], [[array]], [[row]] or [[resistor]] table)")
     if (config["pairs"] or config["arrays"]) and not config["groups"]:
         reader.fail("a [[pair]] or [[array]] needs [[group]] tables to ring its transistors")
     return config
@@ -54,6 +55,10 @@ def config_nets(config):
         nets.append((f"array[{index}].dummy", array["dummy"]))
         for member in array["groups"]:
             nets += [(f"array[{index}] group {member['name']}", net) for net in member["nets"]]
+    for index, row in enumerate(config["rows"]):
+        for key in ("gates", "drains"):
+            nets += [(f"row[{index}].{key}", net) for net in row[key] or []]
+        nets.append((f"row[{index}].dummy", row["dummy"]))
     return nets
 
 
@@ -171,6 +176,35 @@ class Reader:
         if array["dummy"] in seen:
             self.fail(f"{where}.dummy {array['dummy']} is also a group's net")
         return array
+
+    def row(self, table, where):
+        self.keys(table, {"name", "gates", "drains", "region", "dummy", "count"}, where)
+        row = {
+            "name": self.text(table, "name", where),
+            "gates": self.names(table, "gates", where, required=False),
+            "drains": self.names(table, "drains", where, required=False),
+            "region": None,
+            "dummy": self.text(table, "dummy", where),
+            "count": None,
+        }
+        if "region" in table:
+            region = table["region"]
+            if (not isinstance(region, list) or len(region) != 4
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in region)):
+                self.fail(f"{where}.region must be [x0, y0, x1, y1] in um")
+            if not (region[0] < region[2] and region[1] < region[3]):
+                self.fail(f"{where}.region must have x0 < x1 and y0 < y1")
+            row["region"] = [float(value) for value in region]
+        if "count" in table:
+            count = table["count"]
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                self.fail(f"{where}.count must be a positive whole number of rows")
+            row["count"] = count
+        if not row["gates"] and not row["region"]:
+            self.fail(f"{where} needs gates or a region to pick its units")
+        if row["dummy"] in (row["gates"] or []):
+            self.fail(f"{where}.dummy {row['dummy']} is also one of its gates")
+        return row
 
     def resistor(self, table, where):
         self.keys(table, {"name", "kind", "rings"}, where)

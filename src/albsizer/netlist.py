@@ -221,12 +221,20 @@ def run_hdl21(cells, sizes_path):
 
 
 def design_tcl(sizes, source):
+    """Tcl for the layout scripts: the subcells' groups as arrays of their own, and every MOS group
+    of the core as size(group,key), which keeps group names such as source clear of Tcl variables."""
+    from .spec import Mos
+
     lines = [f"# Written by albsizer netlist from {source}"]
     for group, keys in (("pair", ("w", "l", "nf", "units", "dummies")), ("sense_res", ("w", "l", "segments")),
                         ("sense_cap", ("w", "l", "m")),
                         ("dac", ("bits", "unit_w", "unit_l", "bias_units", "bias_w", "bias_l", "switch_w", "switch_l"))):
         values = getattr(sizes, group)
         lines += [f"set {group}({key}) {_num(getattr(values, key))}" for key in keys]
+    for field in dataclasses.fields(sizes):
+        values = getattr(sizes, field.name)
+        if isinstance(values, Mos):
+            lines += [f"set size({field.name},{key}) {_num(getattr(values, key))}" for key in ("w", "l", "nf", "m")]
     return "\n".join(lines) + "\n"
 
 

@@ -10,7 +10,7 @@ check_layout.py reads a cell's GDS and Magic's flattened extraction and checks w
 | geometry.py | reading the GDS: gates, resistor bodies, tap rings and their labels |
 | rings.py | ring checks for transistors, resistors and other devices |
 | centroids.py | pair and array centroids |
-| dummies.py | dummies at row and column ends |
+| dummies.py | dummies at row and column ends, and the [[row]] check |
 
 ## Settings
 
@@ -40,6 +40,21 @@ An `[[array]]` describes a unit array such as the trim DAC:
 | tolerance | largest centroid error on each axis, in um |
 | groups | list of `{ name, nets }`, and a unit joins the group that holds its drain or source net |
 
-The array's centre is the area-weighted mean of the gate centroids of all its units, dummies included. A dummy must also have the units' gate area within 1 %, which keeps out the switches' own dummies. Each group's centroid, taken the same way, must lie within the tolerance of the centre, and every row and column that holds active units must end in dummies. A unit whose diffusions are on no group's net, a group without units and an array without dummies all fail. Every net that a pair or an array names must exist in the extraction.
+The array's centre is the area-weighted mean of the gate centroids of all its units, dummies included. A dummy must also have the units' gate area within 1 %, which keeps out the switches' own dummies. Each group's centroid, taken the same way, must lie within the tolerance of the centre, and every row and column that holds active units must end in dummies. A unit whose diffusions are on no group's net, a group without units and an array without dummies all fail. Every net that a pair, an array or a row names must exist in the extraction.
+
+A `[[row]]` covers rows of single units such as the core's sinks, where each row must start and end with a dummy:
+
+| Key | Meaning |
+|---|---|
+| name | name used in the report |
+| gates | gate nets of the units (optional when a region is given) |
+| drains | optional, keeps only the rows in which some unit has a diffusion on one of these nets |
+| region | optional `[x0, y0, x1, y1]` in um, and only transistors whose gate centre lies inside count |
+| dummy | net that every terminal of a dummy sits on |
+| count | optional number of rows the entry must find |
+
+A unit is any transistor that passes the gate and region filters and is not a dummy. The units are grouped into rows by overlapping gate spans in y, and every transistor inside the region whose gate overlaps a row's span belongs to that row. The leftmost and rightmost of them must be dummies with the units' gate area (the row's median) within 1 %. The report shows each row as a string such as DUUUUD, where U is a unit, D a dummy, d a transistor on the dummy net of another size and x any other transistor. An entry that finds no unit, and one that finds another number of rows than `count`, fails.
+
+The core leaves VBP and CDUMP without labels, so Magic names them after their position and a config cannot name them. The VBP rows (tail, MB2/MB5/MC0 and the sources) are therefore picked by a region over the PMOS rows with `count = 3`, and the CDUMP loads show as x between the CMFB_OUT loads.
 
 Any other device of the extraction fails unless its model is listed in `no_ring`.
