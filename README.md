@@ -85,5 +85,7 @@ The specification is signoff/fc_ota.limits.toml, a copy of the shared lock that 
 | fc_ota_pair | PMOS input pair as a cross-coupled quad (A B over B A) with a dummy unit at each end of both rows, in its own n-well tied to TAIL through an n+ tap ring, inside a p+ substrate ring on VSS (doc/fc_ota_pair.md) |
 | fc_ota_sense | both sense lines as interleaved xhigh_po segments at 0.56 um pitch with a dummy at each end in a p+ ring on VSS, and the two MIM capacitors with their bottom plates on the outputs (doc/fc_ota_sense.md) |
 | fc_ota_dac | the trim DAC's units in one common-centroid array with a ring of dummies, its switches and bias line in an n-well on VDD inside its n+ ring, and its nfets in a p+ ring on VSS (doc/fc_ota_dac.md) |
+| fc_ota_core | rows of single units stacked as the current flows (PMOS tail, bias, sources and cascodes at the top, the pair, sense network and error pair in the middle, NMOS cascodes, sinks and bias at the bottom, the DAC below), each group in its ring, FOLDN/FOLDP and OUTP/OUTN on mirrored trunks (doc/fc_ota_core.md) |
+| fc_ota | the core with a metal 4 strap from CMFB_OUT to CMFB_IN around its outside, every other port at the edge; drawn and clean, not yet given to signoff (doc/fc_ota_core.md) |
 
 See doc/ for the design (doc/device_tables.md for the tables) and doc/design_review.rst for the findings of the design review.

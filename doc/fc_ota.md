@@ -9,7 +9,7 @@ The cell hierarchy is:
 | fc_ota_pair | PMOS input pair M1, M2 with its dummies, in its own n-well on TAIL (see doc/fc_ota_pair.md) |
 | fc_ota_sense | the two sense lines from OUTP and OUTN to VCMS and their bridging MIM capacitors, top plates on VCMS |
 | fc_ota_dac | trim DAC of split unit halves with PMOS steering switches (see below) |
-| fc_ota_core | the OTA with its bias, common-mode sense and error amplifier; the CMFB loop is open between CMFB_OUT and CMFB_IN |
+| fc_ota_core | the OTA with its bias, common-mode sense and error amplifier; the CMFB loop is open between CMFB_OUT and CMFB_IN (layout in doc/fc_ota_core.md) |
 | fc_ota | fc_ota_core with CMFB_OUT and CMFB_IN joined, the cell that every bench uses except the common-mode loop probe |
 
 ![Schematic of fc_ota_core](fc_ota_schematic.svg)
