@@ -68,6 +68,18 @@ def check(python_exe, gds, ext, report, config=CONFIG):
         capture_output=True, text=True, timeout=300)
 
 
+def refused(python_exe, gds, ext, config, tmp_path, path, message):
+    """The rule on a bad input, over the report of an earlier pass: it must stop with exit 2, name the
+    input and what is wrong with it, and leave no report."""
+    report = tmp_path / "report.txt"
+    report.write_text("LAYOUT RULE PASS\n")
+    result = check(python_exe, gds, ext, report, config=config)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert str(path) in result.stderr and message in result.stderr
+    assert not report.exists()
+    return result
+
+
 def run_case(spec, tmp_path, python_exe):
     gds, ext = build(spec, tmp_path / "case", python_exe)
     result = check(python_exe, gds, ext, tmp_path / "report.txt")
@@ -278,14 +290,9 @@ def test_bad_input_is_refused(tmp_path, python_exe, case, named, message):
     else:
         config = CASES / f"{case}.toml"
 
-    report = tmp_path / "report.txt"
-    report.write_text("LAYOUT RULE PASS\n")
-    result = check(python_exe, gds, ext, report, config=config)
     path = {"gds": gds, "ext": ext, "config": config}[named]
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert str(path) in result.stderr and message in result.stderr
+    result = refused(python_exe, gds, ext, config, tmp_path, path, message)
     assert "LAYOUT RULE PASS" not in result.stdout
-    assert not report.exists()
 
 
 # The pair layout over the sizes that the sizer may choose

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import ROOT, need
-from test_layout_rule import CASES, build, centroid_error, check, failures
+from test_layout_rule import CASES, build, centroid_error, check, failures, refused
 
 RULES = ROOT / "layout" / "rules"
 ARRAY_CONFIG = CASES / "array.toml"
@@ -334,14 +334,9 @@ def test_bad_array_input_is_refused(tmp_path, python_exe, case, named, message):
     elif case == "wrong_cell":
         config = write_array_config(tmp_path, 'cell = "fc_ota_dac"', 'cell = "fc_ota_dax"')
 
-    report = tmp_path / "report.txt"
-    report.write_text("LAYOUT RULE PASS\n")
-    result = check(python_exe, gds, ext, report, config=config)
     path = {"gds": gds, "ext": ext, "config": config}[named]
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert str(path) in result.stderr and message in result.stderr
+    result = refused(python_exe, gds, ext, config, tmp_path, path, message)
     assert result.stdout.splitlines() == ["LAYOUT RULE FAIL"]
-    assert not report.exists()
 
 
 @pytest.mark.parametrize("case, named, message", [
@@ -365,13 +360,7 @@ def test_bad_sense_input_is_refused(tmp_path, python_exe, case, named, message):
     elif case == "garbled_gds":
         gds.write_bytes(gds.read_bytes()[:200])
 
-    report = tmp_path / "report.txt"
-    report.write_text("LAYOUT RULE PASS\n")
-    result = check(python_exe, gds, ext, report, config=SENSE_CONFIG)
-    path = {"gds": gds, "ext": ext}[named]
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert str(path) in result.stderr and message in result.stderr
-    assert not report.exists()
+    refused(python_exe, gds, ext, SENSE_CONFIG, tmp_path, {"gds": gds, "ext": ext}[named], message)
 
 
 # The cells' own settings

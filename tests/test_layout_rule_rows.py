@@ -3,7 +3,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from test_layout_rule import CASES, build, check, failures
+from test_layout_rule import CASES, build, failures, refused
 from test_layout_rule_arrays import device, run_case
 
 RULES = ROOT / "layout" / "rules"
@@ -172,13 +172,8 @@ def test_row_without_units_fails(tmp_path, python_exe, old, new, message):
 def test_bad_row_config_is_refused(tmp_path, python_exe, old, new, message):
     gds, ext = build(sink_row(), tmp_path / "case", python_exe)
     config = write_config(tmp_path, old, new)
-    report = tmp_path / "report.txt"
-    report.write_text("LAYOUT RULE PASS\n")
-    result = check(python_exe, gds, ext, report, config=config)
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert str(config) in result.stderr and message in result.stderr
+    result = refused(python_exe, gds, ext, config, tmp_path, config, message)
     assert result.stdout.splitlines() == ["LAYOUT RULE FAIL"]
-    assert not report.exists()
 
 
 # The cells' own settings
