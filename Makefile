@@ -108,9 +108,10 @@ benchmark: venv
 	$(ALBSIZER) benchmark
 
 # Locked files, taken by a developer from the shared lock; CI only compares them through signoff
+LOCKED := signoff/fc_ota.limits.toml signoff/fc_ota_chopped.limits.toml
+
 lock:
-	cp $(LOCK)/signoff/fc_ota.limits.toml signoff/fc_ota.limits.toml
-	chmod u+w signoff/fc_ota.limits.toml
+	for file in $(LOCKED); do cp $(LOCK)/$$file $$file && chmod u+w $$file || exit 1; done
 	signoff lock
 
 clean:
