@@ -5,10 +5,7 @@ set root [file dirname $here]
 source [file join $here procs.tcl]
 
 proc draw_top {root} {
-    # core and its subcells, copied so that Magic writes nothing back into their folders
-    foreach path [glob [file join $root build layout fc_ota_core *.mag]] {
-        file copy -force $path .
-    }
+    lay::copy_subcell fc_ota_core
     set core_pins [lay::cell_pins fc_ota_core.mag]
 
     # The core sits at the origin, so its pins' coordinates hold in the top cell.

@@ -76,7 +76,7 @@ proc gate {row net} {
 }
 
 proc draw_core {root} {
-    set size [read_sizes [file join $root build fc_ota design.tcl]]
+    set size [read_sizes [lay::design_file $root]]
     foreach {group expected} {source 11 tail 22 sink 20 sink_cmfb 3 bias_ref 4 bias_mirror_n 4
             bias_diode_p 4 bias_mirror_p 4 cmfb_tail 6 cmfb_load 3 cascode_p 1 cascode_n 1 cmfb_pair 1 bias_casn 1 bias_casp 1} {
         if {[dict get $size $group,m] != $expected} {
@@ -84,11 +84,8 @@ proc draw_core {root} {
         }
     }
 
-    # subcells, copied so that Magic writes nothing back into their folders
     foreach cell {fc_ota_pair fc_ota_sense fc_ota_dac} {
-        foreach path [glob [file join $root build layout $cell *.mag]] {
-            file copy -force $path .
-        }
+        lay::copy_subcell $cell
     }
     set pins [dict create]
     foreach cell {fc_ota_pair fc_ota_sense fc_ota_dac} {

@@ -163,7 +163,7 @@ proc check_centroids {array others tolerance} {
 }
 
 proc draw_dac {root} {
-    source [file join $root build fc_ota design.tcl]
+    source [lay::design_file $root]
     set bits $dac(bits)
     set sign $bits
 

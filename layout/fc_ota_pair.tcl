@@ -5,7 +5,7 @@ set root [file dirname $here]
 source [file join $here procs.tcl]
 
 proc draw_pair {root} {
-    source [file join $root build fc_ota design.tcl]
+    source [lay::design_file $root]
     if {$pair(units) != 2 || $pair(dummies) != 4} {
         error "the quad holds 2 units a side and 4 dummies, not $pair(units) and $pair(dummies)"
     }

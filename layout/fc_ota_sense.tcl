@@ -5,7 +5,7 @@ set root [file dirname $here]
 source [file join $here procs.tcl]
 
 proc draw_sense {root} {
-    source [file join $root build fc_ota design.tcl]
+    source [lay::design_file $root]
     set segments $sense_res(segments)
     # Both ends of a line with an even count lie at the bottom, next to the capacitors
     if {$segments < 2 || $segments % 2} {

@@ -21,6 +21,34 @@ namespace eval lay {
     variable lambda 0.01
 }
 
+# Inputs
+
+# The sizes a layout is drawn from: the design.tcl that ALBSIZER_DESIGN names,
+# or the default design's
+proc lay::design_file {root} {
+    if {[info exists ::env(ALBSIZER_DESIGN)] && $::env(ALBSIZER_DESIGN) ne ""} {
+        set path $::env(ALBSIZER_DESIGN)
+    } else {
+        set path [file join $root build fc_ota design.tcl]
+    }
+    if {![file isfile $path]} {
+        error "no sizes to draw from: $path is not a file"
+    }
+    return $path
+}
+
+# Magic views of a subcell, drawn in its own run folder beside this one. They
+# are copied so that Magic writes nothing back into that folder.
+proc lay::copy_subcell {cell} {
+    set paths [glob -nocomplain [file join [pwd] .. $cell *.mag]]
+    if {![llength $paths]} {
+        error "$cell is not drawn: no Magic views in [file normalize [file join [pwd] .. $cell]]"
+    }
+    foreach path $paths {
+        file copy -force $path .
+    }
+}
+
 # Geometry
 
 proc lay::on_grid {value} {

@@ -225,7 +225,7 @@ def design_tcl(sizes, source):
     of the core as size(group,key), which keeps group names such as source clear of Tcl variables."""
     from .spec import Mos
 
-    lines = [f"# Written by albsizer netlist from {source}"]
+    lines = [f"# Written by albsizer from {source}"]
     for group, keys in (("pair", ("w", "l", "nf", "units", "dummies")), ("sense_res", ("w", "l", "segments")),
                         ("sense_cap", ("w", "l", "m")),
                         ("dac", ("bits", "unit_w", "unit_l", "bias_units", "bias_w", "bias_l", "switch_w", "switch_l"))):

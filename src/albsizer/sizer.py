@@ -17,7 +17,7 @@ from pathlib import Path
 from . import signoff_files
 from .footprint import on_grid
 from .lookup import Kit
-from .netlist import write_atomic
+from .netlist import design_tcl, write_atomic
 from .predict import SATURATED, currents
 from .search import SATURATION_MARGIN, Sizer
 from .spec import read_sizes
@@ -142,7 +142,7 @@ def design_json(result, target, seconds, halved_predictions):
 
 
 def size(target_path, out="build/fc_ota", tables="build/tables", root="."):
-    """Size the target, write OUT/sizes.toml, OUT/design.json and its signoff files, and return the report text."""
+    """Size the target, write OUT/sizes.toml, OUT/design.tcl, OUT/design.json and its signoff files, and return the report text."""
     started = time.monotonic()
     target = read_target(target_path, root)
     signoff_files.checked_limits(target, root)
@@ -157,10 +157,11 @@ def size(target_path, out="build/fc_ota", tables="build/tables", root="."):
     with tempfile.TemporaryDirectory() as folder:
         check = Path(folder) / "sizes.toml"
         check.write_text(text)
-        read_sizes(check)
+        layout_sizes = design_tcl(read_sizes(check), out / "sizes.toml")
     design = design_json(result, target, seconds, halved_predictions)
     files = signoff_files.texts(target, design["values"], out, root)
     write_atomic(out / "sizes.toml", text)
+    write_atomic(out / "design.tcl", layout_sizes)
     write_atomic(out / "design.json", json.dumps(design, indent=1) + "\n")
     signoff_files.write(files, out)
     return report(result, target, seconds, halved_predictions)
