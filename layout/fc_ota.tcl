@@ -15,13 +15,15 @@ proc draw_top {root} {
     set inner [lay::instance_box core]
     lassign $inner left bottom right top_y
 
-    # The layout rule reads only the top cell's labels, so the wells' nets are
-    # named again here, each on a patch of the metal over the core's via.
-    foreach net {TAIL CTAIL} {
+    # The layout rule reads the wells' nets from the top cell's labels alone,
+    # and signoff finds an inner net of a fault's layout only by a top-cell
+    # label with its name in the flattened schematic, so these are named again
+    # here, each on a patch of the metal over the core's via.
+    foreach {net name} {TAIL TAIL CTAIL CTAIL VCMS xcore_VCMS} {
         lassign [dict get $core_pins $net] layer x1 y1 x2 y2
         set metal [string map {via1 m2 via2 m3} $layer]
         lay::rect $metal {*}[lay::grown [list $x1 $y1 $x2 $y2] 0.15]
-        label $net c $metal
+        label $name c $metal
     }
 
     # sizes

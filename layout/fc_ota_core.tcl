@@ -49,6 +49,84 @@ proc mirrored {right swap} {
     return [concat $left $right]
 }
 
+# Right half of a matched row, count units from the axis out, as N or P. From
+# the outside in, each place goes to the letter whose places lie nearer the
+# axis so far, so that the two nets' centroids all but meet; lead takes ties.
+# The left half is the mirror image with the letters exchanged.
+proc matched_half {count lead} {
+    set reach [dict create N 0.0 P 0.0]
+    set letters {}
+    for {set place $count} {$place >= 1} {incr place -1} {
+        set n [dict get $reach N]
+        set p [dict get $reach P]
+        set letter [expr {$n == $p ? $lead : ($n < $p ? "N" : "P")}]
+        dict set reach $letter [expr {[dict get $reach $letter] + $place - 0.5}]
+        set letters [linsert $letters 0 $letter]
+    }
+    return $letters
+}
+
+# A matched row of count units a side between end dummies
+proc matched_row {count lead} {
+    return [concat D [mirrored [matched_half $count $lead] {N P P N}] D]
+}
+
+# Units a side of each row that a matched group of count units a side is
+# split into, none holding more than most a side
+proc split_rows {group count most} {
+    if {$most < 1} {
+        error "not even one unit a side of $group fits in a row"
+    }
+    set rows [expr {($count + $most - 1) / $most}]
+    set sizes {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend sizes [expr {$count / $rows + ($row < $count % $rows)}]
+    }
+    return $sizes
+}
+
+# Rows of several groups, each group split evenly about the axis and over
+# the rows: groups lists {letter group count} from the axis out, each count
+# even, and each row ends in dummies. The rows are as few as hold at most
+# most units each, or as many as the counts can be split into evenly.
+proc shared_rows {groups most} {
+    set units 0
+    set least Inf
+    foreach entry $groups {
+        lassign $entry letter group count
+        incr units $count
+        set least [expr {min($least, $count)}]
+    }
+    set rows 1
+    for {set tried 1} {2 * $tried <= $least} {incr tried} {
+        if {0 in [lmap entry $groups {expr {[lindex $entry 2] % (2 * $tried) == 0}}]} {
+            continue
+        }
+        set rows $tried
+        if {$units / $rows + 2 <= $most} {
+            break
+        }
+    }
+    set right {}
+    foreach entry $groups {
+        lassign $entry letter group count
+        lappend right {*}[lrepeat [expr {$count / (2 * $rows)}] $letter]
+    }
+    return [lrepeat $rows [mirrored [concat $right D] {}]]
+}
+
+# Half the width of a row of count units in its ring
+proc row_half {outline count pitch tap} {
+    set edge [expr {[lindex [dict get $outline diffusion] 2] + [lay::ring_space $tap] + [lay::ring_width]}]
+    return [expr {($count - 1) / 2.0 * $pitch + $edge}]
+}
+
+# Most units, dummies included, that a row holds within half a width
+proc row_count {outline half pitch tap} {
+    set edge [expr {[lindex [dict get $outline diffusion] 2] + [lay::ring_space $tap] + [lay::ring_width]}]
+    return [expr {int(floor(2.0 * ($half - $edge) / $pitch + 1e-9)) + 1}]
+}
+
 # Columns of a multi-finger device: outer columns on source, alternating with drain
 proc finger_columns {outline source drain} {
     set columns {}
@@ -77,10 +155,20 @@ proc gate {row net} {
 
 proc draw_core {root} {
     set size [read_sizes [lay::design_file $root]]
-    foreach {group expected} {source 11 tail 22 sink 20 sink_cmfb 3 bias_ref 4 bias_mirror_n 4
-            bias_diode_p 4 bias_mirror_p 4 cmfb_tail 6 cmfb_load 3 cascode_p 1 cascode_n 1 cmfb_pair 1 bias_casn 1 bias_casp 1} {
-        if {[dict get $size $group,m] != $expected} {
-            error "the floorplan holds $expected units of $group, not [dict get $size $group,m]"
+    foreach group {tail source sink sink_cmfb bias_ref bias_mirror_n bias_diode_p bias_mirror_p cmfb_tail cmfb_load} {
+        if {[dict get $size $group,nf] != 1} {
+            error "$group is drawn as a row of single-finger units, not of [dict get $size $group,nf] fingers"
+        }
+    }
+    foreach group {cascode_p cascode_n cmfb_pair bias_casn bias_casp} {
+        if {[dict get $size $group,m] != 1} {
+            error "$group is drawn as one device, not as [dict get $size $group,m] in parallel"
+        }
+    }
+    foreach group {bias_diode_p bias_mirror_p cmfb_tail bias_ref bias_mirror_n} {
+        set count [dict get $size $group,m]
+        if {$count % 2} {
+            error "$group has $count units, and its row is a mirror image about the axis, which needs an even count"
         }
     }
 
@@ -94,6 +182,15 @@ proc draw_core {root} {
 
     set top fc_ota_core
     load $top -silent
+
+    # subcell boxes about their origins
+    set boxes [dict create]
+    foreach cell {fc_ota_pair fc_ota_sense fc_ota_dac} {
+        dict set boxes $cell [lay::cell_box $cell]
+    }
+    set pair_box [dict get $boxes fc_ota_pair]
+    set sense_box [dict get $boxes fc_ota_sense]
+    set dac_box [dict get $boxes fc_ota_dac]
 
     # devices
     set pfet sky130_fd_pr__pfet_g5v0d10v5
@@ -117,46 +214,116 @@ proc draw_core {root} {
             }
         }
     }
+    proc units {size group} {
+        return [dict get $size $group,m]
+    }
 
     # sizes
     set gap_x 0.4
     set row_gap 2.5
-    set ring_w 0.29
+    set ring_w [lay::ring_width]
+    set trunk_pitch 2.0
     set p_pitch [expr {[lindex [dict get $p_unit diffusion] 2] * 2 + $gap_x}]
     set n_pitch [expr {[lindex [dict get $n_sink diffusion] 2] * 2 + $gap_x}]
-    set p_half 61.0
-    set n_half 63.5
+    set cascode_x [expr {[lindex [dict get $p_casp diffusion] 2] + 1.0 + [lindex [dict get $p_cascode diffusion] 2]}]
+    set casn_x [expr {[lindex [dict get $n_casn diffusion] 2] + 1.0 + [lindex [dict get $n_cascode diffusion] 2]}]
 
-    # trunks, P side on the left and N side on the right
-    set x_out 26.0
-    set x_fold 28.0
-    set x_source 40.0
-    set x_casp 57.0
-    set x_casn 58.5
-    set x_vdd 63.5
-    set x_cmfb_out -44.0
-    set x_dump -46.0
-    set x_vcms -48.0
-    set x_ctail -50.0
-    set x_vbp -58.0
-    set x_vss -69.0
-    set x_ibias -71.0
-    set cell_left -72.0
+    # row patterns
+    set tail_pattern [concat D [lrepeat [units $size tail] T] D]
+    # Rows are split to fit in the width that the DAC and the cascodes set
+    set widest [expr {max(([lindex $dac_box 2] - [lindex $dac_box 0]) / 2.0,
+        $cascode_x + [lindex [dict get $p_cascode diffusion] 2] + 0.59,
+        $casn_x + [lindex [dict get $n_cascode diffusion] 2] + 0.69)}]
+    set bias_rows [shared_rows [list [list B bias_diode_p [units $size bias_diode_p]] \
+        [list F bias_mirror_p [units $size bias_mirror_p]] [list C cmfb_tail [units $size cmfb_tail]]] \
+        [row_count $p_unit $widest $p_pitch n]]
+    set mirror_rows [shared_rows [list [list R bias_ref [units $size bias_ref]] \
+        [list M bias_mirror_n [units $size bias_mirror_n]] [list C bias_mirror_n [units $size bias_mirror_n]]] \
+        [row_count $n_unit $widest $n_pitch p]]
+    set tail_rows {}
+    foreach count [split_rows tail [units $size tail] [expr {[row_count $p_unit $widest $p_pitch n] - 2}]] {
+        lappend tail_rows [concat D [lrepeat $count T] D]
+    }
+    set source_rows {}
+    foreach count [split_rows source [units $size source] [expr {([row_count $p_unit $widest $p_pitch n] - 2) / 2}]] {
+        lappend source_rows [matched_row $count [expr {[llength $source_rows] % 2 ? "P" : "N"}]]
+    }
+    set sink_rows {}
+    foreach count [split_rows sink [units $size sink] [expr {([row_count $n_sink $widest $n_pitch p] - 2) / 2}]] {
+        lappend sink_rows [matched_row $count [expr {[llength $sink_rows] % 2 ? "P" : "N"}]]
+    }
+    set control_rows {}
+    foreach count [split_rows sink_cmfb [units $size sink_cmfb] [expr {([row_count $n_unit $widest $n_pitch p] - 2) / 2}]] {
+        lappend control_rows [matched_row $count [expr {[llength $control_rows] % 2 ? "P" : "N"}]]
+    }
+    set load_rows {}
+    foreach count [split_rows cmfb_load [units $size cmfb_load] [expr {([row_count $n_unit $widest $n_pitch p] - 2) / 2}]] {
+        lappend load_rows [matched_row $count [expr {[llength $load_rows] % 2 ? "P" : "N"}]]
+    }
+
+    # ring widths, rounded up to the half micron
+    set p_half 0.0
+    foreach pattern [concat $tail_rows $bias_rows $source_rows] {
+        set p_half [expr {max($p_half, [row_half $p_unit [llength $pattern] $p_pitch n])}]
+    }
+    set p_half [expr {max($p_half, $cascode_x + [lindex [dict get $p_cascode diffusion] 2] + 0.59)}]
+    set n_half 0.0
+    foreach pattern $sink_rows {
+        set n_half [expr {max($n_half, [row_half $n_sink [llength $pattern] $n_pitch p])}]
+    }
+    foreach pattern [concat $control_rows $mirror_rows $load_rows] {
+        set n_half [expr {max($n_half, [row_half $n_unit [llength $pattern] $n_pitch p])}]
+    }
+    set n_half [expr {max($n_half, $casn_x + [lindex [dict get $n_cascode diffusion] 2] + 0.69)}]
+    set p_half [expr {ceil($p_half * 2.0) / 2.0}]
+    set n_half [expr {ceil($n_half * 2.0) / 2.0}]
+
+    # trunks: on the right the N side's, beside the sense network, and on
+    # the left the P side's, then the error amplifier's and the bias trunks
+    set x_out [expr {[lindex $sense_box 2] + 3.14}]
+    set x_fold [expr {$x_out + $trunk_pitch}]
+    set x_source [expr {$x_fold + $trunk_pitch}]
+    set x_casp [expr {$x_source + $trunk_pitch}]
+    set x_casn [expr {$x_casp + 1.5}]
+    set x_cmfb_in [expr {$x_casn + $trunk_pitch}]
+    set x_vdd [expr {max($n_half, $x_cmfb_in + $trunk_pitch)}]
+
+    # error amplifier left of the P side's trunks, in a well on CTAIL inside a p+ ring on VSS
+    set error_pitch [expr {2 * [lindex [dict get $p_error diffusion] 2] + 1.0}]
+    set error_right [expr {-$x_fold - 0.82}]
+    set error_x [expr {$error_right - 0.76 - 2 * $ring_w - 0.3 - [lindex [dict get $p_error diffusion] 2] - $error_pitch}]
+    set x_cmfb_out [expr {$error_x - [lindex [dict get $p_error diffusion] 2] - 0.3 - 2 * $ring_w - 0.76}]
+    set x_dump [expr {$x_cmfb_out - $trunk_pitch}]
+    set x_vcms [expr {$x_dump - $trunk_pitch}]
+    set x_ctail [expr {$x_vcms - $trunk_pitch}]
+    set x_vbp [expr {$x_ctail - $trunk_pitch}]
+    set x_vss [expr {min(-$n_half - 1.5, $x_vbp - $trunk_pitch, [lindex $dac_box 0] - 1.7)}]
+    set x_ibias [expr {$x_vss - $trunk_pitch}]
+    set cell_left [expr {$x_ibias - 1.0}]
 
     # PMOS rows on VDD
     set y 0.0
-    set tail_row [lay::ring_row [unit_devices $p_unit mt [concat D [lrepeat 22 T] D] {T {VBP TAIL}} $p_pitch VDD] \
-        $y n VDD {TAIL 0} {VBP 0} -$p_half $p_half]
-    set y [expr {[lindex [dict get $tail_row ring] 1] + $ring_w}]
-    set bias_pattern [mirrored {B B F F C C C D} {}]
-    set bias_row [lay::ring_row [unit_devices $p_unit mbp $bias_pattern {B {VBP VBP} F {VBP VCASN} C {VBP CTAIL}} $p_pitch VDD] \
-        $y n VDD {VBP 0 VCASN 1 CTAIL 2} {VBP 0} -$p_half $p_half]
-    set y [expr {[lindex [dict get $bias_row ring] 1] + $ring_w}]
-    set source_pattern [concat D [mirrored {N P N P N N P N P N P} {N P P N}] D]
-    set source_row [lay::ring_row [unit_devices $p_unit msrc $source_pattern {N {VBP SRCN} P {VBP SRCP}} $p_pitch VDD] \
-        $y n VDD {SRCN 0 SRCP 1} {VBP 0} -$p_half $p_half]
-    set y [expr {[lindex [dict get $source_row ring] 1] + $ring_w}]
-    set cascode_x [expr {[lindex [dict get $p_casp diffusion] 2] + 1.0 + [lindex [dict get $p_cascode diffusion] 2]}]
+    set tails {}
+    foreach pattern $tail_rows {
+        set row [lay::ring_row [unit_devices $p_unit mt[llength $tails] $pattern {T {VBP TAIL}} $p_pitch VDD] \
+            $y n VDD {TAIL 0} {VBP 0} -$p_half $p_half]
+        lappend tails $row
+        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
+    }
+    set biases {}
+    foreach pattern $bias_rows {
+        set row [lay::ring_row [unit_devices $p_unit mbp[llength $biases] $pattern {B {VBP VBP} F {VBP VCASN} C {VBP CTAIL}} $p_pitch VDD] \
+            $y n VDD {VBP 0 VCASN 1 CTAIL 2} {VBP 0} -$p_half $p_half]
+        lappend biases $row
+        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
+    }
+    set sources {}
+    foreach pattern $source_rows {
+        set row [lay::ring_row [unit_devices $p_unit msrc[llength $sources] $pattern {N {VBP SRCN} P {VBP SRCP}} $p_pitch VDD] \
+            $y n VDD {SRCN 0 SRCP 1} {VBP 0} -$p_half $p_half]
+        lappend sources $row
+        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
+    }
     set cascode_row [lay::ring_row [list \
             [list $p_cascode m10 -$cascode_x VCASP [finger_columns $p_cascode SRCP OUTP]] \
             [list $p_casp mb6 0 VCASP [finger_columns $p_casp VDD VCASP]] \
@@ -165,7 +332,6 @@ proc draw_core {root} {
     set p_bottom [lindex [dict get $cascode_row ring] 1]
 
     # input pair on the axis
-    set pair_box [list -10.66 -9.56 10.66 9.56]
     set pair_y [expr {$p_bottom - 0.33 - $row_gap - 1.5 - [lindex $pair_box 3]}]
     lay::place fc_ota_pair pair 0 $pair_y
     set pair_pins [dict get $pins fc_ota_pair]
@@ -182,16 +348,12 @@ proc draw_core {root} {
     }
 
     # sense network on the axis below the pair
-    set sense_box [list -22.86 -51.15 22.86 28.125]
     set sense_top [expr {$fold_y - 2.0}]
     set sense_y [expr {$sense_top - [lindex $sense_box 3]}]
     lay::place fc_ota_sense sense 0 $sense_y
     set sense_pins [dict get $pins fc_ota_sense]
     set sense_low [expr {$sense_y + [lindex $sense_box 1]}]
 
-    # error amplifier left of the sense network, in a well on CTAIL inside a p+ ring on VSS
-    set error_x [expr {$x_dump + 2.0 + 0.76 + 2 * $ring_w + 0.3 + [lindex [dict get $p_error diffusion] 2]}]
-    set error_pitch [expr {2 * [lindex [dict get $p_error diffusion] 2] + 1.0}]
     set error_row [lay::ring_row [list \
             [list $p_error mc1 $error_x VCMS [finger_columns $p_error CTAIL CDUMP]] \
             [list $p_error mc2 [expr {$error_x + $error_pitch}] VOCM [finger_columns $p_error CTAIL CMFB_OUT]]] \
@@ -203,38 +365,45 @@ proc draw_core {root} {
     ring_to_trunk [expr {$ex1 + $ring_w / 2.0}] $error_mid $x_ctail
 
     # NMOS rows on VSS
-    set vcms_y [expr {$sense_low - 1.0}]
+    set vcms_y [expr {min($sense_low, [lindex $error_outer 1]) - 1.0}]
     set y [expr {$vcms_y - 1.5}]
-    set casn_x [expr {[lindex [dict get $n_casn diffusion] 2] + 1.0 + [lindex [dict get $n_cascode diffusion] 2]}]
     set ncascode_row [lay::ring_row [list \
             [list $n_cascode m8 -$casn_x VCASN [finger_columns $n_cascode FOLDP OUTP]] \
-            [list $n_casn mb4 0 VCASN [list VSS VCASN]] \
+            [list $n_casn mb4 0 VCASN [finger_columns $n_casn VSS VCASN]] \
             [list $n_cascode m7 $casn_x VCASN [finger_columns $n_cascode FOLDN OUTN]]] \
         $y p VSS {OUTP 0 OUTN 0 FOLDP 1 FOLDN 1 VCASN 2} {VCASN 0} -$n_half $n_half]
     set y [expr {[lindex [dict get $ncascode_row ring] 1] + $ring_w}]
-    set sink_rows {}
-    foreach right {{N P N P N} {P N P N P} {N P N P N} {P N P N P}} index {1 2 3 4} {
-        set pattern [concat D [mirrored $right {N P P N}] D]
-        set row [lay::ring_row [unit_devices $n_sink sink$index $pattern {N {IBIAS FOLDN} P {IBIAS FOLDP}} $n_pitch VSS] \
+    set sinks {}
+    foreach pattern $sink_rows {
+        set row [lay::ring_row [unit_devices $n_sink sink[llength $sinks] $pattern {N {IBIAS FOLDN} P {IBIAS FOLDP}} $n_pitch VSS] \
             $y p VSS {FOLDN 0 FOLDP 1} {IBIAS 0} -$n_half $n_half]
-        lappend sink_rows $row
+        lappend sinks $row
         set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
     }
-    set pattern [concat D [mirrored {N P N} {N P P N}] D]
-    set control_row [lay::ring_row [unit_devices $n_unit sinkb $pattern {N {CMFB_IN FOLDN} P {CMFB_IN FOLDP}} $n_pitch VSS] \
-        $y p VSS {FOLDN 0 FOLDP 1} {CMFB_IN 0} -$n_half $n_half]
-    set y [expr {[lindex [dict get $control_row ring] 1] + $ring_w}]
-    set pattern [concat D [mirrored {R R M M C C} {}] D]
-    set mirror_row [lay::ring_row [unit_devices $n_unit mbn $pattern {R {IBIAS IBIAS} M {IBIAS VBP} C {IBIAS VCASP}} $n_pitch VSS] \
-        $y p VSS {IBIAS 0 VBP 1 VCASP 2} {IBIAS 0} -$n_half $n_half]
-    set y [expr {[lindex [dict get $mirror_row ring] 1] + $ring_w}]
-    set pattern [concat D [mirrored {O L O} {O L L O}] D]
-    set load_row [lay::ring_row [unit_devices $n_unit mcl $pattern {L {CDUMP CDUMP} O {CMFB_OUT CMFB_OUT}} $n_pitch VSS] \
-        $y p VSS {CDUMP 0 CMFB_OUT 1} {CDUMP 0 CMFB_OUT 1} -$n_half $n_half]
-    set n_bottom [lindex [dict get $load_row ring] 1]
+    set controls {}
+    foreach pattern $control_rows {
+        set row [lay::ring_row [unit_devices $n_unit sinkb[llength $controls] $pattern {N {CMFB_IN FOLDN} P {CMFB_IN FOLDP}} $n_pitch VSS] \
+            $y p VSS {FOLDN 0 FOLDP 1} {CMFB_IN 0} -$n_half $n_half]
+        lappend controls $row
+        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
+    }
+    set mirrors {}
+    foreach pattern $mirror_rows {
+        set row [lay::ring_row [unit_devices $n_unit mbn[llength $mirrors] $pattern {R {IBIAS IBIAS} M {IBIAS VBP} C {IBIAS VCASP}} $n_pitch VSS] \
+            $y p VSS {IBIAS 0 VBP 1 VCASP 2} {IBIAS 0} -$n_half $n_half]
+        lappend mirrors $row
+        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
+    }
+    set loads {}
+    foreach pattern $load_rows {
+        set row [lay::ring_row [unit_devices $n_unit mcl[llength $loads] $pattern {P {CDUMP CDUMP} N {CMFB_OUT CMFB_OUT}} $n_pitch VSS] \
+            $y p VSS {CDUMP 0 CMFB_OUT 1} {CDUMP 0 CMFB_OUT 1} -$n_half $n_half]
+        lappend loads $row
+        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
+    }
+    set n_bottom [expr {$y - $ring_w}]
 
     # trim DAC at the bottom
-    set dac_box [list -67.295 -38.865 67.295 30.19]
     set dac_fold_y [expr {$n_bottom - 1.2}]
     set dac_vdd_y [expr {$dac_fold_y - 0.8}]
     set dac_top [expr {$dac_vdd_y - 1.2}]
@@ -245,29 +414,31 @@ proc draw_core {root} {
     set vss_y [expr {$dac_low - 1.0}]
     set ibias_y [expr {$vss_y - 0.8}]
     set cell_low [expr {$ibias_y - 1.0}]
-    set cell_right [lindex $dac_box 2]
+    set cell_right [expr {max([lindex $dac_box 2], $x_vdd + 1.0)}]
 
     # trunks
     set pair_top [expr {$pair_y + [lindex $pair_box 3]}]
     set tail_y [expr {$pair_top + 1.0}]
     lay::vwire m2 0 0.5 [expr {$pair_top - 0.5}] [expr {$tail_y + 0.2}]
     lay::via_at m2 m3 0 $tail_y
-    lay::trunk 0 $tail_y $tail_y [list [track $tail_row TAIL]]
+    lay::trunk 0 $tail_y $tail_y [lmap row $tails {track $row TAIL}]
 
     # names for the wells' nets, which the layout rule reads from the GDS
-    lay::select_box 0 $tail_y 0 $tail_y
-    label TAIL c m3
-    lay::select_box [expr {$ex1 + $ring_w / 2.0}] $error_mid [expr {$ex1 + $ring_w / 2.0}] $error_mid
-    label CTAIL c m1
-    lay::trunk $x_vbp Inf -Inf [list [gate $tail_row VBP] [track $bias_row VBP] [gate $bias_row VBP] \
-        [gate $source_row VBP] [track $mirror_row VBP]]
-    lay::trunk $x_casn Inf -Inf [list [track $bias_row VCASN] [track $ncascode_row VCASN] [gate $ncascode_row VCASN]]
-    lay::trunk $x_casp Inf -Inf [list [track $cascode_row VCASP] [gate $cascode_row VCASP] [track $mirror_row VCASP]]
-    lay::trunk $x_ctail $error_mid $error_mid [list [track $bias_row CTAIL]]
+    lay::net_label TAIL m3 0 $tail_y
+    lay::net_label CTAIL m1 [expr {$ex1 + $ring_w / 2.0}] $error_mid
+    set vbps [concat [lmap row $tails {gate $row VBP}] [lmap row $biases {track $row VBP}] \
+        [lmap row $biases {gate $row VBP}] [lmap row $sources {gate $row VBP}] [lmap row $mirrors {track $row VBP}]]
+    lay::trunk $x_vbp Inf -Inf $vbps
+    lay::trunk $x_casn Inf -Inf [concat [lmap row $biases {track $row VCASN}] \
+        [list [track $ncascode_row VCASN] [gate $ncascode_row VCASN]]]
+    lay::trunk $x_casp Inf -Inf [concat [list [track $cascode_row VCASP] [gate $cascode_row VCASP]] \
+        [lmap row $mirrors {track $row VCASP}]]
+    lay::trunk $x_ctail $error_mid $error_mid [lmap row $biases {track $row CTAIL}]
     foreach side {1 -1} half {N P} {
-        lay::trunk [expr {$side * $x_source}] Inf -Inf [list [track $source_row SRC$half] [track $cascode_row SRC$half]]
-        set folds [list [track $ncascode_row FOLD$half] [track $control_row FOLD$half]]
-        foreach row $sink_rows {
+        lay::trunk [expr {$side * $x_source}] Inf -Inf [concat [lmap row $sources {track $row SRC$half}] \
+            [list [track $cascode_row SRC$half]]]
+        set folds [list [track $ncascode_row FOLD$half]]
+        foreach row [concat $sinks $controls] {
             lappend folds [track $row FOLD$half]
         }
         lay::trunk [expr {$side * $x_fold}] $dac_fold_y $fold_y $folds
@@ -275,17 +446,27 @@ proc draw_core {root} {
         lay::via_at m2 m3 [expr {$side * $x_fold}] $dac_fold_y
         lay::trunk [expr {$side * $x_out}] Inf -Inf [list [track $cascode_row OUT$half] [track $ncascode_row OUT$half]]
     }
-    lay::trunk $x_ibias $ibias_y $ibias_y [concat [lmap row $sink_rows {gate $row IBIAS}] \
-        [list [track $mirror_row IBIAS] [gate $mirror_row IBIAS]]]
-    lay::trunk $x_cmfb_out Inf -Inf [list [track $error_row CMFB_OUT] [track $load_row CMFB_OUT] [gate $load_row CMFB_OUT]]
-    lay::trunk $x_dump Inf -Inf [list [track $error_row CDUMP] [track $load_row CDUMP] [gate $load_row CDUMP]]
+    lay::trunk $x_ibias $ibias_y $ibias_y [concat [lmap row $sinks {gate $row IBIAS}] \
+        [lmap row $mirrors {track $row IBIAS}] [lmap row $mirrors {gate $row IBIAS}]]
+    lay::trunk $x_cmfb_out Inf -Inf [concat [list [track $error_row CMFB_OUT]] \
+        [lmap row $loads {track $row CMFB_OUT}] [lmap row $loads {gate $row CMFB_OUT}]]
+    lay::trunk $x_dump Inf -Inf [concat [list [track $error_row CDUMP]] \
+        [lmap row $loads {track $row CDUMP}] [lmap row $loads {gate $row CDUMP}]]
     lay::trunk $x_vcms $vcms_y $vcms_y [list [gate $error_row VCMS]]
+
+    # names for the inner nets that the layout rule and the benches find
+    set bias_row [lindex $biases 0]
+    foreach {net x row side} [list VBP $x_vbp $bias_row tracks VCASN $x_casn $bias_row tracks \
+            VCASP $x_casp $cascode_row tracks CDUMP $x_dump $error_row tracks \
+            SRCN $x_source $cascode_row tracks SRCP -$x_source $cascode_row tracks VCMS $x_vcms $error_row gates] {
+        lay::net_label $net m3 $x [lindex [dict get $row $side $net] 0]
+    }
 
     # sense network: outputs to their trunks, VCMS from below
     foreach net {OUTP OUTN} side {-1 1} {
         lassign [dict get $sense_pins $net] - x1 y1 x2 y2
         set y [expr {$sense_y + ($y1 + $y2) / 2.0}]
-        set edge [expr {$side * [lindex $sense_box 2]}]
+        set edge [expr {$side < 0 ? [lindex $sense_box 0] : [lindex $sense_box 2]}]
         lay::hwire m3 $y 0.5 [expr {$edge - $side * 0.5}] [expr {$side * $x_out}]
         set sense_out_y($net) $y
     }
@@ -378,13 +559,21 @@ proc draw_core {root} {
         lay::pin TRIM$bit m3 $x1 $cell_low $x2 [expr {$cell_low + $pin_w}] $index
         incr index
     }
-    lassign [track $load_row CMFB_OUT] y low high
+    lassign [track [lindex $loads end] CMFB_OUT] y low high
     lay::hwire m2 $y $lay::track_w $cell_left $low
     lay::pin CMFB_OUT m2 $cell_left [expr {$y - 0.2}] [expr {$cell_left + $pin_w}] [expr {$y + 0.2}] 16
-    lassign [gate $control_row CMFB_IN] y low high
+    lay::trunk $x_cmfb_in Inf -Inf [lmap row $controls {gate $row CMFB_IN}]
+    lassign [gate [lindex $controls 0] CMFB_IN] y low high
     lay::hwire m2 $y $lay::track_w $high $cell_right
     lay::pin CMFB_IN m2 [expr {$cell_right - $pin_w}] [expr {$y - 0.2}] $cell_right [expr {$y + 0.2}] 17
 
+    foreach {name rows} [list tail $tail_rows bias $bias_rows source $source_rows sink $sink_rows \
+            sink_cmfb $control_rows mirror $mirror_rows cmfb_load $load_rows] {
+        foreach pattern $rows {
+            puts "row $name [join $pattern {}]"
+        }
+    }
+    puts [format "rings %.3f um a side (PMOS), %.3f um (NMOS)" $p_half $n_half]
     puts [format "cell %.3f x %.3f um" [expr {$cell_right - $cell_left}] [expr {$cell_top - $cell_low}]]
     lay::write_out $top
 }

@@ -1,10 +1,10 @@
-# Magic layouts: layout/CELL.tcl runs in LAYOUT_OUT/layout/CELL/ on the sizes in DESIGN/design.tcl
-# and gives LAYOUT_OUT/gds/CELL.gds and the flattened extraction LAYOUT_OUT/layout/CELL/flat/CELL.ext.
-# The default design is drawn into build/, any other into its own folder:
+# Magic layouts: layout/CELL.tcl runs in DESIGN/layout/CELL/ on the sizes in DESIGN/design.tcl and
+# gives DESIGN/gds/CELL.gds and the flattened extraction DESIGN/layout/CELL/flat/CELL.ext. Every
+# design is drawn into its own folder, the default one into build/fc_ota:
 #   make layout rules DESIGN=build/second
 
 DESIGN ?= build/fc_ota
-LAYOUT_OUT := $(if $(filter build/fc_ota,$(patsubst %/,%,$(DESIGN))),build,$(patsubst %/,%,$(DESIGN)))
+LAYOUT_OUT := $(patsubst %/,%,$(DESIGN))
 LAYOUT_CELLS := fc_ota_pair fc_ota_sense fc_ota_dac fc_ota_core fc_ota
 LAYOUT_MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

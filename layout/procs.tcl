@@ -491,6 +491,16 @@ proc lay::wire_mos {outline x y gate columns ring_net ring_low ring_high above b
     return $vias
 }
 
+# A row's tap ring, and the diffusion's least space to it: n+ tap in the
+# n-well, p+ tap outside
+proc lay::ring_width {} {
+    return 0.29
+}
+
+proc lay::ring_space {tap} {
+    return [expr {$tap eq "n" ? 0.3 : 0.4}]
+}
+
 # A row of MOS cells in its own tap ring, the ring's top run at top. devices
 # lists {outline name x gate columns}, all placed upright with their
 # diffusions' tops in line. above and below give each net's track slot,
@@ -502,8 +512,8 @@ proc lay::wire_mos {outline x y gate columns ring_net ring_low ring_high above b
 proc lay::ring_row {devices top tap ring_net above below {x1 Inf} {x2 -Inf}} {
     variable track_w
     variable track_pitch
-    set ring_w 0.29
-    set space [expr {$tap eq "n" ? 0.3 : 0.4}]
+    set ring_w [ring_width]
+    set space [ring_space $tap]
     set margin 0.5
 
     set slots_above [expr {[llength [lsort -unique [dict values $above]]]}]
@@ -582,7 +592,9 @@ proc lay::trunk {x y1 y2 tracks} {
         set y1 [expr {min($y1, $y)}]
         set y2 [expr {max($y2, $y)}]
     }
-    vwire m3 $x $trunk_w [expr {$y1 - $trunk_w / 2.0}] [expr {$y2 + $trunk_w / 2.0}]
+    # a trunk to one track alone is grown past metal3's least area of 0.24 um2
+    set reach [expr {max($trunk_w / 2.0, (0.25 / $trunk_w - ($y2 - $y1)) / 2.0)}]
+    vwire m3 $x $trunk_w [expr {$y1 - $reach}] [expr {$y2 + $reach}]
 }
 
 # Placed instances
@@ -596,6 +608,23 @@ proc lay::instance_box {name} {
     units $old
     select clear
     return $found
+}
+
+# Bounding box of a cell about its origin, in um, from an instance placed for
+# the purpose and deleted again
+proc lay::cell_box {cell} {
+    place $cell lay_box_probe 0 0
+    set found [instance_box lay_box_probe]
+    select cell lay_box_probe
+    delete
+    select clear
+    return $found
+}
+
+# A plain label naming the net under the point (x, y)
+proc lay::net_label {name layer x y} {
+    select_box $x $y $x $y
+    label $name c $layer
 }
 
 # A subcell's pin {layer x1 y1 x2 y2}, in the parent's coordinates, brought out

@@ -149,9 +149,9 @@ def test_config_takes_the_cells_and_benches_of_the_project(second_design):
     ports = {cell["name"]: cell["ports"] for cell in project["cell"]}
     assert written["include"] == "build/second/target_second_target.limits.toml"
     assert "name" not in written
-    assert written["library"] == {"cells": ["fc_ota_pair", "fc_ota_core", "fc_ota"], "layout": "",
-                                  "schematic": "build/second/{cell}.spice"}
-    assert written["cell"] == [{"name": name, "layout": "", "ports": ports[name]} for name in written["library"]["cells"]]
+    assert written["library"] == {"cells": ["fc_ota_pair", "fc_ota_sense", "fc_ota_dac", "fc_ota_core", "fc_ota"],
+                                  "layout": "build/second/gds/{cell}.gds", "schematic": "build/second/{cell}.spice"}
+    assert written["cell"] == [{"name": name, "ports": ports[name]} for name in written["library"]["cells"]]
     assert written["bench"] == project["bench"]
     assert "fault" not in written
 

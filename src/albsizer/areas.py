@@ -74,7 +74,7 @@ def drawn_area(gds, cell, python=None):
     return float(value)
 
 
-def report(sizes, gds_folder="build/gds", cells=("fc_ota_pair", "fc_ota_sense", "fc_ota_dac"), root="."):
+def report(sizes, gds_folder="build/fc_ota/gds", cells=("fc_ota_pair", "fc_ota_sense", "fc_ota_dac"), root="."):
     boxes = generator_boxes(sizes, root)
     lines = ["| Device | Generator box (um) | Footprint model (um) | Difference |", "|---|---|---|---|"]
     worst = 0.0

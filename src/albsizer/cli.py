@@ -208,7 +208,7 @@ def main(argv=None):
 
     boxes = commands.add_parser("footprints", help="the sizer's footprints against the kit generator's boxes and the drawn cells")
     boxes.add_argument("--sizes", default=SIZES)
-    boxes.add_argument("--gds", default="build/gds")
+    boxes.add_argument("--gds", default="build/fc_ota/gds")
     boxes.add_argument("--cells", nargs="*", default=["fc_ota_pair", "fc_ota_sense", "fc_ota_dac"])
     boxes.set_defaults(run=_footprints)
 

@@ -10,7 +10,7 @@ from .netlist import write_atomic
 from .spec import read_spec, read_toml
 
 PROJECT_CONFIG = "signoff/fc_ota.toml"
-CELLS = ("fc_ota_pair", "fc_ota_core", "fc_ota")
+CELLS = ("fc_ota_pair", "fc_ota_sense", "fc_ota_dac", "fc_ota_core", "fc_ota")
 KIND = "analog"
 KIT = "sky130"
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap", "hbt", "lib", "params")
@@ -129,12 +129,13 @@ def config_text(target, out, name, root="."):
     folder = _from_root(out, root)
     lines = [f"# signoff configuration of fc_ota for {target.path}, written by albsizer size; do not edit",
              f"include = {_toml(f'{folder}/{name}.limits.toml', 'include')}", "",
-             "[library]", f"cells = {_toml(list(CELLS), 'cells')}", 'layout = ""',
+             "[library]", f"cells = {_toml(list(CELLS), 'cells')}",
+             f"layout = {_toml(folder + '/gds/{cell}.gds', 'layout')}",
              f"schematic = {_toml(folder + '/{cell}.spice', 'schematic')}", "",
-             "# Layouts are drawn for the default target alone"]
+             f"# The layouts come from make layout DESIGN={folder}"]
 
     # Cells, benches and the project's own rows, as in signoff/fc_ota.toml
-    entries = [_entry("cell", {"name": cell, "layout": "", "ports": ports[cell]}, f"cell {cell}") for cell in CELLS]
+    entries = [_entry("cell", {"name": cell, "ports": ports[cell]}, f"cell {cell}") for cell in CELLS]
     entries += [_entry("bench", bench, f"{PROJECT_CONFIG}: bench") for bench in project["bench"]]
     entries += [_entry("spec", row, f"{PROJECT_CONFIG}: row") for row in project.get("spec", [])]
     return "\n".join(lines) + "\n" + "\n".join(entries)

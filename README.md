@@ -42,8 +42,8 @@ CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `
 | Device tables | `make spec-tables` (`albsizer tables --spec`), part of `make`; `make tables` (`albsizer tables --plot`) | build/tables/DEVICE-CORNER-TEMP.pkl for both devices at the specification's 5 corners, or with `make tables` at 5 process corners and 3 temperatures with charts in build/tables/plots/ |
 | Sizing | `make size` (`albsizer size`) | build/fc_ota/sizes.toml and build/fc_ota/design.json from the tables, for the target specs/fc_ota.toml, with the predicted figure of every row at every corner (doc/sizer.md), and the target's signoff files target_fc_ota.toml and target_fc_ota.limits.toml beside them |
 | Netlists | `make netlist` (`albsizer netlist`) | build/fc_ota/CELL.spice from the Hdl21 generators in hdl/, checked device by device against the Jinja2 templates in templates/ (build/fc_ota/jinja/) |
-| Layout | `make layout` | build/gds/CELL.gds from the Magic Tcl in layout/ |
-| Layout rule | `make rules` | build/rules/CELL.txt from the KLayout rule in layout/rules/ (layout/rules/README.md gives its settings) |
+| Layout | `make layout` | build/fc_ota/gds/CELL.gds from the Magic Tcl in layout/, drawn in build/fc_ota/layout/CELL/ |
+| Layout rule | `make rules` | build/fc_ota/rules/CELL.txt from the KLayout rule in layout/rules/ (layout/rules/README.md gives its settings) |
 | Footprints | `albsizer footprints` | the sizer's device boxes against the kit generator's, and its estimate of each drawn cell against the cell's box |
 | Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches of benches/ (op, ac, noise, cm_sweep, loop_dm, loop_cm, swing, startup, trim) on the schematic |
 | Schematic figure | `make schematic` (`albsizer schematic`) | doc/fc_ota_schematic.svg, drawn from build/fc_ota/fc_ota_core.spice |

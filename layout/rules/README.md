@@ -1,6 +1,6 @@
 # Layout rule
 
-check_layout.py reads a cell's GDS and Magic's flattened extraction and checks what DRC and LVS do not: tap rings around every transistor and resistor, common centroids of matched devices, and dummies at the ends of matched rows. Each cell has its settings in layout/rules/CELL.toml, and `make rules` writes build/rules/CELL.txt. The last line of the report is LAYOUT RULE PASS only when every check ran and passed. An input that is missing, garbled or that does not match the other inputs stops the run with exit status 2 and leaves no report.
+check_layout.py reads a cell's GDS and Magic's flattened extraction and checks what DRC and LVS do not: tap rings around every transistor and resistor, common centroids of matched devices, and dummies at the ends of matched rows. Each cell has its settings in layout/rules/CELL.toml, and `make rules` writes DESIGN/rules/CELL.txt (build/fc_ota/rules/CELL.txt for the default design). The last line of the report is LAYOUT RULE PASS only when every check ran and passed. An input that is missing, garbled or that does not match the other inputs stops the run with exit status 2 and leaves no report.
 
 | Module | Contents |
 |---|---|
@@ -55,6 +55,6 @@ A `[[row]]` covers rows of single units such as the core's sinks, where each row
 
 A unit is any transistor that passes the gate and region filters and is not a dummy. The units are grouped into rows by overlapping gate spans in y, and every transistor inside the region whose gate overlaps a row's span belongs to that row. The leftmost and rightmost of them must be dummies with the units' gate area (the row's median) within 1 %. The report shows each row as a string such as DUUUUD, where U is a unit, D a dummy, d a transistor on the dummy net of another size and x any other transistor. An entry that finds no unit, and one that finds another number of rows than `count`, fails.
 
-The core leaves VBP and CDUMP without labels, so Magic names them after their position and a config cannot name them. The VBP rows (tail, MB2/MB5/MC0 and the sources) are therefore picked by a region over the PMOS rows with `count = 3`, and the CDUMP loads show as x between the CMFB_OUT loads.
+The core labels its inner nets (VBP, VCASN, VCASP, CDUMP, SRCN, SRCP, VCMS, TAIL, CTAIL), so its rows are named by their nets and follow any unit count that the sizes give. Neither config sets a `count` or a `region`.
 
 Any other device of the extraction fails unless its model is listed in `no_ring`.
