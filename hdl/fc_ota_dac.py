@@ -43,7 +43,7 @@ def fc_ota_dac(sizes):
         code, bar = getattr(cell, f"TRIM{bit}"), bars[bit]
         for side, fold in (("n", cell.FOLDN), ("p", cell.FOLDP)):
             half = cell.add(h.Signal(name=f"H{side.upper()}{bit}"))
-            setattr(cell, f"m{side}{bit}", mos(PMOS, unit, half, cell.VBD, VDD, VDD, m=2**bit))
+            setattr(cell, f"m{side}{bit}", mos(PMOS, unit, half, cell.VBD, VDD, VDD, m=dac["units"][bit]))
             setattr(cell, f"s{side}{bit}", mos(PMOS, switch, fold, code, half, VDD))
             setattr(cell, f"c{side}{bit}", mos(PMOS, switch, cell.COMMON, bar, half, VDD))
 

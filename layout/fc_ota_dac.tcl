@@ -4,7 +4,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here procs.tcl]
 
-# Unit map for 6 bits and 63 bias units, column -4 on the left and row 10 at the top.
+# Unit map for the binary weights {1 2 4 8 16 32} and 63 bias units, column -4 on
+# the left and row 10 at the top.
 # Nb and Pb are units of HNb and HPb, B units of the bias diode MBP, D dummies.
 #
 #      D  D  D  D  D  D  D  D  D  D  D
@@ -31,15 +32,17 @@ source [file join $here procs.tcl]
 #      D  B  B  B P4  B N4 P5 P2 P5  D
 #      D  D  D  D  D  D  D  D  D  D  D
 #
-# Every unit has a partner mirrored through the centre on the same net, except
-# that HN0's single unit faces HP0's, and the centre unit is B. The pairs are
-# sorted by distance from the centre and dealt out so that each net's pairs are
-# spread evenly over that order, which also evens out the nets' mean distance.
+# Each bit has dac(units) unit halves a side. Every unit has a partner mirrored
+# through the centre on the same net, except that a bit with an odd count has
+# one unit of HNb facing one of HPb (bit 0 here), and the centre unit is B. The
+# pairs are sorted by distance from the centre and dealt out so that each net's
+# pairs are spread evenly over that order, which also evens out the nets' mean
+# distance.
 # The switches of bit b lie at rows b+1 (to the folding nodes) and -(b+1) (to
 # COMMON) on both sides, so they are centred as well.
 
 # Net of each array position "column,row" from the centre, in units of the pitch
-proc unit_map {columns rows bits bias_units pitch_x pitch_y} {
+proc unit_map {columns rows units bias_units pitch_x pitch_y} {
     if {$bias_units % 2 == 0} {
         error "the centre unit is a bias unit, so the bias diode needs an odd unit count, not $bias_units"
     }
@@ -57,28 +60,38 @@ proc unit_map {columns rows bits bias_units pitch_x pitch_y} {
     # lsort is stable, so ties in distance keep row and then column order
     set positions [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $positions]]]
 
-    set counts [list VBD [expr {($bias_units - 1) / 2}]]
-    for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
-        lappend counts HN$bit [expr {1 << ($bit - 1)}] HP$bit [expr {1 << ($bit - 1)}]
+    # {net, net of its mirrored unit, number of such pairs}, most significant bit first
+    set counts [list [list VBD VBD [expr {($bias_units - 1) / 2}]]]
+    for {set bit [expr {[llength $units] - 1}]} {$bit >= 0} {incr bit -1} {
+        set count [lindex $units $bit]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "bit $bit has $count unit halves a side, not a positive whole number"
+        }
+        if {$count >= 2} {
+            lappend counts [list HN$bit HN$bit [expr {$count / 2}]] [list HP$bit HP$bit [expr {$count / 2}]]
+        }
+        if {$count % 2} {
+            lappend counts [list HN$bit HP$bit 1]
+        }
     }
-    lappend counts HN0 1
     set used 0
-    foreach {net count} $counts {
-        incr used $count
+    foreach entry $counts {
+        incr used [lindex $entry 2]
     }
     set spare [expr {[llength $positions] - $used}]
     if {$spare < 0} {
         error "$columns x $rows positions hold no [expr {2 * $used + 1}] units"
     }
     if {$spare > 0} {
-        lappend counts VDD $spare
+        lappend counts [list VDD VDD $spare]
     }
 
     set deal {}
     set order 0
-    foreach {net count} $counts {
+    foreach entry $counts {
+        lassign $entry net mirror count
         for {set index 0} {$index < $count} {incr index} {
-            lappend deal [list [expr {($index + 0.5) / $count}] $order $net]
+            lappend deal [list [expr {($index + 0.5) / $count}] $order $net $mirror]
         }
         incr order
     }
@@ -86,10 +99,10 @@ proc unit_map {columns rows bits bias_units pitch_x pitch_y} {
 
     set map [dict create 0,0 VBD]
     foreach dealt $deal position $positions {
-        set net [lindex $dealt 2]
+        lassign $dealt - - net mirror
         lassign $position - row column
         dict set map $column,$row $net
-        dict set map [expr {-$column}],[expr {-$row}] [expr {$net eq "HN0" ? "HP0" : $net}]
+        dict set map [expr {-$column}],[expr {-$row}] $mirror
     }
     return $map
 }
@@ -223,12 +236,15 @@ proc draw_dac {root} {
     set column_w [expr {2 * $unit_column_half}]
 
     # unit map
-    set total [expr {$dac(bias_units) + 2 * ((1 << $bits) - 1)}]
+    if {[llength $dac(units)] != $bits} {
+        error "dac(units) has [llength $dac(units)] entries for $bits bits"
+    }
+    set total [expr {$dac(bias_units) + 2 * [tcl::mathop::+ {*}$dac(units)]}]
     set rows [expr {($total + $columns - 1) / $columns}]
     if {$rows % 2 == 0} {
         incr rows
     }
-    set map [unit_map $columns $rows $bits $dac(bias_units) $pitch_x $pitch_y]
+    set map [unit_map $columns $rows $dac(units) $dac(bias_units) $pitch_x $pitch_y]
     set half_x [expr {$columns / 2}]
     set half_y [expr {$rows / 2}]
     set ring_x [expr {$half_x + 1}]

@@ -15,7 +15,7 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ device }}
 {%- for bit in range(dac.bits) %}
 {%- for side, fold in (("n", "FOLDN"), ("p", "FOLDP")) %}
 {%- set half = "H" ~ side | upper ~ bit %}
-{{ mos("m" ~ side ~ bit, half, "VBD", "VDD", "VDD", "pfet_g5v0d10v5", dac.unit_w, dac.unit_l, 2 ** bit) }}
+{{ mos("m" ~ side ~ bit, half, "VBD", "VDD", "VDD", "pfet_g5v0d10v5", dac.unit_w, dac.unit_l, dac.units[bit]) }}
 {{ mos("s" ~ side ~ bit, fold, "TRIM" ~ bit, half, "VDD", "pfet_g5v0d10v5", dac.switch_w, dac.switch_l, 1) }}
 {{ mos("c" ~ side ~ bit, "COMMON", "TRIM" ~ bit ~ "B", half, "VDD", "pfet_g5v0d10v5", dac.switch_w, dac.switch_l, 1) }}
 {%- endfor %}

@@ -363,6 +363,16 @@ def test_halved_pair_patch_applies(root, tmp_path):
     assert (root / "tests" / "faults" / "pair_halved.patch").read_text().startswith("Deliberate test bug")
 
 
+def test_dac_swapped_patch_applies_to_the_weight_source(root):
+    need("patch")
+    patch = root / "tests" / "faults" / "dac_swapped.patch"
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout
+    text = patch.read_text()
+    assert text.startswith("Deliberate test bug")
+    assert "+++ b/src/albsizer/search.py" in text and "+        units = (8, 2, 4, 1, 16, 32)" in text
+
+
 @pytest.fixture(scope="module")
 def simulated(sized, tmp_path_factory):
     need("ngspice")

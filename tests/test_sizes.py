@@ -24,6 +24,11 @@ BAD_SIZES = [
     ("sizes_wide_resistor.toml", "sense_res.w must be 0.35 um"),
     ("sizes_resistor_copies.toml", "sense_res.m must be 1"),
     ("sizes_dac_bits.toml", "dac.bits must be 6, one for each of the pins TRIM5 to TRIM0, not 9"),
+    ("sizes_dac_units_short.toml", "dac.units must have one entry for each of the 6 bits, LSB first, not 5"),
+    ("sizes_dac_units_long.toml", "dac.units must have one entry for each of the 6 bits, LSB first, not 7"),
+    ("sizes_dac_units_not_list.toml", "dac.units must be a list, not 63"),
+    ("sizes_dac_units_zero.toml", "dac.units[3] must be a positive whole number of unit halves, not 0"),
+    ("sizes_dac_units_fraction.toml", "dac.units[5] must be a positive whole number of unit halves, not 32.5"),
     ("sizes_short_switch.toml", "dac switch has a finger of 0.4/0.5 um, under the device's minimum of 0.42/0.5 um"),
     ("sizes_odd_segments.toml", "sense_res.segments must be even"),
     ("sizes_short_segment.toml", "sense_res.l over sense_res.segments is 4.98575 um, under the shortest segment of 5 um"),
@@ -48,6 +53,13 @@ def test_hand_sizes_are_read():
     assert (sizes.sink.w, sizes.sink.l) == (32.0, 8.0)
     assert (sizes.sense_res.w, sizes.sense_res.l) == (0.35, 3500.0)
     assert sizes.dac.bits == 6
+    assert sizes.dac.units == (1, 2, 4, 8, 16, 32)
+
+
+def test_dac_units_need_not_be_binary(tmp_path):
+    text = (CASES / "sizes_dac_units_zero.toml").read_text().replace("units = [1, 2, 4, 0,", "units = [1, 3, 4, 1,")
+    (tmp_path / "sizes.toml").write_text(text)
+    assert read_sizes(tmp_path / "sizes.toml").dac.units == (1, 3, 4, 1, 16, 32)
 
 
 def test_default_target_names_its_limits():

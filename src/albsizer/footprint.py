@@ -80,7 +80,7 @@ def sense_area(sizes):
 
 def dac_area(sizes):
     dac = sizes.dac
-    units = 2 * (2 ** dac.bits - 1) + dac.bias_units
+    units = 2 * sum(dac.units) + dac.bias_units
     devices = units * _footprint("pfet", Mos(dac.unit_w, dac.unit_l, 1, 1), 1)
     devices += _footprint("nfet", Mos(dac.bias_w, dac.bias_l, 1, 1), 1)
     # four steering switches a bit, two for the sign, and an inverter for each pin

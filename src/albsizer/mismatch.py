@@ -37,7 +37,7 @@ def offset_breakdown(sizes, kit_tables, ops):
 
     # At code zero every unit sends one half to each side
     dac = sizes.dac
-    halves = 2 ** dac.bits - 1
+    halves = sum(dac.units)
 
     sides = {
         "pair": side(p, sizes.pair.w * sizes.pair.units * sizes.pair.l, pair),

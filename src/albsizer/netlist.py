@@ -220,6 +220,12 @@ def run_hdl21(cells, sizes_path):
         return written
 
 
+def _tcl(value):
+    if isinstance(value, tuple):
+        return "{" + " ".join(_num(item) for item in value) + "}"
+    return _num(value)
+
+
 def design_tcl(sizes, source):
     """Tcl for the layout scripts: the subcells' groups as arrays of their own, and every MOS group
     of the core as size(group,key), which keeps group names such as source clear of Tcl variables."""
@@ -228,9 +234,9 @@ def design_tcl(sizes, source):
     lines = [f"# Written by albsizer from {source}"]
     for group, keys in (("pair", ("w", "l", "nf", "units", "dummies")), ("sense_res", ("w", "l", "segments")),
                         ("sense_cap", ("w", "l", "m")),
-                        ("dac", ("bits", "unit_w", "unit_l", "bias_units", "bias_w", "bias_l", "switch_w", "switch_l"))):
+                        ("dac", ("bits", "units", "unit_w", "unit_l", "bias_units", "bias_w", "bias_l", "switch_w", "switch_l"))):
         values = getattr(sizes, group)
-        lines += [f"set {group}({key}) {_num(getattr(values, key))}" for key in keys]
+        lines += [f"set {group}({key}) {_tcl(getattr(values, key))}" for key in keys]
     for field in dataclasses.fields(sizes):
         values = getattr(sizes, field.name)
         if isinstance(values, Mos):

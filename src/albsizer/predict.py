@@ -64,7 +64,7 @@ def currents(sizes, iref):
                     tail=tail, pair=tail / 2, source=mirror_n * width(sizes.source) / diode_p,
                     sink_fixed=iref * width(sizes.sink) / reference,
                     cmfb_tail=mirror_n * width(sizes.cmfb_tail) / diode_p,
-                    dac_line=line, dac_half=half, dac_full=2 * (2 ** sizes.dac.bits - 1) * half)
+                    dac_line=line, dac_half=half, dac_full=2 * sum(sizes.dac.units) * half)
 
 
 
@@ -151,7 +151,7 @@ def operating_point(sizes, flow, bench, kit_tables, corner):
     ops["mirror_casn"] = bias(p, sizes.bias_mirror_p.l, width(sizes.bias_mirror_p), flow.mirror_p, vdd - vcasn)
 
     dac = sizes.dac
-    ops["dac_units"] = bias(p, dac.unit_l, dac.unit_w * 2 * (2 ** dac.bits - 1), flow.dac_full, vdd - v_fold)
+    ops["dac_units"] = bias(p, dac.unit_l, dac.unit_w * 2 * sum(dac.units), flow.dac_full, vdd - v_fold)
     ops["dac_diode"] = diode(p, dac.unit_l, dac.unit_w * dac.bias_units, flow.dac_line)
     ops["dac_feed"] = bias(n, dac.bias_l, dac.bias_w, flow.dac_line, vdd - ops["dac_diode"].vgs)
     point = Point(corner, vocm, v_fold, vsd_source, tail_node, vcasn, vcasp, ctail, ops)
@@ -404,7 +404,7 @@ def _mirror_balance(sizes, kit_tables, corner, point):
     dac = sizes.dac
     line = dac.bias_w * density(n, dac.bias_l, vgs_ref, vdd - point.ops["dac_diode"].vgs)
     vsg_dac = diode(p, dac.unit_l, dac.unit_w * dac.bias_units, line).vgs
-    halves = 2 * (2 ** dac.bits - 1) * dac.unit_w
+    halves = 2 * sum(dac.units) * dac.unit_w
     dac_side = halves * density(p, dac.unit_l, vsg_dac, vdd - point.fold) / 2
     return pair + source + dac_side - fixed, error_tail
 

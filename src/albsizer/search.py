@@ -261,9 +261,11 @@ class Sizer:
         line = dac_full / DAC_BIAS_RATIO
         ref = mos(unit_n * count(iref), SINK_LENGTH, count(iref))
         feed = on_grid(width(ref) * line / iref)
-        half = dac_full / (2 * (2 ** DAC_BITS - 1))
-        dac = Dac(bits=DAC_BITS, unit_w=DAC_UNIT[0], unit_l=DAC_UNIT[1], bias_units=max(1, round(line / half)),
-                  bias_w=max(MIN_W, feed), bias_l=SINK_LENGTH, switch_w=DAC_SWITCH[0], switch_l=DAC_SWITCH[1])
+        units = tuple(2 ** bit for bit in range(DAC_BITS))
+        half = dac_full / (2 * sum(units))
+        dac = Dac(bits=DAC_BITS, units=units, unit_w=DAC_UNIT[0], unit_l=DAC_UNIT[1],
+                  bias_units=max(1, round(line / half)), bias_w=max(MIN_W, feed), bias_l=SINK_LENGTH,
+                  switch_w=DAC_SWITCH[0], switch_l=DAC_SWITCH[1])
         sizes = Sizes(
             pair=pair,
             tail=mos(unit_p * count(2 * pair_current), choice.source_l, count(2 * pair_current)),
@@ -364,7 +366,7 @@ class Sizer:
         values = predict(sizes, self.bench, self.tables, self.tt, with_swing=False)["values"]
         gm1 = values["gm1_us"] * 1e-6
         needed = DAC_SIGMAS * values["offset_sigma_mv"] * 1e-3 * gm1
-        if needed / (2 ** DAC_BITS - 1) / gm1 > DAC_LSB_MAX:
+        if needed / sum(sizes.dac.units) / gm1 > DAC_LSB_MAX:
             return None
         return needed
 

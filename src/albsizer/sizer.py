@@ -43,11 +43,13 @@ GROUP_NOTES = {
     "cmfb_tail": "MC0",
     "cmfb_pair": "MC1 MC2, own n-well on CTAIL",
     "cmfb_load": "MC3 MC4, diodes; MC4 is CMFB_OUT",
-    "dac": "split unit halves, each bit 2**i halves a side",
+    "dac": "split unit halves, units of them a side for each bit, LSB first",
 }
 
 
 def _value(value):
+    if isinstance(value, tuple):
+        return "[" + ", ".join(_value(item) for item in value) + "]"
     if isinstance(value, str):
         return f'"{value}"'
     if isinstance(value, float):

@@ -35,8 +35,8 @@ SIZE_GROUPS = {
     "cmfb_tail": MOS_KEYS,
     "cmfb_pair": MOS_KEYS,
     "cmfb_load": MOS_KEYS,
-    "dac": {"bits": int, "unit_w": float, "unit_l": float, "bias_units": int, "bias_w": float, "bias_l": float,
-            "switch_w": float, "switch_l": float},
+    "dac": {"bits": int, "units": list, "unit_w": float, "unit_l": float, "bias_units": int, "bias_w": float,
+            "bias_l": float, "switch_w": float, "switch_l": float},
 }
 
 DEVICES = ("pfet_g5v0d10v5", "nfet_g5v0d10v5")
@@ -116,6 +116,7 @@ class SenseLine:
 @dataclasses.dataclass(frozen=True)
 class Dac:
     bits: int
+    units: tuple        # unit halves a side for each bit, LSB first
     unit_w: float
     unit_l: float
     bias_units: int
@@ -183,7 +184,7 @@ def read_sizes(path):
     # Values
     for group, values in data.items():
         for key, value in values.items():
-            if key == "device":
+            if key == "device" or (group, key) == ("dac", "units"):
                 continue
             if (group, key) == ("pair", "dummies"):
                 if value < 0:
@@ -213,6 +214,12 @@ def read_sizes(path):
                         f"xhigh_po resistor (set the value with sense_res.l)")
     if dac["bits"] != DAC_BITS:
         raise FlowError(f"{path}: dac.bits must be {DAC_BITS}, one for each of the pins TRIM5 to TRIM0, not {dac['bits']}")
+    if len(dac["units"]) != dac["bits"]:
+        raise FlowError(f"{path}: dac.units must have one entry for each of the {dac['bits']} bits, LSB first, "
+                        f"not {len(dac['units'])}")
+    for bit, units in enumerate(dac["units"]):
+        if isinstance(units, bool) or not isinstance(units, int) or units <= 0:
+            raise FlowError(f"{path}: dac.units[{bit}] must be a positive whole number of unit halves, not {units!r}")
 
     line = data["sense_res"]
     if line["segments"] % 2:
@@ -222,6 +229,7 @@ def read_sizes(path):
         raise FlowError(f"{path}: sense_res.l over sense_res.segments is {line['l'] / line['segments']:g} um, "
                         f"under the shortest segment of {MIN_SEGMENT_L:g} um")
 
+    dac["units"] = tuple(dac["units"])
     kinds = {"pair": Pair, "sense_res": SenseLine, "sense_cap": Passive, "dac": Dac}
     return Sizes(**{group: kinds.get(group, Mos)(**data[group]) for group in SIZE_GROUPS})
 

@@ -15,4 +15,4 @@ sense_cap = {w = 15.0, l = 15.0, m = 1}
 cmfb_tail = {w = 10.0, l = 4.0, nf = 1, m = 4}
 cmfb_pair = {w = 20.0, l = 1.0, nf = 1, m = 1}
 cmfb_load = {w = 10.0, l = 8.0, nf = 1, m = 1}
-dac = {bits = 6, unit_w = 1.0, unit_l = 8.0, bias_units = 32, bias_w = 1.0, bias_l = 8.0, switch_w = 1.0, switch_l = 0.5}
+dac = {bits = 6, units = [1, 2, 4, 8, 16, 32], unit_w = 1.0, unit_l = 8.0, bias_units = 32, bias_w = 1.0, bias_l = 8.0, switch_w = 1.0, switch_l = 0.5}

@@ -110,8 +110,9 @@ l = 8.0
 nf = 1
 m = 1
 
-[dac]               # split unit halves, each bit 2**i halves a side
+[dac]               # split unit halves, units of them a side for each bit, LSB first
 bits = 6
+units = [1, 2, 4, 8, 16, 32]
 unit_w = 1.0
 unit_l = 8.0
 bias_units = 32     # PMOS diode of the DAC line, in units

@@ -13,7 +13,7 @@ fc_ota_dac is the offset-trim DAC of fc_ota (doc/fc_ota.md, section Trim DAC). I
 
 ## Layout
 
-The array holds 9 columns of 21 units with a ring of dummy units around it (11 x 23 positions, 64 dummies with every terminal on VDD). Every unit has a partner on the same net mirrored through the array's centre, except the one unit of HN0, which faces the one of HP0, and the centre unit, which belongs to the bias diode. Each bit's centroid therefore sits on the centre, and each half of bits 1 to 5 on its own. The pairs of positions are dealt to the nets in order of their distance from the centre, so that every net spreads evenly over the array. The script builds the map from build/fc_ota/design.tcl, and stops if a bit's centroid is more than 0.01 um off the centre. For the sized design it reads (Nb a unit of HNb, Pb of HPb, B of the bias diode, D a dummy):
+The weights come from one place, the list units in the [dac] table of sizes.toml, which gives each bit's unit halves a side, LSB first ([1, 2, 4, 8, 16, 32] from the sizer). Both netlists take each half's m from it, and the layout script reads it from design.tcl. The array holds 9 columns of 21 units with a ring of dummy units around it (11 x 23 positions, 64 dummies with every terminal on VDD). Every unit has a partner on the same net mirrored through the array's centre, except that a bit with an odd count has one unit of HNb facing one of HPb (bit 0 here), and the centre unit belongs to the bias diode. Each bit's centroid therefore sits on the centre, and each half of bits 1 to 5 on its own. The pairs of positions are dealt to the nets in order of their distance from the centre, so that every net spreads evenly over the array. The script builds the map from build/fc_ota/design.tcl, and stops if a bit's centroid is more than 0.01 um off the centre. The layout rule counts each bit's units in the layout against the m of its halves in fc_ota_dac.spice. For the sized design the map reads (Nb a unit of HNb, Pb of HPb, B of the bias diode, D a dummy):
 
 ```
       D  D  D  D  D  D  D  D  D  D  D

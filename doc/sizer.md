@@ -54,7 +54,7 @@ When no choice fits, the error names one design, the one inside the supply_curre
 | cmfb_pair, cmfb_tail, cmfb_load | PMOS pair at L = 1 um and gm/ID 15. The tail current is set so that the common-mode crossover sits at a third of the mirror pole at tt, then lowered in steps until pm_common_mode holds its guard band |
 | sense_res | as long as the area row allows with its guard band, and never shorter than dc_gain needs |
 | sense_cap | the smallest square MIM that passes 85 % of the output common mode to VCMS above the sense poles at every corner |
-| dac | full scale at 5 offset sigmas at tt, where the trim is run, bias line at half the full scale. A full scale whose LSB would pass 0.25 mV is an error, because fc_ota has no pin for a seventh magnitude bit |
+| dac | full scale at 5 offset sigmas at tt, where the trim is run, bias line at half the full scale. A full scale whose LSB would pass 0.25 mV is an error, because fc_ota has no pin for a seventh magnitude bit. The bits' weights are binary, 1 to 32 unit halves a side, and the sizer writes them as dac.units, which both netlists and the layout read |
 
 The offset sigma counts every matched group whose mismatch reaches the differential input: the pair, both sinks, the sources, the DAC's unit halves (63 on each side at code zero) and the cascodes, each weighted by its gm over gm1, and the cascodes further divided by the gain of their local feedback. Every mismatch draw of the kit's models is read from the model files. For the g5v0d10v5 devices that is the threshold alone (sw_mm_vth0 over the square root of W L mult), since their current-factor terms are commented out. The tail, the bias branches and the error amplifier move only the common mode.
 
