@@ -62,18 +62,19 @@ def build(spec, folder, python_exe):
     return folder / f"{cell}.gds", folder / f"{cell}.ext"
 
 
-def check(python_exe, gds, ext, report, config=CONFIG):
-    return subprocess.run(
-        [python_exe, str(RULE), "--gds", str(gds), "--ext", str(ext), "--config", str(config), "--report", str(report)],
-        capture_output=True, text=True, timeout=300)
+def check(python_exe, gds, ext, report, config=CONFIG, netlist=None):
+    command = [python_exe, str(RULE), "--gds", str(gds), "--ext", str(ext), "--config", str(config), "--report", str(report)]
+    if netlist is not None:
+        command += ["--netlist", str(netlist)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=300)
 
 
-def refused(python_exe, gds, ext, config, tmp_path, path, message):
+def refused(python_exe, gds, ext, config, tmp_path, path, message, netlist=None):
     """The rule on a bad input, over the report of an earlier pass: it must stop with exit 2, name the
     input and what is wrong with it, and leave no report."""
     report = tmp_path / "report.txt"
     report.write_text("LAYOUT RULE PASS\n")
-    result = check(python_exe, gds, ext, report, config=config)
+    result = check(python_exe, gds, ext, report, config=config, netlist=netlist)
     assert result.returncode == 2, result.stdout + result.stderr
     assert str(path) in result.stderr and message in result.stderr
     assert not report.exists()

@@ -375,6 +375,10 @@ def test_cell_configs_name_the_checks():
     (trim,) = dac["arrays"]
     assert [group["nets"] for group in trim["groups"]] == [[f"HN{bit}", f"HP{bit}"] for bit in range(6)] + [["VBD"]]
     assert (trim["gate"], trim["dummy"], trim["tolerance"]) == ("VBD", "VDD", 0.1)
+    assert (trim["netlist_cell"], trim["netlist_prefix"]) == ("fc_ota_dac", "")
+    for name, prefix in (("fc_ota_core", "dac."), ("fc_ota", "core.dac.")):
+        (inner,) = load_config(RULES / f"{name}.toml")["arrays"]
+        assert (inner["netlist_cell"], inner["netlist_prefix"]) == ("fc_ota_dac", prefix)
     assert [(group["type"], group["rings"]) for group in dac["groups"]] == [
         ("pmos", [{"tap": "n", "net": "VDD"}]), ("nmos", [{"tap": "p", "net": "VSS"}])]
     sense_config = load_config(SENSE_CONFIG)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Project layout rule: tap rings, common centroids and row-end dummies of one cell."""
+"""Project layout rule: tap rings, common centroids, unit counts and row-end dummies of one cell."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ from common import InputError
 from dummies import check_ends, check_row
 from extraction import check_config_nets, load_ext
 from geometry import Layout
+from netlist import check_units, read_subckt
 from rings import check_other_devices, check_resistor_rings, check_transistor_rings
 from settings import config_nets, load_config
 
@@ -22,6 +23,15 @@ def run(arguments):
     config = load_config(arguments.config)
     ext = load_ext(arguments.ext)
     check_config_nets(ext, config_nets(config), arguments.config)
+    netlists = {}
+    for index, array in enumerate(config["arrays"]):
+        cell = array["netlist_cell"]
+        if cell is None:
+            continue
+        if arguments.netlist is None:
+            raise InputError(arguments.config, f"array[{index}] names netlist_cell {cell}, but no --netlist was given")
+        if cell not in netlists:
+            netlists[cell] = read_subckt(arguments.netlist, cell)
     layout = Layout(arguments.gds, config["cell"])
 
     # Devices by kind, each placed on the GDS
@@ -67,6 +77,8 @@ def run(arguments):
     for array in config["arrays"]:
         units = array_units(array, ext, transistors)
         results += check_array(array, units)
+        if array["netlist_cell"]:
+            results += check_units(array, units, netlists[array["netlist_cell"]])
         results += check_ends(f"array {array['name']}", units["members"], axes=("row", "column"))
     for row in config["rows"]:
         results += check_row(row, ext, transistors)
@@ -88,12 +100,13 @@ def write_report(path, lines):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Check tap rings, common centroids and row-end dummies of one cell.",
+        description="Check tap rings, common centroids, unit counts and row-end dummies of one cell.",
         epilog="Exit status: 0 pass, 1 rule failure, 2 unreadable or inconsistent input, 3 internal error.")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--ext", required=True)
     parser.add_argument("--config", required=True)
     parser.add_argument("--report", required=True)
+    parser.add_argument("--netlist", help="SPICE netlist with the subcircuit that an [[array]]'s netlist_cell names")
     arguments = parser.parse_args()
 
     try:

@@ -146,7 +146,8 @@ class Reader:
         }
 
     def array(self, table, where):
-        self.keys(table, {"name", "gate", "dummy", "reach", "tolerance", "groups"}, where)
+        self.keys(table, {"name", "gate", "dummy", "reach", "tolerance", "groups", "netlist_cell", "netlist_prefix"},
+                  where)
         array = {
             "name": self.text(table, "name", where),
             "gate": self.text(table, "gate", where),
@@ -154,6 +155,8 @@ class Reader:
             "reach": self.length(table, "reach", where),
             "tolerance": self.length(table, "tolerance", where),
             "groups": [],
+            "netlist_cell": None,
+            "netlist_prefix": "",
         }
         groups = table.get("groups")
         if not isinstance(groups, list) or not groups:
@@ -175,6 +178,18 @@ class Reader:
             self.fail(f"{where}.dummy and {where}.gate must be different nets")
         if array["dummy"] in seen:
             self.fail(f"{where}.dummy {array['dummy']} is also a group's net")
+        if "netlist_cell" in table:
+            array["netlist_cell"] = self.text(table, "netlist_cell", where)
+        if "netlist_prefix" in table:
+            prefix = table["netlist_prefix"]
+            if not isinstance(prefix, str):
+                self.fail(f"{where}.netlist_prefix must be a string")
+            if array["netlist_cell"] is None:
+                self.fail(f"{where}.netlist_prefix needs a netlist_cell")
+            array["netlist_prefix"] = prefix
+        for net in [array["gate"], *seen]:
+            if not net.startswith(array["netlist_prefix"]) or net == array["netlist_prefix"]:
+                self.fail(f"{where} names net {net}, which does not start with netlist_prefix {array['netlist_prefix']!r}")
         return array
 
     def row(self, table, where):

@@ -1,6 +1,6 @@
 # Layout rule
 
-check_layout.py reads a cell's GDS and Magic's flattened extraction and checks what DRC and LVS do not: tap rings around every transistor and resistor, common centroids of matched devices, and dummies at the ends of matched rows. Each cell has its settings in layout/rules/CELL.toml, and `make rules` writes build/rules/CELL.txt. The last line of the report is LAYOUT RULE PASS only when every check ran and passed. An input that is missing, garbled or that does not match the other inputs stops the run with exit status 2 and leaves no report.
+check_layout.py reads a cell's GDS and Magic's flattened extraction and checks what DRC and LVS do not: tap rings around every transistor and resistor, common centroids of matched devices, the unit count of each group of an array against the netlist, and dummies at the ends of matched rows. Each cell has its settings in layout/rules/CELL.toml, and `make rules` writes build/rules/CELL.txt. `make rules` gives it the design's fc_ota_dac.spice with `--netlist`, which only an array with a `netlist_cell` reads. The last line of the report is LAYOUT RULE PASS only when every check ran and passed. An input that is missing, garbled or that does not match the other inputs stops the run with exit status 2 and leaves no report.
 
 | Module | Contents |
 |---|---|
@@ -10,6 +10,7 @@ check_layout.py reads a cell's GDS and Magic's flattened extraction and checks w
 | geometry.py | reading the GDS: gates, resistor bodies, tap rings and their labels |
 | rings.py | ring checks for transistors, resistors and other devices |
 | centroids.py | pair and array centroids |
+| netlist.py | reading the transistors of a SPICE subcircuit, and the array's unit counts against them |
 | dummies.py | dummies at row and column ends, and the [[row]] check |
 
 ## Settings
@@ -39,8 +40,12 @@ An `[[array]]` describes a unit array such as the trim DAC:
 | reach | how far beyond the units' gate centres a dummy may lie, in um |
 | tolerance | largest centroid error on each axis, in um |
 | groups | list of `{ name, nets }`, and a unit joins the group that holds its drain or source net |
+| netlist_cell | optional, the subcircuit of the `--netlist` file whose devices the array draws |
+| netlist_prefix | optional, what the layout's net names carry in front of the netlist cell's own names (`""` in fc_ota_dac, `"dac."` in the core, `"core.dac."` in fc_ota) |
 
 The array's centre is the area-weighted mean of the gate centroids of all its units, dummies included. A dummy must also have the units' gate area within 1 %, which keeps out the switches' own dummies. Each group's centroid, taken the same way, must lie within the tolerance of the centre, and every row and column that holds active units must end in dummies. A unit whose diffusions are on no group's net, a group without units and an array without dummies all fail. Every net that a pair, an array or a row names must exist in the extraction.
+
+With `netlist_cell`, each group's units in the layout must equal the sum of m over the netlist cell's transistors whose gate is the array's gate net and whose drain or source is on one of the group's nets, with the prefix taken off the layout's names. This is what ties the drawn weights of the trim DAC to dac.units in sizes.toml. A netlist transistor gated by the array's gate with its diffusions on no group's net fails, as does a group with no units on either side. An array with `netlist_cell` but no `--netlist`, a missing netlist file, a netlist without that subcircuit and a netlist line that cannot be read (a transistor whose m and mult differ among them) all stop the run with exit status 2.
 
 A `[[row]]` covers rows of single units such as the core's sinks, where each row must start and end with a dummy:
 
