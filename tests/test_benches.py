@@ -246,17 +246,18 @@ def test_op_without_a_readable_bound_fails(tmp_path, netlist, line):
 
 
 @pytest.fixture(scope="module")
-def folding_current(tmp_path_factory):
-    """The hand sizes' netlists, written by a copy of the package with the folding-current bug planted."""
+def folding_current(tmp_path_factory, sized_design):
+    """The sized design's netlists, written by a copy of the package with the folding-current bug planted.
+    The bug's eight source units carry about 20 uA in the sized design; the hand sizes' units carry more."""
     need("patch")
     assert FOLDING_CURRENT.read_text().startswith("Deliberate test bug")
     copy = tmp_path_factory.mktemp("planted")
-    for folder in ("src", "templates", "hdl"):
+    for folder in ("src", "templates", "hdl", "layout"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     done = subprocess.run(["patch", "-p1", "-i", str(FOLDING_CURRENT)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    command = [sys.executable, "-m", "albsizer.cli", "netlist", "--backend", "jinja", "--sizes", str(HAND),
-               "--out", str(copy / "netlist")]
+    command = [sys.executable, "-m", "albsizer.cli", "netlist", "--backend", "jinja", "--sizes",
+               str(sized_design.parent / "sizes.toml"), "--out", str(copy / "netlist")]
     done = subprocess.run(command, cwd=copy, env={**os.environ, "PYTHONPATH": str(copy / "src")},
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

@@ -184,11 +184,14 @@ def test_core_configs_name_the_rows():
         from settings import load_config
     finally:
         sys.path.remove(str(RULES))
-    expected = {"vbp": 3, "sinks": 4, "controlled_sinks": 1, "bias_mirrors": 1, "cmfb_loads": 1}
+    # The rows follow the sizes, so they are named by their nets alone, with no count or region
+    expected = ["vbp", "sinks", "controlled_sinks", "bias_mirrors", "cmfb_loads"]
     for cell, prefix in (("fc_ota_core", ""), ("fc_ota", "core.")):
         rows = load_config(RULES / f"{cell}.toml")["rows"]
-        assert {row["name"]: row["count"] for row in rows} == expected
+        assert [row["name"] for row in rows] == expected
+        assert all(row["count"] is None and not row["region"] for row in rows)
         by_name = {row["name"]: row for row in rows}
         assert by_name["sinks"]["drains"] == [f"{prefix}pair.FOLDN", f"{prefix}pair.FOLDP"]
         assert by_name["controlled_sinks"]["gates"] == [f"{prefix}CMFB_IN"]
-        assert by_name["vbp"]["gates"] is None and by_name["vbp"]["dummy"] == "VDD"
+        assert by_name["vbp"]["gates"] == [f"{prefix}VBP"] and by_name["vbp"]["dummy"] == "VDD"
+        assert by_name["cmfb_loads"]["gates"] == [f"{prefix}CMFB_OUT", f"{prefix}CDUMP"]

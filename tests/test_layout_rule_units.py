@@ -6,8 +6,8 @@ from conftest import ROOT, build_lock, need
 from test_layout_rule import CASES, check, failures, refused
 
 DAC_CONFIG = ROOT / "layout" / "rules" / "fc_ota_dac.toml"
-DAC_GDS = ROOT / "build" / "gds" / "fc_ota_dac.gds"
-DAC_EXT = ROOT / "build" / "layout" / "fc_ota_dac" / "flat" / "fc_ota_dac.ext"
+DAC_GDS = ROOT / "build" / "fc_ota" / "gds" / "fc_ota_dac.gds"
+DAC_EXT = ROOT / "build" / "fc_ota" / "layout" / "fc_ota_dac" / "flat" / "fc_ota_dac.ext"
 SWAPPED = CASES / "dac_bits_swapped.spice"
 COUNTS = {"bit0": 2, "bit1": 4, "bit2": 8, "bit3": 16, "bit4": 32, "bit5": 64, "bias": 63}
 
@@ -18,7 +18,7 @@ def built_dac(default_netlist):
     with build_lock():
         if not DAC_GDS.is_file() or not DAC_EXT.is_file():
             need("magic")
-            subprocess.run(["make", "build/gds/fc_ota_dac.gds"], cwd=ROOT, check=True)
+            subprocess.run(["make", "build/fc_ota/gds/fc_ota_dac.gds"], cwd=ROOT, check=True)
     return DAC_GDS, DAC_EXT, default_netlist.parent / "fc_ota_dac.spice"
 
 

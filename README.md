@@ -45,7 +45,7 @@ CI runs `.ci/run`, which checks the tools, runs `make`, runs `make test`, then `
 | Layout | `make layout` | build/fc_ota/gds/CELL.gds from the Magic Tcl in layout/, drawn in build/fc_ota/layout/CELL/ |
 | Layout rule | `make rules` | build/fc_ota/rules/CELL.txt from the KLayout rule in layout/rules/ (layout/rules/README.md gives its settings) |
 | Footprints | `albsizer footprints` | the sizer's device boxes against the kit generator's, and its estimate of each drawn cell against the cell's box |
-| Sign-off | `make signoff` | build/signoff/fc_ota/report.json, with the benches of benches/ (op, ac, noise, cm_sweep, loop_dm, loop_cm, swing, startup, trim) on the schematic |
+| Sign-off | `make signoff` | build/signoff/fc_ota/report.json: DRC, LVS and extraction of the five cells, and the benches of benches/ (op, ac, noise, cm_sweep, loop_dm, loop_cm, swing, startup, trim) on the extracted netlists |
 | Schematic figure | `make schematic` (`albsizer schematic`) | doc/fc_ota_schematic.svg, drawn from build/fc_ota/fc_ota_core.spice |
 | Cross-checks | `make size-check`, `make gbw-check`, `make loop-check`, `make op-point` | the sizer's predictions at tt against the benches (part of `make`); the ac bench's GBW at tt against gm1 over the output capacitance; the loop probes at tt against the open-loop response times the feedback factor and a hand calculation of the common-mode loop gain; the operating point at tt as tables |
 | Review runs | `make cm-sweep`, `albsizer review [--corner NAME]`, `albsizer review --sidewall` | the second review's cases on the schematic; gbw with the sense lines' sidewall capacitance added, beside the sizer's figures (doc/design_review.rst) |
@@ -66,11 +66,12 @@ A target other than the default is sized into a folder of its own. For the secon
 
     .venv/bin/albsizer size tests/cases/sizer/second_target.toml --out build/second
     .venv/bin/albsizer netlist --sizes build/second/sizes.toml --out build/second
+    make layout rules DESIGN=build/second
     .venv/bin/albsizer size-check tests/cases/sizer/second_target.toml --sizes build/second/sizes.toml --netlist build/second/fc_ota.spice
     signoff sim build/second/target_second_target.toml ac --schematic
     signoff run build/second/target_second_target.toml
 
-Beside sizes.toml and design.json, `albsizer size` writes a limits file and a signoff configuration named after the target's file (target_second_target.limits.toml and target_second_target.toml here, target_fc_ota.* for the default target). The limits file holds the target's corners and rows. The configuration holds the five cells with their schematics in the same folder, and the benches and our own rows (cm_tracking, pm_common_mode_swing, startup) of signoff/fc_ota.toml. Every corner carries the target's bench values in `params`, and vin_max is 2.4 times the largest DAC full scale at the input that the sizer predicts for the design (an offset the DAC can trim and the shift of a full-scale code, with 20 % margin). Layouts are drawn for the default target only, so every cell has `layout = ""`.
+Beside sizes.toml, design.tcl (the sizes for the layout scripts) and design.json, `albsizer size` writes a limits file and a signoff configuration named after the target's file (target_second_target.limits.toml and target_second_target.toml here, target_fc_ota.* for the default target). The limits file holds the target's corners and rows. The configuration holds the five cells with their schematics in the same folder and their layouts in its gds folder, and the benches and our own rows (cm_tracking, pm_common_mode_swing, startup) of signoff/fc_ota.toml. Every corner carries the target's bench values in `params`, and vin_max is 2.4 times the largest DAC full scale at the input that the sizer predicts for the design (an offset the DAC can trim and the shift of a full-scale code, with 20 % margin).
 
 signoff names a configuration's runs (build/signoff/target_second_target) and its rows in signoff/pending after its file, so the written one never touches the sign-off's folder and the default design's open items don't cover it. Its `signoff run` judges the target's own rows and ends in SIGNOFF FAIL while fc_ota has cells without a layout. `signoff sim` gives the figures of the benches that exist. Only the default target, through signoff/fc_ota.toml, is signed off.
 
@@ -85,7 +86,9 @@ The specification is signoff/fc_ota.limits.toml, a copy of the shared lock that 
 | fc_ota_pair | PMOS input pair as a cross-coupled quad (A B over B A) with a dummy unit at each end of both rows, in its own n-well tied to TAIL through an n+ tap ring, inside a p+ substrate ring on VSS (doc/fc_ota_pair.md) |
 | fc_ota_sense | both sense lines as interleaved xhigh_po segments at 0.56 um pitch with a dummy at each end in a p+ ring on VSS, and the two MIM capacitors with their bottom plates on the outputs (doc/fc_ota_sense.md) |
 | fc_ota_dac | the trim DAC's units in one common-centroid array with a ring of dummies, its switches and bias line in an n-well on VDD inside its n+ ring, and its nfets in a p+ ring on VSS (doc/fc_ota_dac.md) |
-| fc_ota_core | rows of single units stacked as the current flows (PMOS tail, bias, sources and cascodes at the top, the pair, sense network and error pair in the middle, NMOS cascodes, sinks and bias at the bottom, the DAC below), each group in its ring, FOLDN/FOLDP and OUTP/OUTN on mirrored trunks (doc/fc_ota_core.md) |
-| fc_ota | the core with a metal 4 strap from CMFB_OUT to CMFB_IN around its outside, every other port at the edge; drawn and clean, not yet given to signoff (doc/fc_ota_core.md) |
+| fc_ota_core | rows of single units stacked as the current flows (PMOS tail, bias, sources and cascodes at the top, the pair, sense network and error pair in the middle, NMOS cascodes, sinks and bias at the bottom, the DAC below), each row written from its unit count in design.tcl and each group in its ring, the subcells placed by their drawn boxes, FOLDN/FOLDP and OUTP/OUTN on mirrored trunks (doc/fc_ota_core.md) |
+| fc_ota | the core with a metal 4 strap from CMFB_OUT to CMFB_IN around its outside, every other port at the edge (doc/fc_ota_core.md) |
+
+Every layout is drawn from the sizes, as the netlists are, so a sized target of its own or a planted fault reaches the extracted netlist. `make layout DESIGN=FOLDER` draws the design.tcl of FOLDER into FOLDER/gds and FOLDER/layout, and `make rules DESIGN=FOLDER` checks it; the default design is build/fc_ota. The trim DAC's unit count of each bit is written once, as `units` in the sizes file, and both netlist writers and the DAC's layout read it.
 
 See doc/ for the design (doc/device_tables.md for the tables) and doc/design_review.rst for the findings of the design review.

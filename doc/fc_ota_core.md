@@ -8,19 +8,31 @@ From the top down, with the N side's nets right of the axis and the P side's lef
 
 | Band | Contents | Ring |
 |---|---|---|
-| 1 | MT, 22 units with a dummy at each end | n+ on VDD |
-| 2 | MB2, MB5 and MC0 with dummies | n+ on VDD |
-| 3 | M11 and M12 interdigitated, 22 units with a dummy at each end | n+ on VDD |
+| 1 | MT in rows of units with a dummy at each end | n+ on VDD |
+| 2 | MB2, MB5 and MC0, each split evenly about the axis, with dummies | n+ on VDD |
+| 3 | M11 and M12 interdigitated, a dummy at each end | n+ on VDD |
 | 4 | M10, MB6 on the axis, M9 | n+ on VDD |
 | 5 | fc_ota_pair on the axis, fc_ota_sense below it, the error pair MC1, MC2 left of the sense network | n+ on CTAIL and p+ on VSS around the error pair's well |
 | 6 | M8, MB4 on the axis, M7 | p+ on VSS |
-| 7 | M5A/M6A in four rows of 10 units, M5B/M6B in one row of 6, each interdigitated and mirrored with a dummy at each end | p+ on VSS |
-| 8 | MB0, MB1, MB7, then MC3 and MC4, rows with dummies | p+ on VSS |
+| 7 | M5A/M6A, then M5B/M6B, each interdigitated and mirrored with a dummy at each end | p+ on VSS |
+| 8 | MB0, MB1 and MB7, then MC3 and MC4 interdigitated, rows with dummies | p+ on VSS |
 | 9 | fc_ota_dac on the axis | its own rings |
 
-FOLDN and FOLDP, and OUTP and OUTN, run on mirrored metal 3 trunks at x = +-28 um and +-26 um. The bias devices sit in full-width rows rather than at one side as the plan has them, because a side column would have widened a cell that the DAC's 134.6 um already sets. The core's pins are on metal at its edges, CMFB_OUT on the left and CMFB_IN on the right. In fc_ota the strap leaves CMFB_OUT on metal 2, climbs to metal 4 outside the core, runs down the left side, along the bottom and up the right side 1 um outside the core's box, and comes back down to CMFB_IN. It stays below OUTP and OUTN and crosses only IBIAS, VSS and the TRIM pins, on other layers. Every other port is carried out to the top cell's edge on its own metal and labelled there, and TAIL and CTAIL are labelled again in the top cell for the layout rule.
+The script draws whatever the sizes give. It reads every MOS group from the design's design.tcl (as size(group,key)), places each subcell by the box that Magic gives for it, and writes every row of units from the group's count. A matched pair (M11/M12, M5A/M6A, M5B/M6B, MC4/MC3) fills the right half of its row from the outside in, each place going to the net whose units lie nearer the axis so far, and the left half is the mirror image with the nets exchanged. Each net then has the same count in every row, and the two nets' centroids meet within a fraction of a pitch. Successive rows of one pair start with opposite nets, which takes out what is left. The rows of MB2, MB5 and MC0 and of MB0, MB1 and MB7 are mirror images without an exchange, so each of those groups needs an even count, and the script stops with a message naming the group otherwise. Every row is split into as few rows as keep it within the width that the DAC and the cascode rows set, so a group that grows makes the core taller rather than wider. Rings take the width of their widest row, and the trunks sit at fixed pitches from the sense network's edge, the error amplifier's and the rings'. For the default design that gives the rows below, which match the first floorplan's counts.
 
-The core script reads the sizes of every MOS group from build/fc_ota/design.tcl (as size(group,key)) and stops unless the unit counts are those of the floorplan, so it draws the default design only.
+| Rows | Units |
+|---|---|
+| MT | 1 row of 22 |
+| MB2, MB5, MC0 | 1 row of 4, 4 and 6 |
+| M11, M12 | 1 row of 11 a side |
+| M5A, M6A | 4 rows of 5 a side |
+| M5B, M6B | 1 row of 3 a side |
+| MB0, MB1, MB7 | 1 row of 4, 4 and 4 |
+| MC3, MC4 | 1 row of 3 a side |
+
+FOLDN and FOLDP, and OUTP and OUTN, run on mirrored metal 3 trunks 5.14 um and 3.14 um outside the sense network's box (x = +-28 um and +-26 um here). The bias devices sit in full-width rows rather than at one side as the plan has them, because a side column would have widened a cell that the DAC's 134.6 um already sets. The core's pins are on metal at its edges, CMFB_OUT on the left and CMFB_IN on the right. The inner nets that the layout rule and the benches name (VBP, VCASN, VCASP, CDUMP, SRCN, SRCP, VCMS, TAIL and CTAIL) are labelled on their trunks.
+
+In fc_ota the strap leaves CMFB_OUT on metal 2, climbs to metal 4 outside the core, runs down the left side, along the bottom and up the right side 1 um outside the core's box, and comes back down to CMFB_IN. It stays below OUTP and OUTN and crosses only IBIAS, VSS and the TRIM pins, on other layers. Every other port is carried out to the top cell's edge on its own metal and labelled there. TAIL and CTAIL are labelled again in the top cell for the layout rule, and VCMS as xcore_VCMS, its name in the flattened schematic. Under a planted fault signoff extracts the fault's layout afresh and reaches an inner net only through such a label, and the start-up bench sets VCMS.
 
 ## Figures
 
