@@ -101,10 +101,15 @@ rinn4 INN4 CMI {rfb}
 .ic v(outp3)={vdd} v(outn3)=0 v(inp3)={vcmi/2} v(inn3)={(vdd + vcmi)/2} v(xdut3.xcore.vcms)={vdd/2}
 .ic v(outp4)=0 v(outn4)={vdd} v(inp4)={(vdd + vcmi)/2} v(inn4)={vcmi/2} v(xdut4.xcore.vcms)={vdd/2}
 
+* Steps of at most 100 ns, and trtol at 1 in place of ngspice's 7, which the fast first microsecond
+* of each start needs. Against steps of at most 20 ns at trtol 7, the settle times moved by at most
+* 3 ns at the five corners on the extracted netlist, and by under 0.08 % on an exponential of 1 us.
+.option trtol=1
+
 .control
 let settle = vector(4)
 let runtime = 2*tbound
-tran 10n $&runtime 0 20n uic
+tran 10n $&runtime 0 100n uic
 let tend = vecmax(time)
 
 * last time outside the band, then the crossing into it by linear interpolation

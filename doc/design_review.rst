@@ -442,7 +442,8 @@ output to the opposite input and from each input to VCMI. A start has settled wh
 mode is within 25 mV of VOCM and the differential output within 25 mV of zero to the end of the run
 (80 us). The bench gives no figure when a start settles after 40 us, and our own row startup in
 signoff/fc_ota.toml holds the same bound at every corner. The signoff run on the schematic of commit
-a76d5b7 gave these settle times (us):
+a76d5b7 gave these settle times (us), with steps of at most 20 ns. The bench now takes steps of at
+most 100 ns, which moved the settle times by at most 3 ns on the extracted netlist (doc/fc_ota.md):
 
 .. list-table::
    :header-rows: 1

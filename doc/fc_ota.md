@@ -140,7 +140,7 @@ Every bench is a plain ngspice deck in benches/ that instantiates fc_ota as xdut
 | loop_dm | pm_deg and crossover_mhz of the differential loop, at code 0000000 | the loop benches' feedback network: 1 pF with 1 GOhm across it from each output to the opposite input, and 1 GOhm from each input to VCMI, which hold the inputs at (VOCM + VCMI)/2 |
 | loop_cm | pm_deg, crossover_mhz and loop_gain_db (at 10 Hz) of the common-mode loop, on fc_ota_core. pm_swing_deg and loop_gain_swing_db of a second copy whose outputs are held apart | the same network; in the second copy the input resistors return to references vd_swing apart |
 | swing | vout_ppd_v, the differential output range within 6 dB of the peak incremental gain, and its ends swing_low_v and swing_high_v | open loop: an input ramp from -20 mV to +20 mV in steps of 100 uV, then in steps of 2 uV over the range around the peak |
-| startup | settle_us, the latest of the four starts, and each start's | four copies with a flat feedback factor of 1/2 (1 pF with 2 MOhm across it), started from rest by a transient with uic |
+| startup | settle_us, the latest of the four starts, and each start's | four copies with a flat feedback factor of 1/2 (1 pF with 2 MOhm across it), started from rest by a transient with uic in steps of at most 100 ns |
 | trim | vos_untrimmed_mv at code 0000000, trim_code and vos_found_mv found by the calibration search, vos_trimmed_mv its magnitude, and vos_below_mv and vos_above_mv one LSB either side of the found code | the servo of op |
 
 op, ac and noise start the outputs at VOCM with a .nodeset, because under signoff's compatibility mode one mismatch sample in 100 settled at a spurious point with VCMS near 1e15 V (doc/design_review.rst has the run in its section "Offset sigma").
@@ -208,6 +208,8 @@ swing sweeps the differential input open loop and takes the gain over each 2 uV 
 The sweep runs in two passes at the same rate of the ramp. The first takes a point each 100 uV from -20 mV to +20 mV. The second takes every 2 uV step from the coarse peak out to the first coarse step on either side whose gain is under half the coarse peak, and one coarse step beyond. A coarse gain is the mean of the gains of its 50 steps, so that step holds a step under half the peak and the second pass finds the range that 2 uV steps over the whole sweep would find. Where it finds no such step, which takes a gain that rises and falls within one coarse step, it runs again over the whole sweep. On the extracted netlist of the default design, `signoff sim` gave the same three figures from the two passes as from one pass over all 20000 steps at the five corners, to the six digits printed, except vout_ppd_v at ff_cold and fs_cold, which moved by 10 uV in the last digit. A corner took 35 to 51 s in place of 389 to 437 s.
 
 startup is our own check of the design review's start-up finding. Four copies start with OUTP and OUTN each at 0 V or at VDD, every other node at 0 V except the inputs and VCMS, which start where the resistors would hold them for outputs at the rails. Left at 0 V, they would put up to VDD across the feedback and sense capacitors, a charge that only the resistors bleed off. A start has settled when the output common mode lies within 25 mV of VOCM and the differential output within 25 mV of zero, to the end of the run (80 us). The band allows for the static common-mode error. The bench prints no figure if any start settles after 40 us, and our own row startup holds the same bound. The 2 MOhm feedback resistors load the output common mode by about 2 mV. With 10 MOhm the differential error that the pair's gate capacitance leaves after a mixed start decayed in about 10 us instead of 2 us.
+
+The transient takes steps of at most 100 ns, with ngspice's trtol at 1 in place of its default 7. Against steps of at most 20 ns at trtol 7, `signoff sim` on the extracted netlist of the default design at the five corners moved settle_us by at most 2.6 ns (at fs_cold) and the other starts' settle times by at most 1.2 ns, and a corner took 139 to 153 s in place of 425 to 464 s. At trtol 7 the low/low start, which settles within the first microsecond or two while the outputs still move fast, came out 36 ns late at tt, so the bench tightens trtol as well. The settle times are read by linear interpolation between points. A cubic through the points around each crossing moved it by at most 0.15 ns at tt. On the stand-in with time constants of 1 us in tests/test_startup.py, the settle times read up to 0.08 % short, against 0.003 % with steps of 20 ns.
 
 ## Figures at each corner
 
