@@ -40,6 +40,20 @@ proc unit_devices {outline prefix pattern nets pitch supply} {
     return $devices
 }
 
+# Rows of units from patterns, each in its ring, stacked down from the y that
+# yname holds, which is left below the last
+proc stack_rows {patterns outline prefix nets pitch tap supply above below half yname} {
+    upvar $yname y
+    set rows {}
+    foreach pattern $patterns {
+        set row [lay::ring_row [unit_devices $outline $prefix[llength $rows] $pattern $nets $pitch $supply] \
+            $y $tap $supply $above $below -$half $half]
+        lappend rows $row
+        set y [expr {[lindex [dict get $row ring] 1] + [lay::ring_width]}]
+    }
+    return $rows
+}
+
 # Mirror image of a right half: a letter's partner on the left
 proc mirrored {right swap} {
     set left {}
@@ -303,27 +317,9 @@ proc draw_core {root} {
 
     # PMOS rows on VDD
     set y 0.0
-    set tails {}
-    foreach pattern $tail_rows {
-        set row [lay::ring_row [unit_devices $p_unit mt[llength $tails] $pattern {T {VBP TAIL}} $p_pitch VDD] \
-            $y n VDD {TAIL 0} {VBP 0} -$p_half $p_half]
-        lappend tails $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
-    set biases {}
-    foreach pattern $bias_rows {
-        set row [lay::ring_row [unit_devices $p_unit mbp[llength $biases] $pattern {B {VBP VBP} F {VBP VCASN} C {VBP CTAIL}} $p_pitch VDD] \
-            $y n VDD {VBP 0 VCASN 1 CTAIL 2} {VBP 0} -$p_half $p_half]
-        lappend biases $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
-    set sources {}
-    foreach pattern $source_rows {
-        set row [lay::ring_row [unit_devices $p_unit msrc[llength $sources] $pattern {N {VBP SRCN} P {VBP SRCP}} $p_pitch VDD] \
-            $y n VDD {SRCN 0 SRCP 1} {VBP 0} -$p_half $p_half]
-        lappend sources $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
+    set tails [stack_rows $tail_rows $p_unit mt {T {VBP TAIL}} $p_pitch n VDD {TAIL 0} {VBP 0} $p_half y]
+    set biases [stack_rows $bias_rows $p_unit mbp {B {VBP VBP} F {VBP VCASN} C {VBP CTAIL}} $p_pitch n VDD {VBP 0 VCASN 1 CTAIL 2} {VBP 0} $p_half y]
+    set sources [stack_rows $source_rows $p_unit msrc {N {VBP SRCN} P {VBP SRCP}} $p_pitch n VDD {SRCN 0 SRCP 1} {VBP 0} $p_half y]
     set cascode_row [lay::ring_row [list \
             [list $p_cascode m10 -$cascode_x VCASP [finger_columns $p_cascode SRCP OUTP]] \
             [list $p_casp mb6 0 VCASP [finger_columns $p_casp VDD VCASP]] \
@@ -373,34 +369,10 @@ proc draw_core {root} {
             [list $n_cascode m7 $casn_x VCASN [finger_columns $n_cascode FOLDN OUTN]]] \
         $y p VSS {OUTP 0 OUTN 0 FOLDP 1 FOLDN 1 VCASN 2} {VCASN 0} -$n_half $n_half]
     set y [expr {[lindex [dict get $ncascode_row ring] 1] + $ring_w}]
-    set sinks {}
-    foreach pattern $sink_rows {
-        set row [lay::ring_row [unit_devices $n_sink sink[llength $sinks] $pattern {N {IBIAS FOLDN} P {IBIAS FOLDP}} $n_pitch VSS] \
-            $y p VSS {FOLDN 0 FOLDP 1} {IBIAS 0} -$n_half $n_half]
-        lappend sinks $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
-    set controls {}
-    foreach pattern $control_rows {
-        set row [lay::ring_row [unit_devices $n_unit sinkb[llength $controls] $pattern {N {CMFB_IN FOLDN} P {CMFB_IN FOLDP}} $n_pitch VSS] \
-            $y p VSS {FOLDN 0 FOLDP 1} {CMFB_IN 0} -$n_half $n_half]
-        lappend controls $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
-    set mirrors {}
-    foreach pattern $mirror_rows {
-        set row [lay::ring_row [unit_devices $n_unit mbn[llength $mirrors] $pattern {R {IBIAS IBIAS} M {IBIAS VBP} C {IBIAS VCASP}} $n_pitch VSS] \
-            $y p VSS {IBIAS 0 VBP 1 VCASP 2} {IBIAS 0} -$n_half $n_half]
-        lappend mirrors $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
-    set loads {}
-    foreach pattern $load_rows {
-        set row [lay::ring_row [unit_devices $n_unit mcl[llength $loads] $pattern {P {CDUMP CDUMP} N {CMFB_OUT CMFB_OUT}} $n_pitch VSS] \
-            $y p VSS {CDUMP 0 CMFB_OUT 1} {CDUMP 0 CMFB_OUT 1} -$n_half $n_half]
-        lappend loads $row
-        set y [expr {[lindex [dict get $row ring] 1] + $ring_w}]
-    }
+    set sinks [stack_rows $sink_rows $n_sink sink {N {IBIAS FOLDN} P {IBIAS FOLDP}} $n_pitch p VSS {FOLDN 0 FOLDP 1} {IBIAS 0} $n_half y]
+    set controls [stack_rows $control_rows $n_unit sinkb {N {CMFB_IN FOLDN} P {CMFB_IN FOLDP}} $n_pitch p VSS {FOLDN 0 FOLDP 1} {CMFB_IN 0} $n_half y]
+    set mirrors [stack_rows $mirror_rows $n_unit mbn {R {IBIAS IBIAS} M {IBIAS VBP} C {IBIAS VCASP}} $n_pitch p VSS {IBIAS 0 VBP 1 VCASP 2} {IBIAS 0} $n_half y]
+    set loads [stack_rows $load_rows $n_unit mcl {P {CDUMP CDUMP} N {CMFB_OUT CMFB_OUT}} $n_pitch p VSS {CDUMP 0 CMFB_OUT 1} {CDUMP 0 CMFB_OUT 1} $n_half y]
     set n_bottom [expr {$y - $ring_w}]
 
     # trim DAC at the bottom
