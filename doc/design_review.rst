@@ -272,6 +272,40 @@ left are the sizing of the default target and the bench runs on its schematic in
 measurement of commit 92e1ec4 on another machine gave 27.5 minutes, about twice the time measured
 here, so minutes from the two machines can't be compared directly.
 
+With every cell laid out, signoff simulates the extracted netlist, where each unit device stands on
+its own (611 transistors against about 84 devices with a multiplier in the schematic). In our first
+signoff run with the layout given, swing took about 400 s and startup about 460 s a corner on one
+core, most of a run of 86 CPU minutes. swing now finds the peak with 100 uV steps and runs its 2 uV
+steps only around it, and startup takes steps of up to 100 ns in place of 20 ns (doc/fc_ota.md
+gives the figures before and after). .ci/run on a clean clone of commit 59d7b54, with an empty HOME
+under ``taskset -c 0,1`` and the machine's other work kept off those two cores, took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Stage
+     - Commit 59d7b54
+   * - Environments
+     - 114 s
+   * - ``make`` (10 tables, sizing, netlists, layouts, layout rule, size check)
+     - 423 s
+   * - ``make test`` (597 tests, two workers)
+     - 1155 s
+   * - signoff run: DRC, extraction, LVS
+     - 36 s, 48 s, 49 s
+   * - signoff run: every row on the extracted netlists at five corners, 40 samples
+     - 872 s
+   * - signoff run: four fault entries, each remaking netlists and layouts
+     - 682 s
+   * - Total
+     - 3247 s (54 min 7 s)
+
+The tests are now the second largest stage. In our run of them on two workers (the tree of commit
+7699da0, pytest --durations) the largest single items were the 40-sample trim study in
+tests/test_trim.py (133 s), which repeats what signoff's trimmed_offset row runs, and the sizing of
+the default target inside tests/test_sizer.py (119 s).
+
 Offset sigma
 ------------
 
@@ -509,6 +543,13 @@ and 3 of the second review. These runs are on the schematic of commit 99d367f.
   above 0.5 mV (5, 10, 19, 20, 21, 23, 31, 32 and 33). tests/faults/dac_swapped.patch plants it, and
   the fault run of signoff failed exactly those 9 samples, worst 1.675 mV at sample 31. In the 9 the
   simulated residual lies within 0.11 mV of the replay's.
+- After extraction (CI run of commit 59d7b54) the mismatch of every unit is drawn on its own. The 40
+  untrimmed offsets then have a sigma of 2.68 mV against the sizer's 2.63 mV, and every sample trims
+  to 0.321 mV or less. The replay of the TRIM0/TRIM3 swap on them leaves samples 12, 20, 22, 26 and 28
+  above 0.5 mV. The fault run, on the extraction of its own layout, failed those 5 with residuals
+  within 0.06 mV of the replay's magnitudes, and sample 35 as well (1.746 mV). Its DAC units sit in
+  other places, so its untrimmed offsets differ from the clean run's by up to 0.043 mV, and sample 35
+  (3.30 mV) lies near a code where the swapped DAC is not monotonic.
 
 The plan says that a swap of two low bits can never exceed 0.5 mV. The bound of 2^k - 2^j + 1 LSB
 holds, but at an LSB of 0.215 mV only the swap of weights 1 and 2 stays under 0.5 mV (2 LSB). A swap

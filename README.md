@@ -73,7 +73,11 @@ A target other than the default is sized into a folder of its own. For the secon
 
 Beside sizes.toml, design.tcl (the sizes for the layout scripts) and design.json, `albsizer size` writes a limits file and a signoff configuration named after the target's file (target_second_target.limits.toml and target_second_target.toml here, target_fc_ota.* for the default target). The limits file holds the target's corners and rows. The configuration holds the five cells with their schematics in the same folder and their layouts in its gds folder, and the benches and our own rows (cm_tracking, pm_common_mode_swing, startup) of signoff/fc_ota.toml. Every corner carries the target's bench values in `params`, and vin_max is 2.4 times the largest DAC full scale at the input that the sizer predicts for the design (an offset the DAC can trim and the shift of a full-scale code, with 20 % margin).
 
-signoff names a configuration's runs (build/signoff/target_second_target) and its rows in signoff/pending after its file, so the written one never touches the sign-off's folder and the default design's open items don't cover it. Its `signoff run` judges the target's own rows and ends in SIGNOFF FAIL while fc_ota has cells without a layout. `signoff sim` gives the figures of the benches that exist. Only the default target, through signoff/fc_ota.toml, is signed off.
+signoff names a configuration's runs (build/signoff/target_second_target) and its rows in signoff/pending after its file, so the written one never touches the sign-off's folder and the default design's open items don't cover it. Its `signoff run` judges DRC, LVS and the target's own rows on the extracted layout of its own sizes. Our run of the commands above on the tree of commit 7699da0, before the swing and start-up benches were made cheaper, ended in
+
+    SIGNOFF PASS target_second_target: 4 passed; not applicable: lock, lef, rebuilt, goals, faults
+
+with the worst figures 63.14 dB, 7.70 MHz, 85.1 deg, 69.1 deg, 25.72 nV/rtHz, 184.6 uA and 0.209 mV (doc/fc_ota_core.md). The configuration holds no faults, and only the default target, through signoff/fc_ota.toml, is signed off.
 
 ## Specification and open items
 

@@ -213,7 +213,26 @@ The transient takes steps of at most 100 ns, with ngspice's trtol at 1 in place 
 
 ## Figures at each corner
 
-Printed by `albsizer figures` from signoff's values of the run below, on the schematic, since fc_ota has no layout yet. doc/sizer.md gives the sizer's predictions beside them.
+Printed by `albsizer figures` from signoff's values. CI's signoff run judges every row on the netlists that Magic extracts from the layouts, and the first table is from .ci/run on a clean clone of commit 59d7b54 on two cores. doc/fc_ota_core.md sets each extracted figure beside the schematic's, and doc/sizer.md gives the sizer's predictions.
+
+Figures of the signoff run on the extracted layout of commit 59d7b54.
+
+| Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | Netlist |
+|---|---|---|---|---|---|---|---|
+| dc_gain | dB | 66.23 | 65.07 | 66.63 | 64.21 | 67.5 | layout |
+| gbw | MHz | 18.31 | 14.37 | 22.55 | 14.87 | 21.71 | layout |
+| pm_differential | deg | 83.62 | 84.22 | 83.17 | 84.38 | 82.83 | layout |
+| pm_common_mode | deg | 73.36 | 74.44 | 73.06 | 74.9 | 72.94 | layout |
+| input_noise | nV/rtHz | 17.66 | 21.59 | 15.13 | 21.72 | 15.03 | layout |
+| supply_current | uA | 171.1 | 170.7 | 171.5 | 170.6 | 171.6 | layout |
+| trimmed_offset | mV | 0.002924 to 0.3209 (40 runs) | not run | not run | not run | not run | layout |
+| output_swing | Vppd | 4.093 | 2.932 | 5.06 | 2.86 | 5.091 | layout |
+| cm_error | mV | 3.762 | 4.966 | 9.191 | 9.434 | 15.64 | layout |
+| cm_tracking | mV | 0.1425 | 8.283 | 0.2017 | 9.251 | 0.2082 | layout |
+| pm_common_mode_swing | deg | 73.63 | 76.85 | 73.13 | 77.87 | 73.03 | layout |
+| startup | us | 13.24 | 18.15 | 10.44 | 17.43 | 11.39 | layout |
+
+The area row is the bounding box of fc_ota, 43061 um2 against the stretch limit of 25000 um2 (doc/fc_ota_core.md).
 
 Figures of the signoff run on the schematic of commit 99d367f.
 
@@ -232,7 +251,7 @@ Figures of the signoff run on the schematic of commit 99d367f.
 | pm_common_mode_swing | deg | 73.65 | 77.05 | 73.1 | 78.2 | 72.72 | schematic |
 | startup | us | 13.6 | 19.16 | 10.35 | 17.49 | 11.89 | schematic |
 
-The limits are at least 60 dB, at least 10 MHz, at least 60 deg for both margins, at most 25 nV/rtHz, at most 400 uA and at most 0.5 mV for every one of the 40 trimmed samples at tt. output_swing (at least 4.0 Vppd) and cm_error (at most 10 mV) are stretch rows. cm_tracking (at most 10 mV), pm_common_mode_swing (at least 60 deg) and startup (at most 40 us) are our own rows. Every row but the two stretch rows is met on the schematic at all five corners.
+The limits are at least 60 dB, at least 10 MHz, at least 60 deg for both margins, at most 25 nV/rtHz, at most 400 uA and at most 0.5 mV for every one of the 40 trimmed samples at tt. output_swing (at least 4.0 Vppd) and cm_error (at most 10 mV) are stretch rows. cm_tracking (at most 10 mV), pm_common_mode_swing (at least 60 deg) and startup (at most 40 us) are our own rows. Every row but the stretch rows is met at all five corners, on the schematic and after extraction.
 
 output_swing misses at the 3.0 V corners (2.93 Vppd at ss_hot, 2.87 Vppd at sf_hot), as the plan's headroom budget expected. At sf_hot the gain halves with the outputs at about 0.78 V and 2.22 V (swing_low_v and swing_high_v of -1.435 V and +1.435 V), where the cascodes run out of room. The sizer predicted 3.12 and 3.08 Vppd, about 0.2 V more than the bench. cm_error misses at fs_cold (15.3 mV). The hand sizes that stood before the sizer met it (7.7 mV at worst), and doc/sizer.md gives the reason. cm_tracking is met with 9.4 mV at sf_hot, which is a thin margin. At 3.0 V an output at VOCM plus or minus 1 V is past the linear swing, and the common-mode loop has to absorb what the clipped branch loses.
 
@@ -245,7 +264,7 @@ signoff simulates the kit's combined models, whose res_xhigh_po gives each line 
 
 The loop_cm probe gives 74.47 deg at ss_hot with the combined models (run above), 4.8 deg more than the sizer's 69.70.
 
-The halved-pair faults run on the schematic (fails = input_noise/schematic and gbw/schematic). In the signoff run on the schematic of commit 2323832 the pair at half width gives a worst input noise of 27.14 nV/rtHz at sf_hot, which the input_noise entry catches, and a worst GBW of 11.90 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending.
+The planted faults are judged on the extraction of their own layouts, since each entry's build remakes the netlists and the layouts. In the CI run of commit 59d7b54 the pair at half width gives a worst input noise of 28.16 nV/rtHz at sf_hot after extraction, which the input_noise entry catches, and a worst GBW of 11.60 MHz at ss_hot, which stays above 10 MHz. The gbw entry is a listed miss in signoff/pending. On the schematic of commit 2323832 the same fault gave 27.14 nV/rtHz and 11.90 MHz. doc/fc_ota_core.md lists every fault's figure.
 
 ## Cross-checks
 
@@ -260,4 +279,4 @@ The halved-pair faults run on the schematic (fails = input_noise/schematic and g
 
 ## Open items
 
-The DAC switches with the trim bench and the calibration search, and the layout of the sense network, the DAC, fc_ota_core and fc_ota, are the next issues. signoff/pending lists every open row with its figure.
+signoff/pending lists every open item with its figure: the halved pair's GBW entry, and as comments the stretch rows output_swing, cm_error and area, which miss. A compact floorplan for the area row, and the views and the datasheet, are the next issues.

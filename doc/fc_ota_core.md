@@ -36,42 +36,57 @@ In fc_ota the strap leaves CMFB_OUT on metal 2, climbs to metal 4 outside the co
 
 ## Figures
 
-DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and Netgen) pass for all five cells, and the layout rule passes on fc_ota_core and fc_ota. signoff/fc_ota.toml gives fc_ota_core its layout, so CI's signoff run checks it and runs loop_cm on its extraction. fc_ota is given no layout there yet (the reason is in the configuration). The figures below come from our signoff run on the tree of commit 2a1986e with fc_ota's layout line given as well, which ran every bench on the extracted netlists.
+signoff/fc_ota.toml gives all five cells their layouts, so CI's signoff run judges DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen) and every row on the extracted netlists. The figures below come from .ci/run on a clean clone of commit 59d7b54 on two cores (taskset -c 0,1), whose signoff run ended in SIGNOFF OPEN with the halved pair's GBW entry as the only open item. The layout of that commit and of the commits after it is the same: the next one only gathers the core script's row loops into one procedure, and Magic's flattened extraction of fc_ota holds the same lines before and after.
 
 | Figure | Value |
 |---|---|
-| fc_ota_core box | 139.295 x 298.0 um, 41510 um2 |
-| fc_ota box | 143.495 x 300.1 um, 43063 um2, against the stretch row's 25000 um2 and the sizer's estimate of 27928 um2 |
-| DRC, LVS, extraction of the five cells | 24 s, 6 s, 6 s |
+| fc_ota_core box | 139.29 x 298.0 um, 41508 um2 |
+| fc_ota box | 143.49 x 300.1 um, 43061 um2, against the stretch row's 25000 um2 and the sizer's estimate of 27928 um2 |
+| DRC, LVS, extraction of the five cells on two cores | 36 s, 49 s, 48 s |
 
-The groups outside the subcells take about 28200 um2 in the drawn core against the sizer's 10959 um2 for them, because the first floorplan leaves the band beside the sense network nearly empty and every row spans the DAC's width. The sizer's factor for those groups stays at 2 until a compact floorplan exists, since fitting it to this cell would move the area ranking of the sizer's candidates.
+The groups outside the subcells take about 28200 um2 in the drawn core against the sizer's 10959 um2 for them, because this floorplan leaves the band beside the sense network nearly empty and every row spans the DAC's width. The sizer's factor for those groups stays at 2 until a compact floorplan exists, since fitting it to this cell would move the area ranking of the sizer's candidates.
 
-Extracted wiring capacitance of the mirrored nets (all terminals, and to VSS alone):
+Extracted wiring capacitance of the mirrored nets (all terminals, and to VSS alone), from the same run's netlist:
 
 | Nets | N side (fF) | P side (fF) |
 |---|---|---|
-| FOLDN, FOLDP | 127.46 (37.47) | 129.98 (45.61) |
-| OUTN, OUTP | 125.70 (20.17) | 126.96 (20.88) |
-| SRCN, SRCP | 80.90 | 80.79 |
-| INN, INP | 17.18 (5.16) | 17.79 (5.86) |
+| FOLDN, FOLDP | 127.31 (34.81) | 130.33 (45.66) |
+| OUTN, OUTP | 125.94 (19.62) | 126.96 (20.88) |
+| SRCN, SRCP | 80.90 | 81.14 |
+| INN, INP | 17.18 (5.16) | 17.78 (5.86) |
 
-FOLDP carries 2.5 fF (2 %) more than FOLDN, and 8.1 fF more to VSS alone. We have not traced where the two routes differ yet. The sense lines' ends match as in doc/fc_ota_sense.md.
+FOLDP carries 3.0 fF (2.4 %) more than FOLDN, and 10.9 fF more to VSS alone. FOLDP's drain track takes the outer slot of every sink row, next to the VSS ring, which is the likely cause and stays for the compact floorplan to mend. The sense lines' ends match as in doc/fc_ota_sense.md.
 
-Every row, extracted beside the schematic of commit 31cc311 (the run named above for the extracted figures):
+Every row, extracted in that run beside the schematic. The schematic figures are from `signoff sim ... --schematic` of every bench on the tree of commit 7699da0, whose sizes and netlists are those of 59d7b54, and they equal the schematic run of commit 99d367f in doc/fc_ota.md to the printed digits.
 
 | Row | Unit | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | dc_gain | dB | 66.23 / 66.22 | 65.07 / 65.09 | 66.63 / 66.58 | 64.21 / 64.20 | 67.50 / 67.50 |
 | gbw | MHz | 18.31 / 18.84 | 14.37 / 14.74 | 22.55 / 23.25 | 14.87 / 15.31 | 21.71 / 22.33 |
 | pm_differential | deg | 83.62 / 84.53 | 84.22 / 85.21 | 83.17 / 84.00 | 84.38 / 85.39 | 82.83 / 83.65 |
-| pm_common_mode | deg | 73.31 / 73.33 | 74.38 / 74.52 | 73.01 / 73.03 | 74.84 / 75.17 | 72.89 / 72.63 |
+| pm_common_mode | deg | 73.36 / 73.33 | 74.44 / 74.52 | 73.06 / 73.03 | 74.90 / 75.17 | 72.94 / 72.63 |
 | input_noise | nV/rtHz | 17.66 / 17.68 | 21.59 / 21.63 | 15.13 / 15.14 | 21.72 / 21.74 | 15.03 / 15.05 |
 | supply_current | uA | 171.1 / 171.1 | 170.7 / 170.7 | 171.5 / 171.5 | 170.6 / 170.6 | 171.6 / 171.6 |
-| trimmed_offset, worst of 40 | mV | 0.223 / 0.228 | | | | |
+| trimmed_offset, worst of 40 | mV | 0.321 / 0.228 | | | | |
 | output_swing (stretch) | Vppd | 4.093 / 4.094 | 2.932 / 2.925 | 5.060 / 5.068 | 2.860 / 2.867 | 5.091 / 5.089 |
 | cm_error (stretch) | mV | 3.76 / 3.80 | 4.97 / 5.02 | 9.19 / 9.44 | 9.43 / 9.20 | 15.64 / 15.30 |
 | cm_tracking | mV | 0.14 / 0.15 | 8.28 / 8.53 | 0.20 / 0.07 | 9.25 / 9.41 | 0.21 / 0.19 |
-| pm_common_mode_swing | deg | 73.58 / 73.65 | 76.81 / 77.05 | 73.08 / 73.10 | 77.83 / 78.20 | 72.99 / 72.72 |
-| startup | us | 13.21 / 13.60 | 18.10 / 19.16 | 10.42 / 10.35 | 17.40 / 17.49 | 11.36 / 11.89 |
+| pm_common_mode_swing | deg | 73.63 / 73.65 | 76.85 / 77.05 | 73.13 / 73.10 | 77.87 / 78.20 | 73.03 / 72.72 |
+| startup | us | 13.24 / 13.60 | 18.15 / 19.16 | 10.44 / 10.35 | 17.43 / 17.49 | 11.39 / 11.89 |
 
-Every row is met after extraction at all five corners, and no row moves by more than the sizer's guard band. GBW moves most, 2.8 % to 3.0 % lower, from the outputs' extracted wiring (126 fF each, of which 37.6 fF is the plate coupling inside the MIM capacitors that doc/fc_ota_sense.md describes), and the differential margin follows it down by about 1 deg.
+Every binding row and our own rows are met after extraction at all five corners, and no row moves by more than the sizer's guard band. GBW moves most, 2.8 % to 3.0 % lower, from the outputs' extracted wiring (126 fF each, of which 37.6 fF is the plate coupling inside the MIM capacitors that doc/fc_ota_sense.md describes), and the differential margin follows it down by about 1 deg. The trimmed offsets differ more, because the extracted netlist draws the mismatch of every unit on its own where the schematic scales one device by its mult. Over the 40 samples the untrimmed offset has a sigma of 2.68 mV after extraction, against 3.35 mV on the schematic and the sizer's 2.63 mV, and the worst sample trims to 0.321 mV (sample 27).
+
+The planted faults run on the extraction of their own layouts in the same CI run:
+
+| Fault | Row | Figure after extraction | Caught |
+|---|---|---|---|
+| pair_halved_noise | input_noise | 28.16 nV/rtHz at sf_hot, 28.15 at ss_hot | yes |
+| pair_halved_gbw | gbw | 11.60 MHz at ss_hot, 12.09 at sf_hot | no, a listed miss in signoff/pending |
+| folding_current_noise | input_noise | no figure at any corner, the servo holding 63 to 91 mV across the inputs | yes |
+| dac_swapped | trimmed_offset | 1.746 mV at sample 35, 6 of 40 samples above 0.5 mV | yes |
+
+The halved pair's layout (fc_ota_pair 260.5 um2 against 407.6 um2) was clean in DRC and LVS and passed the layout rule in our own run of the patched tree; CI's fault run judges only the entry's row on the fault's extraction, after the build has run the layout rule.
+
+## Another design
+
+The second target of the tests (tests/cases/sizer/second_target.toml) has a unit count in every row that differs from the default design's. Drawn by `make layout rules DESIGN=build/second`, its core holds MT in one row of 16, MB2/MB5/MC0 in one row of 8, 8 and 8, M11/M12 in one row of 8 a side, M5A/M6A in three rows of 5, 4 and 4 a side, M5B/M6B and MC3/MC4 in one row of 4 a side each, and MB0/MB1/MB7 in two rows of 4, 4 and 4. fc_ota is 143.49 x 309.79 um (44452 um2). tests/test_layout_core.py draws it and holds DRC, LVS and the layout rule clean in every CI run. Our `signoff run build/second/target_second_target.toml` on the tree of commit 7699da0 ended in SIGNOFF PASS with every row of that target met after extraction.
