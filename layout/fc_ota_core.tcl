@@ -85,6 +85,16 @@ proc matched_row {count lead} {
     return [concat D [mirrored [matched_half $count $lead] {N P P N}] D]
 }
 
+# Rows of a matched group of count units a side, none holding more than most
+# a side, successive rows leading with opposite nets
+proc matched_rows {group count most} {
+    set rows {}
+    foreach size [split_rows $group $count $most] {
+        lappend rows [matched_row $size [expr {[llength $rows] % 2 ? "P" : "N"}]]
+    }
+    return $rows
+}
+
 # Units a side of each row that a matched group of count units a side is
 # split into, none holding more than most a side
 proc split_rows {group count most} {
@@ -258,22 +268,10 @@ proc draw_core {root} {
     foreach count [split_rows tail [units $size tail] [expr {[row_count $p_unit $widest $p_pitch n] - 2}]] {
         lappend tail_rows [concat D [lrepeat $count T] D]
     }
-    set source_rows {}
-    foreach count [split_rows source [units $size source] [expr {([row_count $p_unit $widest $p_pitch n] - 2) / 2}]] {
-        lappend source_rows [matched_row $count [expr {[llength $source_rows] % 2 ? "P" : "N"}]]
-    }
-    set sink_rows {}
-    foreach count [split_rows sink [units $size sink] [expr {([row_count $n_sink $widest $n_pitch p] - 2) / 2}]] {
-        lappend sink_rows [matched_row $count [expr {[llength $sink_rows] % 2 ? "P" : "N"}]]
-    }
-    set control_rows {}
-    foreach count [split_rows sink_cmfb [units $size sink_cmfb] [expr {([row_count $n_unit $widest $n_pitch p] - 2) / 2}]] {
-        lappend control_rows [matched_row $count [expr {[llength $control_rows] % 2 ? "P" : "N"}]]
-    }
-    set load_rows {}
-    foreach count [split_rows cmfb_load [units $size cmfb_load] [expr {([row_count $n_unit $widest $n_pitch p] - 2) / 2}]] {
-        lappend load_rows [matched_row $count [expr {[llength $load_rows] % 2 ? "P" : "N"}]]
-    }
+    set source_rows [matched_rows source [units $size source] [expr {([row_count $p_unit $widest $p_pitch n] - 2) / 2}]]
+    set sink_rows [matched_rows sink [units $size sink] [expr {([row_count $n_sink $widest $n_pitch p] - 2) / 2}]]
+    set control_rows [matched_rows sink_cmfb [units $size sink_cmfb] [expr {([row_count $n_unit $widest $n_pitch p] - 2) / 2}]]
+    set load_rows [matched_rows cmfb_load [units $size cmfb_load] [expr {([row_count $n_unit $widest $n_pitch p] - 2) / 2}]]
 
     # ring widths, rounded up to the half micron
     set p_half 0.0
