@@ -36,7 +36,7 @@ In fc_ota the strap leaves CMFB_OUT on metal 2, climbs to metal 4 outside the co
 
 ## Figures
 
-signoff/fc_ota.toml gives all five cells their layouts, so CI's signoff run judges DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen) and every row on the extracted netlists. The figures below come from .ci/run on a clean clone of commit 59d7b54 on two cores (taskset -c 0,1), whose signoff run ended in SIGNOFF OPEN with the halved pair's GBW entry as the only open item. The layout of that commit and of the commits after it is the same: the next one only gathers the core script's row loops into one procedure, and Magic's flattened extraction of fc_ota holds the same lines before and after.
+signoff/fc_ota.toml gives all five cells their layouts, so CI's signoff run judges DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen) and every row on the extracted netlists. The figures below come from .ci/run on a clean clone of commit 59d7b54 on two cores (taskset -c 0,1), whose signoff run ended in SIGNOFF OPEN with the halved pair's GBW entry as the only open item. The layout of that commit and of the commits after it is the same: the later changes to the core script only gather its row loops into procedures, and Magic's flattened extraction of fc_ota holds the same lines before and after each.
 
 | Figure | Value |
 |---|---|
