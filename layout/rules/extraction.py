@@ -1,6 +1,6 @@
 """Reading Magic's flattened extraction (.ext)."""
 
-from common import InputError
+from common import InputError, read_lines
 
 # Magic .ext keywords and the least number of tokens on their lines
 EXT_KEYWORDS = {
@@ -56,13 +56,7 @@ def split_ext_line(line):
 
 
 def ext_records(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            raw_lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise InputError(path, "extraction file not found")
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(path, f"cannot read extraction: {error}")
+    raw_lines = read_lines(path, "extraction")
 
     pending = ""
     start = 0

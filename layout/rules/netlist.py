@@ -2,20 +2,14 @@
 
 import re
 
-from common import InputError
+from common import InputError, read_lines
 
 MOS_MODELS = ("pfet", "nfet", "pmos", "nmos")
 
 
 def statements(path):
     """Logical lines with the number of the line each starts on, continuations joined and comments dropped."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            raw_lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise InputError(path, "netlist file not found")
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(path, f"cannot read netlist: {error}")
+    raw_lines = read_lines(path, "netlist")
 
     found = []
     for number, raw in enumerate(raw_lines, 1):
