@@ -550,6 +550,8 @@ and 3 of the second review. These runs are on the schematic of commit 99d367f.
   within 0.06 mV of the replay's magnitudes, and sample 35 as well (1.746 mV). Its DAC units sit in
   other places, so its untrimmed offsets differ from the clean run's by up to 0.043 mV, and sample 35
   (3.30 mV) lies near a code where the swapped DAC is not monotonic.
+- Held code. Every bench finds the code where it reads the offset, so none held one across
+  conditions. Held from 27 C and 3.3 V, a code fails 0.5 mV at 125 C and -40 C (reported, not run here).
 
 The plan says that a swap of two low bits can never exceed 0.5 mV. The bound of 2^k - 2^j + 1 LSB
 holds, but at an LSB of 0.215 mV only the swap of weights 1 and 2 stays under 0.5 mV (2 LSB). A swap

@@ -1,6 +1,6 @@
 # Folded-cascode OTA fc_ota
 
-fc_ota is a fully differential single-stage folded-cascode OTA for the first stage of a capacitive MEMS front end. It runs from 3.0 V to 3.6 V with 2 pF on each output, and the load capacitance sets the dominant pole, so there is no compensation capacitor. The common mode of the outputs is held at VOCM by a continuous-time loop that senses the outputs through two large resistors. A binary-weighted current DAC in the folding nodes trims the offset.
+fc_ota is a fully differential single-stage folded-cascode OTA for the first stage of a capacitive MEMS front end. It runs from 3.0 V to 3.6 V with at least 2 pF on each output. The load sets the dominant pole, so there is no compensation capacitor. A lighter load lowers the common-mode loop's phase margin, and with 0.5 pF on each output it fails the specification's 60 deg. The common mode of the outputs is held at VOCM by a continuous-time loop that senses the outputs through two large resistors. A binary-weighted current DAC in the folding nodes trims the offset.
 
 The cell hierarchy is:
 
@@ -22,7 +22,7 @@ The figure is drawn by `make schematic` (`albsizer schematic`) from build/fc_ota
 |---|---|---|
 | VDD, VSS | supply | 3.0 V to 3.6 V; VSS is the substrate |
 | INP, INN | input | differential input, common mode 1.2 V in the benches by default |
-| OUTP, OUTN | output | differential output; OUTP rises with INP |
+| OUTP, OUTN | output | differential output; OUTP rises with INP; at least 2 pF on each |
 | VOCM | input | output common-mode reference, VDD/2 in the benches by default |
 | IBIAS | input | 10 uA into the cell; the pin is the gate of every NMOS mirror |
 | TRIM6 to TRIM0 | input | trim code, TRIM6 the sign and TRIM5 to TRIM0 the magnitude, 3.3 V logic |
@@ -189,6 +189,8 @@ The common-mode output resistance of the loop benches is 2.47 MOhm at tt, not th
 
 trim runs the successive-approximation search that an on-chip state machine would run with a comparator. It reads the offset at code 0000000 and sets TRIM6 when the offset is negative, since TRIM6 high moves it up. It then sets each magnitude bit from TRIM5 down, runs the operating point again, and keeps the bit while the offset has the sign it had at code zero. Each step is an alterparam of the code sources, a reset and an op. signoff keeps a sample's mismatch across reset, so all steps see the same sample. The deck sets no seed, since that would override signoff's. After the search the deck evaluates the signed codes one LSB either side of the found one (where the DAC reaches), and the offset must change sign between them. The deck prints no figure if the operating point at code zero or at the found code is outside the bounds of op.
 
+The code must be found at the temperature and supply at which the part is used. The DAC's step is a fixed current, so its size at the input follows 1/gm1, which rises with temperature (13.52 mV of full scale at tt against 16.50 mV at ss_hot, on the schematic of commit 99d367f). A code found at 27 C and 3.3 V and then held fails the 0.5 mV limit at 125 C and at -40 C. The trimmed_offset figures are for a code found at the corner where it is read.
+
 `albsizer trim` runs the search over signoff's mismatch samples (`signoff sim signoff/fc_ota.toml trim --samples N`, any corner) and writes offsets.csv and histograms.png (code, untrimmed and trimmed offset) in build/trim. At tt it holds the spread of the untrimmed offsets against the sizer's sigma within three standard errors of a sigma from N samples (0.34 for 40). On the schematic of commit 99d367f, 40 samples at tt gave:
 
 | Figure | Value |
@@ -231,6 +233,8 @@ Figures of the signoff run on the extracted layout of commit 59d7b54.
 | cm_tracking | mV | 0.1425 | 8.283 | 0.2017 | 9.251 | 0.2082 | layout |
 | pm_common_mode_swing | deg | 73.63 | 76.85 | 73.13 | 77.87 | 73.03 | layout |
 | startup | us | 13.24 | 18.15 | 10.44 | 17.43 | 11.39 | layout |
+
+The trimmed_offset figures are for a code found at tt, the corner where it is read. The code must be found at the temperature and supply at which the part is used, because a code found at 27 C and 3.3 V and then held fails the 0.5 mV limit at 125 C and at -40 C (see "Calibration search").
 
 The area row is the bounding box of fc_ota, 43061 um2 against the stretch limit of 25000 um2 (doc/fc_ota_core.md).
 
